@@ -1,0 +1,18 @@
+SNEL output voltage over load
+
+.include fixture.sp
+vsupply supply 0 {vdd}
+vbreak vsense sense_tap 0
+ibench 0 sinkgate 1m
+
+.control
+dc ibench 0.1m 5m 0.1m
+let error_pct = 100*abs(v(vout)-1.2)/1.2
+let worst = vecmax(error_pct)
+let ea_low = vecmin(v(xdut.xcore.ea))
+let ea_high = vecmax(v(xdut.xcore.ea))
+echo "vout_err_pct = $&worst"
+echo "ea_min_v = $&ea_low"
+echo "ea_max_v = $&ea_high"
+.endc
+.end

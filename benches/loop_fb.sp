@@ -1,0 +1,40 @@
+SNEL loop gain broken at the OTA input
+
+* Build the core from its blocks so that the loop can be opened between fb
+* and the OTA's non-inverting input. The Miller loop through Cc stays closed.
+* Compare its phase margin with the loop bench, which breaks at vsense.
+.include fixture.sp
+vsupply supply 0 {vdd}
+vbreak vsense sense_tap 0
+ibench 0 sinkgate {iload}
+
+* core with the break
+xcopy_bias vin vbp 0 snel_bias
+xcopy_ota vin inp vref ea vbp 0 snel_ota
+xcopy_buffer vin ea gate vbp 0 snel_buffer
+xcopy_divider sense_copy fb 0 snel_divider
+xcopy_cc ea vout_copy cap_cmim w=44.7u l=44.7u
+xcopy_wire_ea ea 0 cparasitic c=30f
+xcopy_wire_fb fb 0 cparasitic c=15f
+xcopy_wire_gate gate 0 cparasitic c=0.32p
+vinject inp fb 0 ac 1
+
+* pass device and output, loaded like the regulator's
+xcopy_pass vin gate drain_copy snel_pass
+xcopy_wire drain_copy vout_copy Rparasitic r=0.5
+xcopy_cout vout_copy 0 cap_cmim w=182.6u l=182.6u
+xcopy_wire_vout vout_copy 0 cparasitic c=0.5p
+xcopy_sink vout_copy sinkgate 0 0 sg13_hv_nmos w=800u l=2u ng=16 as=167p ad=152p ps=906.7u pd=806.1u
+xcopy_sense vout_copy sense_copy Rparasitic r=1
+
+.control
+ac dec 40 1 1g
+let loop_gain = -v(fb)/v(inp)
+let gain = db(loop_gain)
+let phase = 180/pi*cph(loop_gain)
+meas ac ugf_fb_hz when gain=0 fall=1
+meas ac phase_fb find phase when gain=0 fall=1
+let pm = 180+phase_fb
+echo "pm_fb_deg = $&pm"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""SNEL regulator: measurements and loop model."""

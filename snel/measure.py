@@ -1,0 +1,124 @@
+"""Transient figures of the SNEL benches."""
+
+import argparse
+import math
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    """A waveform that cannot give the figure asked for."""
+
+
+def read_waveform(path):
+    """Read a two-column wrdata file with its header, as (time, value)."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if len(header) != 2 or header[0] != "time":
+        raise MeasureError(f"{path}: expected a header 'time NAME', found {' '.join(header) or 'nothing'}")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise MeasureError(f"{path}: a row is not two numbers") from None
+    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 3:
+        raise MeasureError(f"{path}: expected at least three rows of two numbers")
+    if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time must rise and every value must be finite")
+    return table[:, 0], table[:, 1]
+
+
+def value_at(time, value, moment):
+    """Interpolate the waveform at one moment inside it."""
+    if not time[0] <= moment <= time[-1]:
+        raise MeasureError(f"{moment:g} s lies outside the waveform, {time[0]:g} to {time[-1]:g} s")
+    return float(np.interp(moment, time, value))
+
+
+def settle_time(time, value, start, stop, band, level=None):
+    """Time from start until the value stays within band of level (default: its value at stop).
+
+    A value still outside the band at stop never settled, and gives the whole window, stop - start.
+    """
+    if not start < stop:
+        raise MeasureError("the window must end after it starts")
+    if level is None:
+        level = value_at(time, value, stop)
+    value_at(time, value, start)
+    inside = (time >= start) & (time <= stop)
+    times, values = time[inside], value[inside]
+    outside = np.nonzero(np.abs(values - level) > band)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(times) - 1:
+        return float(stop - start)
+
+    # interpolate where the band edge is crossed
+    edge = level + math.copysign(band, values[last] - level)
+    before, after = values[last], values[last + 1]
+    share = (edge - before) / (after - before) if after != before else 0.0
+    return float(times[last] + share * (times[last + 1] - times[last]) - start)
+
+
+def excursion(time, value, start, stop):
+    """Largest drop below and rise above the level at start, within start to stop."""
+    level = value_at(time, value, start)
+    value_at(time, value, stop)
+    inside = (time >= start) & (time <= stop)
+    return float(level - value[inside].min()), float(value[inside].max() - level)
+
+
+def step_figures(path, up, down, stop, band):
+    """Under- and overshoot over both edges, and each edge's settling time."""
+    time, value = read_waveform(path)
+    drops, rises = zip(excursion(time, value, up, down), excursion(time, value, down, stop))
+    return {
+        "undershoot_mv": 1e3 * max(drops),
+        "overshoot_mv": 1e3 * max(rises),
+        "settle_up_us": 1e6 * settle_time(time, value, up, down, band),
+        "settle_down_us": 1e6 * settle_time(time, value, down, stop, band),
+    }
+
+
+def startup_figures(path, stop, band, level):
+    """Time from the start of the input ramp until the output stays within band of level."""
+    time, value = read_waveform(path)
+    return {"settle_us": 1e6 * settle_time(time, value, time[0], stop, band, level)}
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    kinds = parser.add_subparsers(dest="kind", required=True)
+    step = kinds.add_parser("step")
+    step.add_argument("path")
+    step.add_argument("--up", type=float, required=True)
+    step.add_argument("--down", type=float, required=True)
+    step.add_argument("--stop", type=float, required=True)
+    step.add_argument("--band", type=float, required=True)
+    startup = kinds.add_parser("startup")
+    startup.add_argument("path")
+    startup.add_argument("--stop", type=float, required=True)
+    startup.add_argument("--band", type=float, required=True)
+    startup.add_argument("--level", type=float, required=True)
+    options = parser.parse_args(arguments)
+
+    try:
+        if options.kind == "step":
+            figures = step_figures(options.path, options.up, options.down, options.stop, options.band)
+        else:
+            figures = startup_figures(options.path, options.stop, options.band, options.level)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    for name, number in figures.items():
+        print(f"{name} = {number:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,92 @@
+"""Tests of the transient figures against waveforms with known answers."""
+
+import math
+
+import numpy as np
+import pytest
+
+from snel import measure
+
+CASES = __file__.rsplit("/", 1)[0] + "/cases"
+
+
+def write_wave(path, time, value):
+    rows = "\n".join(f"{t:.12e} {v:.12e}" for t, v in zip(time, value))
+    path.write_text(f"time v(vout)\n{rows}\n")
+    return str(path)
+
+
+def decay(time, start, level, size, tau):
+    after = np.clip(time - start, 0, None)
+    return np.where(time < start, level, level + size * np.exp(-after / tau))
+
+
+def dip(time, start, size, tau, ramp=0.1e-6):
+    """A deviation of the given size reached linearly in ramp, then an exponential return."""
+    after = time - start
+    rising = size * np.clip(after / ramp, 0, 1)
+    return np.where(after < ramp, rising, size * np.exp(-np.clip(after - ramp, 0, None) / tau))
+
+
+def test_settle_of_exponential():
+    time = np.linspace(0, 20e-6, 20001)
+    value = decay(time, 2e-6, 1.2, 0.1, 1e-6)
+    found = measure.settle_time(time, value, 2e-6, 20e-6, 0.012)
+    assert found == pytest.approx(1e-6 * math.log(0.1 / 0.012), rel=1e-3)
+
+
+def test_settle_sign_does_not_matter():
+    time = np.linspace(0, 20e-6, 20001)
+    rising = measure.settle_time(time, decay(time, 2e-6, 1.2, -0.1, 1e-6), 2e-6, 20e-6, 0.012)
+    falling = measure.settle_time(time, decay(time, 2e-6, 1.2, 0.1, 1e-6), 2e-6, 20e-6, 0.012)
+    assert rising == pytest.approx(falling, rel=1e-6)
+
+
+def test_settle_inside_band_is_zero():
+    time = np.linspace(0, 1e-6, 101)
+    assert measure.settle_time(time, np.full_like(time, 1.2), 0, 1e-6, 0.012) == 0.0
+
+
+def test_never_settled_gives_whole_window():
+    time = np.linspace(0, 100e-6, 1001)
+    value = np.full_like(time, 1.0)
+    assert measure.settle_time(time, value, 0, 100e-6, 0.024, level=1.2) == pytest.approx(100e-6)
+
+
+def test_step_figures_pick_each_edge(tmp_path):
+    time = np.linspace(0, 100e-6, 100001)
+    value = 1.2 - dip(time, 20e-6, 0.150, 0.5e-6) + dip(time, 60e-6, 0.060, 2e-6)
+    figures = measure.step_figures(write_wave(tmp_path / "step.txt", time, value), 20e-6, 60e-6, 100e-6, 0.012)
+    assert figures["undershoot_mv"] == pytest.approx(150, rel=1e-3)
+    assert figures["overshoot_mv"] == pytest.approx(60, rel=1e-3)
+    assert figures["settle_up_us"] == pytest.approx(0.1 + 0.5 * math.log(0.150 / 0.012), rel=1e-2)
+    assert figures["settle_down_us"] == pytest.approx(0.1 + 2 * math.log(0.060 / 0.012), rel=1e-2)
+
+
+@pytest.mark.parametrize("first, second", [(0.150, 0.040), (0.040, 0.150)])
+def test_step_takes_the_worst_edge(tmp_path, first, second):
+    time = np.linspace(0, 100e-6, 100001)
+    value = 1.2 - dip(time, 20e-6, first, 0.5e-6) - dip(time, 60e-6, second, 0.5e-6)
+    figures = measure.step_figures(write_wave(tmp_path / "step.txt", time, value), 20e-6, 60e-6, 100e-6, 0.012)
+    assert figures["undershoot_mv"] == pytest.approx(1e3 * max(first, second), rel=1e-3)
+
+
+def test_startup_time(tmp_path):
+    time = np.linspace(0, 100e-6, 10001)
+    value = 1.2 * (1 - np.exp(-time / 5e-6))
+    figures = measure.startup_figures(write_wave(tmp_path / "start.txt", time, value), 100e-6, 0.024, 1.2)
+    assert figures["settle_us"] == pytest.approx(5 * math.log(1.2 / 0.024), rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["garbled_wave.txt", "headless_wave.txt", "absent_wave.txt"])
+def test_bad_input_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_waveform(f"{CASES}/{name}")
+    assert measure.main(["startup", f"{CASES}/{name}", "--stop", "2e-6", "--band", "0.024", "--level", "1.2"]) == 1
+
+
+def test_window_outside_waveform_fails(tmp_path):
+    time = np.linspace(0, 10e-6, 101)
+    path = write_wave(tmp_path / "short.txt", time, np.full_like(time, 1.2))
+    with pytest.raises(measure.MeasureError):
+        measure.step_figures(path, 2e-6, 6e-6, 100e-6, 0.012)
