@@ -7,8 +7,7 @@ ibench 0 sinkgate 0
 
 .control
 tran 10n 200u 0 100n
-meas tran supply_avg avg i(vsupply) from=150u to=200u
-let iq = -supply_avg*1e6
-echo "iq_ua = $&iq"
+let supply_ua = -1e6*i(vsupply)
+meas tran iq_ua avg supply_ua from=150u to=200u
 .endc
 .end

@@ -12,11 +12,10 @@ ac dec 40 1 1g
 let loop_gain = -v(sense_tap)/v(vsense)
 let gain = db(loop_gain)
 let phase = 180/pi*cph(loop_gain)
+let margin = 180+phase
 meas ac gain_db find gain at=1
 meas ac ugf_hz when gain=0 fall=1
-meas ac phase_ugf find phase when gain=0 fall=1
-let pm = 180+phase_ugf
-echo "pm_deg = $&pm"
+meas ac pm_deg find margin when gain=0 fall=1
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt gain phase
@@ -26,9 +25,7 @@ alter ibench dc=0
 ac dec 40 1 1g
 let loop_gain_noload = -v(sense_tap)/v(vsense)
 let gain_noload = db(loop_gain_noload)
-let phase_noload = 180/pi*cph(loop_gain_noload)
-meas ac phase_ugf_noload find phase_noload when gain_noload=0 fall=1
-let pm_noload = 180+phase_ugf_noload
-echo "pm_noload_deg = $&pm_noload"
+let margin_noload = 180+180/pi*cph(loop_gain_noload)
+meas ac pm_noload_deg find margin_noload when gain_noload=0 fall=1
 .endc
 .end

@@ -38,15 +38,10 @@ print offset_mv tail_vsd_v
 
 ac dec 40 1 1g
 let gain = vdb(out) - vdb(inp)
-let transconductance = mag(i(vhold)) / mag(v(inp))
-meas ac gain_low find gain at=10
-meas ac gm_low find transconductance at=10
-meas ac unity when gain=0
-
-let gm_us = 1e6 * gm_low
-let gain_db = gain_low
-let ugf_hz = unity
-print gm_us gain_db ugf_hz
+let transconductance_us = 1e6 * mag(i(vhold)) / mag(v(inp))
+meas ac gain_db find gain at=10
+meas ac gm_us find transconductance_us at=10
+meas ac ugf_hz when gain=0
 .endc
 
 .end

@@ -7,13 +7,13 @@ xpass vin gate drain snel_pass
 
 * output capacitor, eight plates of 6.25 pF
 xcout1 vout gnd cap_cmim w=64.5u l=64.5u ; 50 pF in all, the only output capacitance
-xcout2 vout gnd cap_cmim w=64.5u l=64.5u ; plate
-xcout3 vout gnd cap_cmim w=64.5u l=64.5u ; plate
-xcout4 vout gnd cap_cmim w=64.5u l=64.5u ; plate
-xcout5 vout gnd cap_cmim w=64.5u l=64.5u ; plate
-xcout6 vout gnd cap_cmim w=64.5u l=64.5u ; plate
-xcout7 vout gnd cap_cmim w=64.5u l=64.5u ; plate
-xcout8 vout gnd cap_cmim w=64.5u l=64.5u ; plate
+xcout2 vout gnd cap_cmim w=64.5u l=64.5u ; 6.25 pF plate
+xcout3 vout gnd cap_cmim w=64.5u l=64.5u ; 6.25 pF plate
+xcout4 vout gnd cap_cmim w=64.5u l=64.5u ; 6.25 pF plate
+xcout5 vout gnd cap_cmim w=64.5u l=64.5u ; 6.25 pF plate
+xcout6 vout gnd cap_cmim w=64.5u l=64.5u ; 6.25 pF plate
+xcout7 vout gnd cap_cmim w=64.5u l=64.5u ; 6.25 pF plate
+xcout8 vout gnd cap_cmim w=64.5u l=64.5u ; 6.25 pF plate
 
 * estimated wire loads
 xwire_gate gate gnd cparasitic c=0.3p ; pass gate bus across 250 fingers
