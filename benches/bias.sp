@@ -14,8 +14,6 @@ vtail tail 0 0
 xpullup pullup vbp vin vin sg13_hv_pmos w=176u l=2u ng=22 as=35.84p ad=33.44p ps=200.96u pd=184.36u ; buffer pull-up, 22 vbp units
 rpullup pullup 0 10k
 
-.options method=gear reltol=1e-4
-
 .control
 tran 10n 60u
 

@@ -3,6 +3,7 @@ SNEL loop gain broken at the OTA input
 * Build the core from its blocks so that the loop can be opened between fb
 * and the OTA's non-inverting input. The Miller loop through Cc stays closed.
 * Compare its phase margin with the loop bench, which breaks at vsense.
+* Keep this copy in step with cells/snel_core.sp and cells/snel.sp.
 .include fixture.sp
 vsupply supply 0 {vdd}
 vbreak vsense sense_tap 0
@@ -31,10 +32,8 @@ xcopy_sense vout_copy sense_copy Rparasitic r=1
 ac dec 40 1 1g
 let loop_gain = -v(fb)/v(inp)
 let gain = db(loop_gain)
-let phase = 180/pi*cph(loop_gain)
+let margin = 180+180/pi*cph(loop_gain)
 meas ac ugf_fb_hz when gain=0 fall=1
-meas ac phase_fb find phase when gain=0 fall=1
-let pm = 180+phase_fb
-echo "pm_fb_deg = $&pm"
+meas ac pm_fb_deg find margin when gain=0 fall=1
 .endc
 .end
