@@ -1,19 +1,31 @@
 # SNEL regulator
 
 CONFIG := signoff/snel.toml
+GDS := build/gds/snel_core.gds
 SIM := signoff sim $(CONFIG)
 PYTHON ?= python3
 
-.PHONY: typ plots test unit signoff corners mc model layout datasheet clean
+.PHONY: typ plots test unit signoff gds crossings corners mc model layout datasheet clean
+
+# draw the core
+gds: $(GDS)
+
+$(GDS): layout/*.py
+	$(PYTHON) layout/core.py $@
+
+# check the drawn core: DRC, LVS, extraction and its rows
+layout: $(GDS)
+	signoff run signoff/core.toml
 
 # run the whole regulator at tt
-typ:
+typ: $(GDS)
 	$(SIM) dc loop psrr step startup --corner tt --samples 0 --at vdd=3.3 --at temp=27
 
-# redraw the README plots from fresh tt runs
-plots:
+# redraw the README plots from fresh tt runs and the drawn core
+plots: $(GDS)
 	$(SIM) loop step --corner tt --samples 0 --out build/plots
 	$(PYTHON) -m snel.plots build/plots/spec doc/plots
+	$(PYTHON) layout/picture.py $(GDS) doc/plots/core_layout.png
 
 # run everything that CI runs
 test: unit signoff
@@ -21,7 +33,7 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(GDS)
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
@@ -29,7 +41,18 @@ signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-corners mc model layout datasheet:
+# sweeps outside CI, each writing its record in doc/
+crossings: $(GDS)
+	$(PYTHON) -m snel.sweep crossings --cases ss_hot_low ss_hot_high ff_cold_low ff_cold_high ff_hot_low \
+		ss_fast_passives ff_slow_passives --out build/crossings --doc doc/crossings.rst
+
+corners: $(GDS)
+	$(PYTHON) -m snel.sweep corners --out build/corners --doc doc/corners.md
+
+mc: $(GDS)
+	$(PYTHON) -m snel.sweep mismatch --out build/mc --doc doc/mismatch.md
+
+model datasheet:
 	@echo "make $@ is not built yet; see signoff/pending" >&2
 	@exit 1
 

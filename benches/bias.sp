@@ -6,7 +6,7 @@
 vsupply supply 0 pwl(0 0 10u {vdd})
 rsupply supply vin 0.5
 
-xbias vin vbp 0 snel_bias
+xbias vin vbp ready vres 0 snel_bias
 
 * Load vbp like the regulator
 xtail tail vbp vin vin sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u ; OTA tail, two vbp units
@@ -18,7 +18,7 @@ rpullup pullup 0 10k
 tran 10n 60u
 
 * Read the branch current over R_drawn of the reference rppd
-let ibias = v(xbias.vres) / 10736 * 1e6
+let ibias = v(vres) / 10736 * 1e6
 let itail = i(vtail) * 1e6
 let last = length(ibias) - 1
 let ibias_ua = ibias[last]

@@ -11,7 +11,8 @@ ibias vbp 0 5u
 
 * buffer driving the pass gate, output held at 1.2 V
 vea ea 0 1 ac 1
-xbuffer vin ea gate vbp 0 snel_buffer
+vready vin ready 0
+xbuffer vin ea gate vbp ready 0 snel_buffer
 xpass vin gate vout snel_pass
 cwire gate 0 0.3p
 vout vout 0 1.2

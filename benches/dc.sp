@@ -11,8 +11,11 @@ let error_pct = 100*abs(v(vout)-1.2)/1.2
 let worst = vecmax(error_pct)
 let ea_low = vecmin(v(xdut.xcore.ea))
 let ea_high = vecmax(v(xdut.xcore.ea))
+meas dc vout_mid find v(vout) at=2.5m
+let shift = 1000*(vout_mid-1.2)
 echo "vout_err_pct = $&worst"
 echo "ea_min_v = $&ea_low"
 echo "ea_max_v = $&ea_high"
+echo "vout_mid_mv = $&shift"
 .endc
 .end

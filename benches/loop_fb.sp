@@ -3,21 +3,20 @@ SNEL loop gain broken at the OTA input
 * Build the core from its blocks so that the loop can be opened between fb
 * and the OTA's non-inverting input. The Miller loop through Cc stays closed.
 * Compare its phase margin with the loop bench, which breaks at vsense.
-* Keep this copy in step with cells/snel_core.sp and cells/snel.sp.
+* Keep this copy in step with cells/snel_core.sp and cells/snel.sp. It is
+* built from the blocks' schematics, so none of the drawn core's wiring is in it.
 .include fixture.sp
 vsupply supply 0 {vdd}
 vbreak vsense sense_tap 0
 ibench 0 sinkgate {iload}
 
 * core with the break
-xcopy_bias vin vbp 0 snel_bias
-xcopy_ota vin inp vref ea vbp 0 snel_ota
-xcopy_buffer vin ea gate vbp 0 snel_buffer
+xcopy_bias vin vbp ready vres 0 snel_bias
+xcopy_ota vin inp vref ea vbp ready 0 snel_ota
+xcopy_buffer vin ea gate vbp ready 0 snel_buffer
 xcopy_divider sense_copy fb 0 snel_divider
 xcopy_cc ea vout_copy cap_cmim w=44.7u l=44.7u
-xcopy_wire_ea ea 0 cparasitic c=30f
-xcopy_wire_fb fb 0 cparasitic c=15f
-xcopy_wire_gate gate 0 cparasitic c=0.32p
+xcopy_wire_gate gate 0 cparasitic c=0.3p
 vinject inp fb 0 ac 1
 
 * pass device and output, loaded like the regulator's

@@ -21,13 +21,14 @@ eservo drive inn level out 1
 lservo drive inp 1e9
 cinject inject inp 1
 vinject inject 0 0 ac 1
-xota vin inp inn out vbp 0 snel_ota
+vready vin ready 0
+xota vin inp inn out vbp ready 0 snel_ota
 cmiller out 0 3p
 cwire out 0 50f
 
 * copy with out held for the short-circuit current
 ecopy inp_copy 0 inp 0 1
-xcopy vin inp_copy inn out_copy vbp 0 snel_ota
+xcopy vin inp_copy inn out_copy vbp ready 0 snel_ota
 vhold vin out_copy 1.4
 
 .control

@@ -1,5 +1,5 @@
 * SNEL error amplifier
-.subckt snel_ota vin inp inn out vbp gnd
+.subckt snel_ota vin inp inn out vbp ready gnd
 
 * tail
 xtail1 tail vbp vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; copy of the 8/2 bias unit, 5 uA
@@ -25,5 +25,8 @@ xfeed pmos_gate feed_gate gnd gnd sg13_hv_nmos w=15u l=5u ng=2 as=5.1p ad=2.85p 
 * Vsd than the diode.
 xsource_diode pmos_gate pmos_gate vin vin sg13_hv_pmos w=12u l=2u ng=2 as=4.08p ad=2.28p ps=25.36u pd=12.76u ; gm/Id 7.5, 24 um2 for offset, pole 36 MHz at ff_hot
 xsource out pmos_gate vin vin sg13_hv_pmos w=11.9u l=2u ng=2 as=4.046p ad=2.261p ps=25.16u pd=12.66u ; 1 % skew, low Vsdsat for the window near vin
+
+* start-up hold
+xhold out ready vin vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; holds ea at vin until ready rises
 
 .ends snel_ota

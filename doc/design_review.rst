@@ -1,7 +1,7 @@
 SNEL design review
 ==================
 
-The plan was reviewed before circuit work by reviewers who had only the specification and the plan. Finding 19 comes from a second reading of the plan. This table keeps each fault that held for the plan, how it was fixed, and the run that covers it. Every figure is a schematic figure. It comes from ``signoff run signoff/snel.toml`` (three corners, 20 mismatch samples at tt), from the block benches run as ``signoff sim signoff/snel.toml ota bias buffer --corner tt,ss_cold,ff_hot``, or from the ``signoff sim`` call named in the row.
+The plan was reviewed before circuit work by reviewers who had only the specification and the plan. Finding 19 comes from a second reading of the plan, and findings 20 to 28 from a second review of the first cut, its start-up hold and the drawn core. This table keeps each fault that held for the plan, how it was fixed, and the run that covers it. The figures of findings 1 to 18 are schematic figures of the first cut, from its ``signoff run signoff/snel.toml`` (three corners, 20 mismatch samples at tt), from the block benches run as ``signoff sim signoff/snel.toml ota bias buffer --corner tt,ss_cold,ff_hot``, or from the ``signoff sim`` call named in the row. The same runs now simulate the extracted core, and the README gives their figures. Findings 19 to 28 give figures of the extracted core unless the row says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -89,9 +89,9 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - loop row: 14.0 deg at ff_hot, 22.4 deg at tt, 27.9 deg at ss_cold.
    * - 16
      - Before the bias runs only capacitance holds the pass gate, so vout may overshoot at start-up.
-     - minor
-     - A gate pull-up was to be added if vout_peak_v exceeds 1.32 V. It does not, so none is fitted.
-     - startup row: vout_peak_v at most 1.245 V, at tt, 3.6 V, 0.1 mA.
+     - serious
+     - First closed without a fix from a run at tt only (1.245 V), which was wrong: the hot crossings reached 1.47 V (finding 20). ea and the gate are now held at vin until the bias runs.
+     - startup_peak row at every corner (see 20).
    * - 17
      - PSRR at 1 MHz is about 8 dB in this architecture.
      - minor
@@ -105,5 +105,50 @@ The plan was reviewed before circuit work by reviewers who had only the specific
    * - 19
      - The extracted core is not held to the vout, phase-margin and PSRR rows. A drawn divider adding 0.2 pF at fb can cost about 6 deg at ff_hot and 0.1 mA while DRC, LVS and one extracted row still pass.
      - serious
-     - The analog configuration is to repeat vout, vout_mismatch, phase_margin and psrr_10k with the same limits, corners and loads, on benches that take snel_core from the extracted netlist.
-     - Open: the core is not drawn yet (signoff/pending, extracted-rows).
+     - signoff/snel.toml simulates snel_core from its extraction (layout key, ``parasitics = "c"``), so every row of the specification runs on the extracted core, and fb is drawn as a 3 um Metal2 strap between the divider and the OTA.
+     - ``signoff run signoff/snel.toml``: its values table names the configured netlist for every row. phase_margin at ff_hot, 0.1 mA: 58.2 deg extracted against 57.8 deg on the first cut's schematic.
+   * - 20
+     - At ss, 125 C, with the input ramped to 3.6 V in 10 us and 0.1 mA of load, vout reached 1.47 V at 5.2 us, because Cc drags ea up with vout while the bias is still off. fs and sf at 125 C and 3.6 V reached 1.38 and 1.33 V.
+     - serious
+     - ea and the pass gate are held at vin by two small PMOS (xhold in snel_ota and snel_buffer) until the bias runs. Own row startup_peak, at most 1.32 V (see startup-overshoot.rst).
+     - startup_peak at every corner, 2.2 and 3.6 V, -40 and 125 C, 0.1 and 5 mA: worst 1.247 V at ff_hot, -40 C, 3.6 V. At ss_cold with 125 C, 3.6 V, 0.1 mA: 1.232 V.
+   * - 21
+     - The bias's start-up gate lags vin in a 10 us ramp, so a hold driven from it releases late or never.
+     - serious
+     - The holds have their own control node, ready, pulled low by twelve 0.3/10 um hv NMOS in series with their gates on vin and pulled to vin by xmp_ready, a copy of the vbp unit (2.7 to 1 at ff, -40 C, 3.6 V).
+     - startup bench at ss_cold with 125 C, 3.6 V, 0.1 mA prints the pass device's Vsg: 0.43 V where vin crosses 1.32 V and 0.011 V where it crosses 1.72 V. startup_time holds at every corner (at most 10.0 us).
+   * - 22
+     - The locked corners vary supply and temperature but not mixed process, so a hold that mends ss and ff alone would pass.
+     - serious
+     - Corners fs_hot and sf_hot (3.6 V, 125 C, typical passives) in signoff/snel.toml. Every row runs there.
+     - startup_peak at fs_hot and sf_hot, 3.6 V, 125 C, 0.1 mA: 1.227 and 1.226 V.
+   * - 23
+     - Leakage of the hold into ea moves vout by about 22 mV per uA.
+     - minor
+     - The ea hold is a 1/1 um PMOS whose gate sits at vin once released.
+     - dc at ff_hot, 3.6 V, 125 C with and without the hold, on the schematic: 0.06961 % against 0.06955 %, a shift under 1 uV, so the leakage is well under 1 nA.
+   * - 24
+     - signoff reports a missing .subckt snel_bias when snel_core is drawn and its children are not listed.
+     - minor
+     - signoff/core.toml lists the four children with ``layout = ""``.
+     - ``signoff run signoff/core.toml``: LVS matches 68 devices and 6 ports.
+   * - 25
+     - LVS accepts sizes within 1 %, so it cannot see the 0.8 % skew of the OTA's output mirror.
+     - minor
+     - layout/ota.py reads the widths of xsource and xsource_diode from cells/snel_ota.sp and draws each finger at its own width.
+     - The extraction of ``signoff run signoff/core.toml`` holds xsource's fingers at 5.95 um and the diode's at 6 um.
+   * - 26
+     - Under a layout fault a bench may probe only nets labelled in the top cell, and the startup and dc benches probe vres and ea.
+     - minor
+     - ea, fb, vbp and vres are labelled in the core's top cell. vres is also a net of snel_core now (a port of snel_bias), because signoff does not translate the schematic path of a net two levels down (xdut.xcore.xbias.vres) into the extracted netlist. The layout fault is aimed at the rules bench, which probes no net.
+     - The layout fault's run in ``signoff run signoff/core.toml``, and startup_bias on the extracted core.
+   * - 27
+     - No GDS is committed, so on a clean clone every row of both configurations would fail as unable to run.
+     - minor
+     - make test, make typ and the sweeps depend on build/gds/snel_core.gds, which layout/core.py draws first.
+     - .ci/run on a clean clone.
+   * - 28
+     - Wrong: an analog configuration was said to fail its lock check without a locked limits file of its own.
+     - none
+     - No lock file for the core. signoff/core.toml gives its extreme corners res, cap and hbt, as in the lock.
+     - ``signoff run signoff/core.toml``: the lock check passes with the note that its limits are its own.

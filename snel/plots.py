@@ -25,7 +25,19 @@ def read_table(path, columns):
     return table
 
 
-def loop_plot(runs, target):
+def netlist_kind(runs):
+    """Say whether the runs simulated the extracted core or the schematic, from their values table."""
+    try:
+        with open(f"{runs}/values.csv") as handle:
+            labels = {line.rstrip().rsplit(",", 1)[-1] for line in list(handle)[1:]}
+    except OSError as error:
+        raise MeasureError(f"cannot read the values table of {runs}: {error}") from None
+    if not labels:
+        raise MeasureError(f"{runs}/values.csv holds no figures")
+    return "extracted core" if labels <= {"configured", "layout"} else "schematic"
+
+
+def loop_plot(runs, target, kind):
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
     folders = sorted(glob.glob(f"{runs}/loop/tt_iload_*"), key=lambda name: float(name.rsplit("_", 1)[1]))
     if not folders:
@@ -46,19 +58,19 @@ def loop_plot(runs, target):
     gain_axis.set_xlim(1e2, 1e9)
     gain_axis.set_ylim(-60, 110)
     gain_axis.legend(loc="upper right", fontsize="small")
-    gain_axis.set_title("Loop gain at tt, schematic")
+    gain_axis.set_title(f"Loop gain at tt, {kind}")
     figure.tight_layout()
     figure.savefig(target, dpi=90)
     plt.close(figure)
 
 
-def step_plot(runs, target):
+def step_plot(runs, target, kind):
     time, value = read_waveform(f"{runs}/step/tt/step.txt")
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(1e6 * time, value)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("vout (V)")
-    axis.set_title("Load step 0.1 to 5 mA and back at tt, schematic")
+    axis.set_title(f"Load step 0.1 to 5 mA and back at tt, {kind}")
     axis.set_xlim(10, 80)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
@@ -73,9 +85,10 @@ def main(arguments=None):
 
     try:
         os.makedirs(options.target, exist_ok=True)
-        loop_plot(options.runs, f"{options.target}/loop_gain_tt.png")
+        kind = netlist_kind(options.runs)
+        loop_plot(options.runs, f"{options.target}/loop_gain_tt.png", kind)
         print(f"wrote {options.target}/loop_gain_tt.png")
-        step_plot(options.runs, f"{options.target}/load_step_tt.png")
+        step_plot(options.runs, f"{options.target}/load_step_tt.png", kind)
         print(f"wrote {options.target}/load_step_tt.png")
     except MeasureError as error:
         print(f"plots: {error}", file=sys.stderr)

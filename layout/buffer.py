@@ -1,0 +1,357 @@
+"""Buffer, divider and Miller capacitor."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import parts  # noqa: E402
+
+# Buffer devices (w and l in um)
+PULLUP = {"width": 176.0, "length": 2.0, "fingers": 8}
+FOLLOWER = {"width": 200.0, "length": 0.5, "fingers": 10}
+HOLD = {"width": 2.0, "length": 1.0, "fingers": 1}
+
+# Divider units, end dummies included
+UNIT_WIDTH = 2.0
+UNIT_LENGTH = 77.1
+UNIT_PITCH = 2.4
+CFF_SIDE = 18.2
+
+# Miller capacitor
+CC_SIDE = 44.7
+
+# Array order from left to right (T upper half, B lower half, D dummy).
+# The halves mirror into each other, so they share their centroid and
+# their second moment, and fb sits between the two middle units.
+DIVIDER_ORDER = "D T B T B B B T T T B T B D"
+# Series order of each half by array position, from vsense and from fb
+UPPER_CHAIN = [1, 3, 11, 9, 8, 7]
+LOWER_CHAIN = [6, 5, 4, 2, 10, 12]
+
+TAP = 0.6
+WELL_MARGIN = 0.62
+WELL_GAP = 1.8
+PAD = 1.2
+VIA_PAD = 0.29
+
+
+def new_cell(sheet, name):
+    """Draw into the sheet's top cell when the group is drawn alone."""
+    if sheet.top.name == name:
+        return sheet.top
+    return sheet.layout.create_cell(name)
+
+
+def contact_line(sheet, cell, x1, y1, x2, y2):
+    """Fill a tap segment with one line of contacts along its long side."""
+    pitch = parts.CONT + parts.CONT_SPACE
+    horizontal = (x2 - x1) >= (y2 - y1)
+    start, stop = (x1, x2) if horizontal else (y1, y2)
+    count = max(1, int((stop - start - 0.2 + parts.CONT_SPACE) // pitch))
+    first = (start + stop - count * pitch + parts.CONT_SPACE) / 2
+    centre = (y1 + y2) / 2 if horizontal else (x1 + x2) / 2
+    half = parts.CONT / 2
+    for index in range(count):
+        low = first + index * pitch
+        if horizontal:
+            sheet.box(cell, "Cont", low, centre - half, low + parts.CONT, centre + half)
+        else:
+            sheet.box(cell, "Cont", centre - half, low, centre + half, low + parts.CONT)
+
+
+def tap_strip(sheet, cell, x1, y1, x2, y2, kind):
+    """Draw one contacted tap strip, p+ (substrate) or n+ (well)."""
+    sheet.box(cell, "Activ", x1, y1, x2, y2)
+    sheet.box(cell, "Metal1", x1, y1, x2, y2)
+    contact_line(sheet, cell, x1, y1, x2, y2)
+    if kind == "p":
+        sheet.box(cell, "pSD", x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)
+
+
+def tap_ring(sheet, cell, x1, y1, x2, y2, kind):
+    """Draw a tap ring whose Activ outer edge is the given box.
+
+    The kit's ntap1 also draws nBuLay, whose 3.2 um spacing between nets
+    would push the two buffer wells apart, so the rings are drawn from
+    plain layers.
+    """
+    tap_strip(sheet, cell, x1, y1, x2, y1 + TAP, kind)
+    tap_strip(sheet, cell, x1, y2 - TAP, x2, y2, kind)
+    tap_strip(sheet, cell, x1, y1 + TAP, x1 + TAP, y2 - TAP, kind)
+    tap_strip(sheet, cell, x2 - TAP, y1 + TAP, x2, y2 - TAP, kind)
+
+
+def pad(sheet, cell, x, y, side):
+    """Draw a Metal2 pin pad at the cell's top, bottom or right edge, which x or y gives."""
+    if side == "top":
+        box = (x - PAD / 2, y - PAD, x + PAD / 2, y)
+    elif side == "bottom":
+        box = (x - PAD / 2, y, x + PAD / 2, y + PAD)
+    else:
+        box = (x - PAD, y - PAD / 2, x, y + PAD / 2)
+    sheet.box(cell, "Metal2", *box)
+    return ("Metal2", box)
+
+
+def strip_via(sheet, cell, x, y):
+    """Widen a 0.16 um source or drain strip locally and drop a Via1 on it."""
+    sheet.box(cell, "Metal1", x - VIA_PAD / 2, y - 0.3, x + VIA_PAD / 2, y + 0.3)
+    sheet.via(cell, "Metal1", "Metal2", x, y)
+
+
+def draw_buffer(sheet):
+    cell = new_cell(sheet, "snel_buffer")
+
+    # Place devices, pull-up and hold in the vin well
+    device_y = WELL_MARGIN + TAP + 0.6
+    vin_left = WELL_MARGIN
+    pullup = parts.Mos(sheet, cell, "pmos", x=vin_left + TAP + 0.5, y=device_y, **PULLUP)
+    hold = parts.Mos(sheet, cell, "pmos", x=pullup.right + 1.0, y=device_y, **HOLD)
+    vin_right = hold.right + 0.5 + TAP
+
+    # Place the follower in its own well on out
+    out_left = vin_right + 2 * WELL_MARGIN + WELL_GAP
+    follower = parts.Mos(sheet, cell, "pmos", x=out_left + TAP + 0.5, y=device_y, **FOLLOWER)
+    out_right = follower.right + 0.5 + TAP
+
+    # Strap the gates
+    top_device = max(pullup.top, follower.top)
+    vbp_bar = pullup.gate_strap("top")
+    ready_bar = hold.gate_strap("top")
+    in_bar = follower.gate_strap("top")
+
+    # Draw the well rings and wells
+    ring_top = top_device + 0.28 + 0.5 + 0.5 + TAP
+    height = ring_top + WELL_MARGIN
+    tap_ring(sheet, cell, vin_left, WELL_MARGIN, vin_right, ring_top, "n")
+    tap_ring(sheet, cell, out_left, WELL_MARGIN, out_right, ring_top, "n")
+    sheet.box(cell, "NWell", 0, 0, vin_right + WELL_MARGIN, height)
+    sheet.box(cell, "NWell", out_left - WELL_MARGIN, 0, out_right + WELL_MARGIN, height)
+
+    # Add the substrate tie on the right
+    tie_left = out_right + WELL_MARGIN + 0.7
+    tie_right = tie_left + 0.8
+    width = tie_right + 0.4
+    tap_strip(sheet, cell, tie_left, WELL_MARGIN, tie_right, ring_top, "p")
+    sheet.box(cell, "ThickGateOx", 0, 0, width, height)
+
+    # Join sources to the rings below the devices
+    ring_inner = WELL_MARGIN + TAP
+    for mos in (pullup, hold, follower):
+        for x in mos.strips[0::2]:
+            sheet.box(cell, "Metal1", x - 0.08, ring_inner - 0.1, x + 0.08, mos.bottom + 0.1)
+
+    # Run pull-up and hold drains to the out ring
+    bar_y = device_y + 0.6
+    for x in pullup.strips[1::2] + hold.strips[1::2]:
+        strip_via(sheet, cell, x, bar_y)
+    out_ring_x = out_left + TAP / 2
+    sheet.via(cell, "Metal1", "Metal2", out_ring_x, bar_y)
+    sheet.box(cell, "Metal2", pullup.strips[1] - 0.25, bar_y - 0.25, out_ring_x + 0.25, bar_y + 0.25)
+
+    # Run follower drains to the substrate tie and the gnd pad
+    for x in follower.strips[1::2]:
+        strip_via(sheet, cell, x, bar_y)
+    tie_x = (tie_left + tie_right) / 2
+    sheet.via(cell, "Metal1", "Metal2", tie_x, bar_y)
+    sheet.box(cell, "Metal2", follower.strips[1] - 0.25, bar_y - 0.25, width, bar_y + 0.25)
+    pins = {"gnd": pad(sheet, cell, width, bar_y, "right")}
+
+    # Bring the gates up to the top edge
+    for net, bar in (("vbp", vbp_bar), ("ready", ready_bar), ("in", in_bar)):
+        x = (bar[0] + bar[2]) / 2
+        y = (bar[1] + bar[3]) / 2
+        sheet.via(cell, "Metal1", "Metal2", x, y)
+        sheet.box(cell, "Metal2", x - 0.2, y - 0.2, x + 0.2, height)
+        pins[net] = pad(sheet, cell, x, height, "top")
+
+    # Take supply and output from the rings
+    ring_y = ring_top - TAP / 2
+    for net, x in (("vin", vin_left + 3.0), ("out", out_left + 2.0)):
+        sheet.via(cell, "Metal1", "Metal2", x, ring_y)
+        pins[net] = pad(sheet, cell, x, height, "top")
+
+    return cell, pins
+
+
+def plate_stack(sheet, cell, x, y, top):
+    """Bring a capacitor plate down to Metal2 with a 2 x 2 via stack."""
+    sheet.via(cell, "Metal2", top, x, y, columns=2, rows=2)
+
+
+def draw_cap(sheet, cell, side, x, y):
+    """Place a cap_cmim with its MIM lower left corner at (x, y)."""
+    cap = sheet.device("cmim", {"w": f"{side:.3f}u", "l": f"{side:.3f}u"})
+    sheet.place(cell, cap, x, y)
+
+
+def divider_links():
+    """Sort the series links of both halves into bridges and Metal2 track levels.
+
+    A unit's series link alternates between its top and bottom ends. Links
+    between neighbours are Metal1 bridges, and the others share a track
+    level only where they do not overlap.
+    """
+    bridges = {"top": [], "bottom": []}
+    levels = {"top": [], "bottom": []}
+    for chain in (UPPER_CHAIN, LOWER_CHAIN):
+        for index in range(len(chain) - 1):
+            side = "top" if index % 2 == 0 else "bottom"
+            a, b = sorted((chain[index], chain[index + 1]))
+            if b - a == 1:
+                bridges[side].append((a, b))
+                continue
+            level = 0
+            while level < len(levels[side]) and any(c <= b and a <= d for c, d in levels[side][level]):
+                level += 1
+            if level == len(levels[side]):
+                levels[side].append([])
+            levels[side][level].append((a, b))
+    return bridges, levels
+
+
+def track_offset(level):
+    return 0.92 + 0.8 * level
+
+
+def draw_divider(sheet):
+    cell = new_cell(sheet, "snel_divider")
+    kinds = DIVIDER_ORDER.split()
+    for kind, chain in (("T", UPPER_CHAIN), ("B", LOWER_CHAIN)):
+        if sorted(chain) != [k for k, name in enumerate(kinds) if name == kind]:
+            raise ValueError(f"the {kind} chain does not match the array order")
+    if abs(UPPER_CHAIN[-1] - LOWER_CHAIN[0]) != 1:
+        raise ValueError("fb must join two neighbouring units")
+    left = [1.7 + k * UNIT_PITCH for k in range(len(kinds))]
+    centre = [x + UNIT_WIDTH / 2 for x in left]
+    fb_x = (centre[UPPER_CHAIN[-1]] + centre[LOWER_CHAIN[0]]) / 2
+    bridges, levels = divider_links()
+
+    # Place Cff below the array, centred under the fb tap
+    margin = 0.6
+    mim_left = fb_x - CFF_SIDE / 2
+    mim_top = margin + CFF_SIDE
+    draw_cap(sheet, cell, CFF_SIDE, mim_left, margin)
+    stack_y = mim_top + 2.4
+    ring_bottom = stack_y + 0.8
+    drop_y = ring_bottom + TAP + 0.6
+    head_low = drop_y + track_offset(len(levels["bottom"]))
+    base = head_low + 0.28
+    head_high = base + UNIT_LENGTH + 0.28
+
+    # Place the resistor units
+    unit = sheet.device("rppd", {"w": f"{UNIT_WIDTH:.3f}u", "l": f"{UNIT_LENGTH:.3f}u", "b": "0"})
+    for x in left:
+        sheet.place(cell, unit, x, base)
+
+    # Fill the 40 nm slots between neighbouring implant and EXTBlock edges
+    sheet.box(cell, "pSD", left[0] - 0.18, base - 0.61, left[-1] + UNIT_WIDTH + 0.18, base + UNIT_LENGTH + 0.61)
+    sheet.box(cell, "EXTBlock", left[0] - 0.2, base - 0.61, left[-1] + UNIT_WIDTH + 0.2, base + UNIT_LENGTH + 0.61)
+
+    # Draw the substrate ring
+    ring_left = left[0] - 1.6
+    ring_right = left[-1] + UNIT_WIDTH + 1.6
+    ring_top = head_high + track_offset(len(levels["top"])) + 0.3 + TAP
+    width = ring_right + 0.1
+    tap_ring(sheet, cell, ring_left, ring_bottom, ring_right, ring_top, "p")
+
+    # Tie the dummy ends to the ring
+    for y in (head_low, head_high):
+        sheet.box(cell, "Metal1", ring_left + TAP / 2, y - 0.15, left[0] + 1.0, y + 0.15)
+        sheet.box(cell, "Metal1", centre[-1], y - 0.15, ring_right - TAP / 2, y + 0.15)
+
+    # Link the units in series
+    for side, head_y, sign in (("top", head_high, 1), ("bottom", head_low, -1)):
+        for a, b in bridges[side]:
+            sheet.box(cell, "Metal1", centre[a], head_y - 0.15, centre[b], head_y + 0.15)
+        for level, pairs in enumerate(levels[side]):
+            track_y = head_y + sign * track_offset(level)
+            for a, b in pairs:
+                for k in (a, b):
+                    sheet.box(cell, "Metal1", centre[k] - 0.15, min(head_y, track_y), centre[k] + 0.15,
+                              max(head_y, track_y))
+                    sheet.via(cell, "Metal1", "Metal2", centre[k], track_y)
+                sheet.box(cell, "Metal2", centre[a] - 0.25, track_y - 0.2, centre[b] + 0.25, track_y + 0.2)
+
+    # Take fb between the two middle units down to the Cff top plate
+    first, last = sorted((UPPER_CHAIN[-1], LOWER_CHAIN[0]))
+    sheet.box(cell, "Metal1", centre[first], head_low - 0.15, centre[last], head_low + 0.15)
+    sheet.box(cell, "Metal1", fb_x - 0.15, drop_y, fb_x + 0.15, head_low)
+    sheet.via(cell, "Metal1", "Metal2", fb_x, drop_y)
+    sheet.box(cell, "Metal2", fb_x - 0.2, stack_y, fb_x + 0.2, drop_y)
+    plate_stack(sheet, cell, fb_x, stack_y, "TopMetal1")
+    sheet.box(cell, "TopMetal1", fb_x - 1.05, mim_top - 0.5, fb_x + 1.05, stack_y)
+    sheet.box(cell, "Metal2", fb_x, stack_y - 0.3, width, stack_y + 0.3)
+    pins = {"fb": pad(sheet, cell, width, stack_y, "right")}
+
+    # Feed vsense to the first upper unit through the Cff bottom plate
+    plate_y = margin + CFF_SIDE / 2
+    plate_left = mim_left - margin
+    plate_right = mim_left + CFF_SIDE + margin
+    vsense_x = centre[UPPER_CHAIN[0]]
+    sheet.box(cell, "Metal1", vsense_x - 0.15, drop_y, vsense_x + 0.15, head_low)
+    sheet.via(cell, "Metal1", "Metal2", vsense_x, drop_y)
+    sheet.box(cell, "Metal2", vsense_x - 0.2, plate_y - 0.2, vsense_x + 0.2, drop_y)
+    sheet.box(cell, "Metal2", vsense_x - 0.2, plate_y - 0.3, plate_left - 0.9, plate_y + 0.3)
+    for x, edge in ((plate_left - 0.9, plate_left + 0.1), (plate_right + 0.9, plate_right - 0.1)):
+        plate_stack(sheet, cell, x, plate_y, "Metal5")
+        sheet.box(cell, "Metal5", x, plate_y - 0.5, edge, plate_y + 0.5)
+    sheet.box(cell, "Metal2", plate_right + 0.9, plate_y - 0.3, width, plate_y + 0.3)
+    pins["vsense"] = pad(sheet, cell, width, plate_y, "right")
+
+    # Tie the lower half to the ring and put the gnd pad on it
+    gnd_x = centre[LOWER_CHAIN[-1]]
+    sheet.box(cell, "Metal1", gnd_x - 0.15, ring_bottom + TAP / 2, gnd_x + 0.15, head_low)
+    gnd_y = base + 3.0
+    sheet.via(cell, "Metal1", "Metal2", ring_right - TAP / 2, gnd_y)
+    pins["gnd"] = pad(sheet, cell, width, gnd_y, "right")
+    return cell, pins
+
+
+def draw_miller(sheet):
+    cell = new_cell(sheet, "snel_miller")
+
+    # Place Cc above a strip that holds both plate stacks
+    margin = 0.6
+    plate_bottom = 3.0
+    mim_bottom = plate_bottom + margin
+    draw_cap(sheet, cell, CC_SIDE, margin, mim_bottom)
+    stack_y = 1.05
+    width = CC_SIDE + 2 * margin
+
+    # Bring the top plate (ea) down from TopMetal1
+    ea_x = 6.0
+    plate_stack(sheet, cell, ea_x, stack_y, "TopMetal1")
+    sheet.box(cell, "TopMetal1", ea_x - 1.05, stack_y, ea_x + 1.05, mim_bottom + 0.8)
+    pins = {"ea": pad(sheet, cell, ea_x, 0.0, "bottom")}
+
+    # Bring the bottom plate (vout) down from Metal5
+    vout_x = width - 6.0
+    plate_stack(sheet, cell, vout_x, stack_y, "Metal5")
+    sheet.box(cell, "Metal5", vout_x - 0.5, stack_y, vout_x + 0.5, plate_bottom + 0.1)
+    pins["vout"] = pad(sheet, cell, vout_x, 0.0, "bottom")
+    return cell, pins
+
+
+def write_alone(name, draw):
+    """Draw one group as its own top cell, label its pads and write it."""
+    sheet = parts.Sheet(name)
+    cell, pins = draw(sheet)
+    for net, (layer, box) in pins.items():
+        sheet.label(layer, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
+    # Label the substrate tie too, which lies under the centre of every gnd pad
+    if "gnd" in pins:
+        box = pins["gnd"][1]
+        sheet.label("Metal1", "gnd", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    path = os.path.join("build", "gds", f"{name}.gds")
+    sheet.save(path)
+    size = cell.dbbox()
+    print(f"{name}: {size.width():.2f} x {size.height():.2f} um, pins {', '.join(sorted(pins))}, wrote {path}")
+
+
+if __name__ == "__main__":
+    write_alone("snel_buffer", draw_buffer)
+    write_alone("snel_divider", draw_divider)
+    write_alone("snel_miller", draw_miller)

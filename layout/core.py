@@ -1,0 +1,203 @@
+"""SNEL core layout."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import bias  # noqa: E402
+import buffer  # noqa: E402
+import ota  # noqa: E402
+import parts  # noqa: E402
+
+NAME = "snel_core"
+
+# Group origins (um): divider at the left, OTA beside it with fb level,
+# buffer over the OTA, bias at the right with Cc above it
+DIVIDER = (0.0, 0.0)
+OTA_X = 39.6
+BUFFER = (39.6, 36.0)
+BIAS = (104.0, 0.0)
+MILLER = (104.0, 58.5)
+
+SIGNAL = 0.5
+LANDING = 0.6
+POWER = 2.0
+
+# Routing tracks: Metal3 runs along x, Metal4 along y
+GND_BUS_Y = 1.2
+VIN_RAIL_Y = 65.0
+VBP_TRACK_Y = 67.5
+READY_TRACK_Y = 69.5
+EA_TRACK_Y = 71.5
+EA_MILLER_Y = 57.0
+BIAS_VIN_Y = 54.6
+READY_TRUNK_X = 89.0
+VBP_TRUNK_X = 92.0
+VIN_TRUNK_X = 97.0
+GND_DROP_X = 38.1
+
+
+class Router:
+    """Straight wires and via stacks in the top cell."""
+
+    def __init__(self, sheet):
+        self.sheet = sheet
+        self.cell = sheet.top
+
+    def horizontal(self, layer, x1, x2, y, width=SIGNAL):
+        self.sheet.box(self.cell, layer, min(x1, x2) - width / 2, y - width / 2, max(x1, x2) + width / 2, y + width / 2)
+
+    def vertical(self, layer, x, y1, y2, width=SIGNAL):
+        self.sheet.box(self.cell, layer, x - width / 2, min(y1, y2) - width / 2, x + width / 2, max(y1, y2) + width / 2)
+
+    def riser(self, pin, layer, to_y, width=SIGNAL, landing=None):
+        """Lift a Metal2 pad to layer and run it along y to to_y.
+
+        landing gives the via array (columns, rows) onto a Metal3 track at to_y.
+        """
+        x, y = centre(pin)
+        self.via("Metal2", layer, x, y)
+        self.vertical(layer, x, y, to_y, width)
+        if landing:
+            self.via("Metal3", "Metal4", x, to_y, *landing)
+        return x
+
+    def via(self, bottom, top, x, y, columns=1, rows=1):
+        """Stack vias, with landings on the metals between large enough for their least area."""
+        self.sheet.via(self.cell, bottom, top, x, y, columns, rows)
+        metals = parts.METALS[parts.METALS.index(bottom) + 1:parts.METALS.index(top)]
+        for metal in metals:
+            self.sheet.box(self.cell, metal, x - LANDING / 2, y - LANDING / 2, x + LANDING / 2, y + LANDING / 2)
+
+
+def place(sheet, group, origin):
+    """Place a drawn group at origin and return its pins and outline in core coordinates."""
+    cell, pins = group
+    x, y = origin
+    outline = sheet.place(sheet.top, cell, x, y)
+    moved = {}
+    for net, (layer, (x1, y1, x2, y2)) in pins.items():
+        moved[net] = (layer, (x1 + x, y1 + y, x2 + x, y2 + y))
+    return moved, outline
+
+
+def centre(pin):
+    _, (x1, y1, x2, y2) = pin
+    return (x1 + x2) / 2, (y1 + y2) / 2
+
+
+def draw(sheet):
+    route = Router(sheet)
+
+    # Place the groups, with the OTA's inp pad level with the divider's fb pad
+    divider, _ = place(sheet, buffer.draw_divider(sheet), DIVIDER)
+    group = ota.draw(sheet)
+    ota_y = centre(divider["fb"])[1] - centre(group[1]["inp"])[1]
+    amplifier, _ = place(sheet, group, (OTA_X, ota_y))
+    follower, _ = place(sheet, buffer.draw_buffer(sheet), BUFFER)
+    reference, reference_outline = place(sheet, bias.draw(sheet), BIAS)
+    miller, miller_outline = place(sheet, buffer.draw_miller(sheet), MILLER)
+
+    # Join fb on Metal2 across the gap, the shortest net of the core
+    fb_left, fb_right = divider["fb"][1], amplifier["inp"][1]
+    sheet.box(sheet.top, "Metal2", fb_left[0], max(fb_left[1], fb_right[1]), fb_right[2], min(fb_left[3], fb_right[3]))
+
+    # Take vref and vsense to the core's edge
+    x, y = centre(amplifier["inn"])
+    route.via("Metal2", "Metal3", x, y)
+    route.horizontal("Metal3", 0.0, x, y)
+    vref_pin = ("Metal3", (0.0, y - SIGNAL / 2, 1.0, y + SIGNAL / 2))
+    x, y = centre(divider["vsense"])
+    route.via("Metal2", "Metal4", x, y)
+    route.vertical("Metal4", x, 0.0, y)
+    vsense_pin = ("Metal4", (x - SIGNAL / 2, 0.0, x + SIGNAL / 2, 1.0))
+
+    # Collect gnd on a Metal3 bus along the bottom edge
+    core_right = reference_outline.right
+    route.horizontal("Metal3", 30.0, centre(reference["gnd"])[0], GND_BUS_Y, POWER)
+    x, y = centre(divider["gnd"])
+    sheet.box(sheet.top, "Metal2", x, y - 0.5, GND_DROP_X + 0.5, y + 0.5)
+    route.via("Metal2", "Metal4", GND_DROP_X, y)
+    route.vertical("Metal4", GND_DROP_X, GND_BUS_Y, y, 1.0)
+    route.via("Metal3", "Metal4", GND_DROP_X, GND_BUS_Y, 2, 2)
+    route.riser(amplifier["gnd"], "Metal3", GND_BUS_Y, 1.0)
+    route.riser(follower["gnd"], "Metal4", GND_BUS_Y, 1.0, (2, 2))
+    x, y = centre(reference["gnd"])
+    route.via("Metal2", "Metal3", x, y, 2, 1)
+    gnd_pin = ("Metal3", (30.0 - POWER / 2, GND_BUS_Y - POWER / 2, 31.0, GND_BUS_Y + POWER / 2))
+
+    # Feed vin from a rail above the buffer, with its pin at the top edge
+    top = miller_outline.top
+    route.horizontal("Metal3", centre(follower["vin"])[0], VIN_TRUNK_X, VIN_RAIL_Y, POWER)
+    route.riser(follower["vin"], "Metal3", VIN_RAIL_Y, 1.0)
+    route.riser(amplifier["vin"], "Metal4", VIN_RAIL_Y, 1.0, (2, 2))
+    x, y = centre(reference["vin"])
+    route.via("Metal2", "Metal3", x, y)
+    route.horizontal("Metal3", VIN_TRUNK_X, x, BIAS_VIN_Y, 1.0)
+    route.vertical("Metal3", x, BIAS_VIN_Y, y, 1.0)
+    route.vertical("Metal4", VIN_TRUNK_X, BIAS_VIN_Y, top, POWER)
+    route.via("Metal3", "Metal4", VIN_TRUNK_X, BIAS_VIN_Y, 2, 2)
+    route.via("Metal3", "Metal4", VIN_TRUNK_X, VIN_RAIL_Y, 2, 2)
+    vin_pin = ("Metal4", (VIN_TRUNK_X - POWER / 2, top - 1.0, VIN_TRUNK_X + POWER / 2, top))
+
+    # Bias lines: a Metal4 trunk each, tapped on Metal3 by the OTA, buffer and bias
+    for net, trunk, track in (("vbp", VBP_TRUNK_X, VBP_TRACK_Y), ("ready", READY_TRUNK_X, READY_TRACK_Y)):
+        source_x, source_y = centre(reference[net])
+        route.via("Metal2", "Metal3", source_x, source_y)
+        route.horizontal("Metal3", trunk, source_x, source_y)
+        x, y = centre(amplifier[net])
+        route.via("Metal2", "Metal3", x, y)
+        route.horizontal("Metal3", trunk, x, y)
+        x = route.riser(follower[net], "Metal4", track, landing=(1, 1))
+        route.horizontal("Metal3", x, trunk, track)
+        low = min(source_y, centre(amplifier[net])[1])
+        route.vertical("Metal4", trunk, low, track)
+        for tap in (source_y, centre(amplifier[net])[1], track):
+            route.via("Metal3", "Metal4", trunk, tap)
+
+    # ea: OTA output up to the buffer's input and across to Cc
+    out_x = route.riser(amplifier["out"], "Metal4", EA_TRACK_Y, landing=(1, 1))
+    x = route.riser(follower["in"], "Metal4", EA_TRACK_Y, landing=(1, 1))
+    route.horizontal("Metal3", x, out_x, EA_TRACK_Y)
+    route.via("Metal3", "Metal4", out_x, EA_MILLER_Y)
+    x, y = centre(miller["ea"])
+    route.horizontal("Metal3", out_x, x, EA_MILLER_Y)
+    route.via("Metal2", "Metal3", x, EA_MILLER_Y)
+    route.vertical("Metal2", x, EA_MILLER_Y, y)
+
+    # gate up to the top edge, vout from Cc to the right edge
+    x = route.riser(follower["out"], "Metal4", top)
+    gate_pin = ("Metal4", (x - SIGNAL / 2, top - 1.0, x + SIGNAL / 2, top))
+    x, y = centre(miller["vout"])
+    route.vertical("Metal2", x, EA_MILLER_Y, y)
+    route.via("Metal2", "Metal3", x, EA_MILLER_Y)
+    route.horizontal("Metal3", x, core_right, EA_MILLER_Y)
+    vout_pin = ("Metal3", (core_right - 1.0, EA_MILLER_Y - SIGNAL / 2, core_right, EA_MILLER_Y + SIGNAL / 2))
+
+    ports = {"vin": vin_pin, "vref": vref_pin, "vsense": vsense_pin, "vout": vout_pin, "gate": gate_pin,
+             "gnd": gnd_pin}
+    probes = {"ea": amplifier["out"], "fb": divider["fb"], "vbp": reference["vbp"], "vres": reference["vres"]}
+    return ports, probes
+
+
+def label(sheet, net, pin):
+    """Label a net on its pin, drawing the pin's metal in the top cell."""
+    layer, (x1, y1, x2, y2) = pin
+    sheet.box(sheet.top, layer, x1, y1, x2, y2)
+    sheet.label(layer, net, (x1 + x2) / 2, (y1 + y2) / 2)
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join("build", "gds", f"{NAME}.gds")
+    sheet = parts.Sheet(NAME)
+    ports, probes = draw(sheet)
+    for net, pin in {**ports, **probes}.items():
+        label(sheet, net, pin)
+    sheet.save(path)
+    size = sheet.top.dbbox()
+    print(f"{NAME}: {size.width():.1f} x {size.height():.1f} um, wrote {path}")
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,387 @@
+"""Crossing, corner and mismatch sweeps of the SNEL benches."""
+
+import argparse
+import csv
+import math
+import os
+import re
+import shlex
+import statistics
+import subprocess
+import sys
+import tomllib
+
+# Plan budgets for figures of the block benches, which no row judges
+BUDGETS = {
+    "bias.ibias_ua": (1.0, None, "uA"),
+    "bias.settle_us": (None, 50.0, "us"),
+    "ota.gain_db": (50.0, None, "dB"),
+    "ota.tail_vsd_v": (0.55, None, "V"),
+    "buffer.gate_pole_hz": (20e6, None, "Hz"),
+    "buffer.ea_heavy_v": (0.2, None, "V"),
+}
+
+BENCH_LINE = re.compile(r"^(\w+) (\S+)((?: [\w.]+=[-+\w.]+)*): (.+)$")
+FIGURE = re.compile(r"([\w.]+)=(\S+?)(?:,|$)")
+
+
+class SweepError(Exception):
+    """A sweep that could not run or gave output that cannot be read."""
+
+
+def load_config(path, seen=None):
+    """Read a signoff configuration with its includes, as (corners, rows)."""
+    seen = seen or set()
+    if path in seen:
+        raise SweepError(f"{path} includes itself")
+    seen.add(path)
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SweepError(f"cannot read {path}: {error}") from None
+    corners, rows = [], {}
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        more_corners, more_rows = load_config(name, seen)
+        corners += more_corners
+        rows.update(more_rows)
+    corners += config.get("corner", [])
+    for row in config.get("spec", []):
+        rows[row["name"]] = row
+    return corners, rows
+
+
+def limit_text(low, high):
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f"at least {low:g}" if low is not None else f"at most {high:g}"
+
+
+def worst(records, low, high):
+    """The record furthest toward failing its bound: lowest for a lone min, else highest."""
+    if not records:
+        raise SweepError("no values to judge")
+    if low is not None and high is None:
+        return min(records, key=lambda record: record["value"])
+    return max(records, key=lambda record: record["value"])
+
+
+def judge(value, low, high):
+    if not math.isfinite(value):
+        return "failed"
+    if (low is not None and value < low) or (high is not None and value > high):
+        return "missed"
+    return "met"
+
+
+def run_signoff(config, benches, out, corner=None, at=(), samples=0, jobs=8):
+    """Run signoff sim once and return its command and output lines."""
+    command = ["signoff", "sim", config, *benches, "--samples", str(samples), "--out", out, "-j", str(jobs)]
+    if corner:
+        command += ["--corner", corner]
+    for setting in at:
+        command += ["--at", setting]
+    print("running", shlex.join(command), flush=True)
+    result = subprocess.run(command, capture_output=True, text=True)
+    lines = result.stdout.splitlines()
+    finished = any(line.startswith("Not a sign-off.") for line in lines)
+
+    # A missed row exits 1 too, and is recorded in the table like any other figure
+    if result.returncode not in (0, 1) or not finished:
+        raise SweepError(f"{shlex.join(command)} exited {result.returncode}: {result.stderr.strip()[-2000:]}")
+    return shlex.join(command), lines
+
+
+def unmeasured(lines):
+    """Row lines of a run that say some of its simulations gave no value."""
+    return [line for line in lines if line.startswith("row ") and ", not measured" in line]
+
+
+def write_unmeasured(doc, lines, heading):
+    """List the simulations that gave no value, or say that there were none."""
+    doc.write(heading)
+    if not lines:
+        doc.write("Every simulation gave its figures.\n")
+        return
+    doc.write("These rows lost runs, which count as failures:\n\n")
+    for line in lines:
+        doc.write(f"- {line[4:].split('; see ')[0]}\n")
+
+
+def printed_samples(out, row, samples):
+    """Read a row's figure from the log of every sample run, for a row that lost some runs.
+
+    signoff leaves such a row out of values.csv, but each run's log keeps what the bench printed.
+    A run whose log lacks the figure is missing from the result.
+    """
+    bench, figure = row["figure"].split(".", 1)
+    pattern = re.compile(rf"^{re.escape(figure)}\s*=\s*(\S+)\s*$")
+    folder = os.path.join(out, "spec", bench)
+    records = []
+    for name in sorted(os.listdir(folder)) if os.path.isdir(folder) else []:
+        match = re.search(r"_sample_(\d+)$", name)
+        if not match or int(match.group(1)) > samples:
+            continue
+        try:
+            with open(os.path.join(folder, name, "run.log")) as handle:
+                found = [pattern.match(line) for line in handle]
+        except OSError:
+            continue
+        values = [float(hit.group(1)) for hit in found if hit]
+        if values:
+            where = re.sub(r"_(iload|temp|vdd)_", r" \1=", name[:match.start()])
+            records.append({"row": row["name"], "where": f"{where} sample {match.group(1)}",
+                            "value": values[-1], "netlist": "configured"})
+    return records
+
+
+def bench_figures(lines):
+    """Parse 'BENCH CORNER cond=value: name=number, ...' lines into records."""
+    records = []
+    for line in lines:
+        match = BENCH_LINE.match(line)
+        if not match or match.group(1) == "row":
+            continue
+        bench, corner, conditions, figures = match.groups()
+        for name, text in FIGURE.findall(figures):
+            try:
+                value = float(text)
+            except ValueError:
+                raise SweepError(f"unparsed figure {name}={text} in: {line}") from None
+            records.append({"bench": bench, "corner": corner, "where": conditions.strip(),
+                            "figure": f"{bench}.{name}", "value": value})
+    if not records:
+        raise SweepError("the run printed no bench figures")
+    return records
+
+
+def read_values(out):
+    """Read spec/values.csv of a run: one record per row, condition and sample."""
+    path = os.path.join(out, "spec", "values.csv")
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.DictReader(handle))
+    except OSError as error:
+        raise SweepError(f"cannot read {path}: {error}") from None
+    if not records or set(records[0]) != {"row", "where", "value", "unit", "netlist"}:
+        raise SweepError(f"{path}: not a values table")
+    for record in records:
+        try:
+            record["value"] = float(record["value"])
+        except ValueError:
+            record["value"] = math.nan
+    return records
+
+
+def netlist_label(values):
+    labels = {record["netlist"] for record in values}
+    return "extracted" if labels & {"configured", "layout"} else "schematic"
+
+
+def crossings(args):
+    corners, rows = load_config(args.config)
+    judged = {row["figure"]: row for row in rows.values() if not row.get("stretch")}
+    cases = [corner for corner in corners if corner["name"] in args.cases]
+    if len(cases) != len(args.cases):
+        raise SweepError(f"cases not in {args.config}: {set(args.cases) - {c['name'] for c in cases}}")
+
+    table, commands, lost = [], [], []
+    for case in cases:
+        out = os.path.join(args.out, case["name"])
+        at = [f"vdd={case['vdd']}", f"temp={case['temp']}"]
+        command, lines = run_signoff(args.config, args.benches, out, case["name"], at, 0, args.jobs)
+        commands.append(command)
+        lost += unmeasured(lines)
+        label = netlist_label(read_values(out))
+        for record in bench_figures(lines):
+            row = judged.get(record["figure"])
+            if row:
+                low, high, unit, source = row.get("min"), row.get("max"), row.get("unit", ""), f"row {row['name']}"
+            elif record["figure"] in BUDGETS:
+                low, high, unit = BUDGETS[record["figure"]]
+                source = "plan budget"
+            else:
+                continue
+            netlist = label if record["bench"] in {"loop", "psrr", "step", "startup", "dc", "iq", "noise"} else "schematic"
+            table.append([case["name"], record["where"], record["figure"], f"{record['value']:.4g} {unit}",
+                          f"{limit_text(low, high)} ({source})", netlist, judge(record["value"], low, high)])
+
+    with open(args.doc, "w") as doc:
+        doc.write("Crossings\n=========\n\n")
+        doc.write("Generated by ``python3 -m snel.sweep crossings`` (make crossings); do not edit by hand.\n")
+        doc.write("Each case is one supply, temperature and mix of process and passives that the sign-off corners "
+                  "leave out. Block figures are held to the plan's budgets and regulator figures to their rows.\n\n")
+        doc.write("The cases are defined in sweeps/crossings.toml. These commands made the table:\n\n")
+        for command in commands:
+            doc.write(f"- ``{command}``\n")
+        doc.write("\n")
+        write_rst_table(doc, ["Case", "Condition", "Figure", "Value", "Limit", "Netlist", "Status"], table)
+        misses = [line for line in table if line[-1] != "met"]
+        doc.write(f"\n{len(table) - len(misses)} of {len(table)} figures met.")
+        doc.write(" Every figure met its limit.\n" if not misses else
+                  " Not met: " + "; ".join(f"{m[0]} {m[2]} {m[3]}" for m in misses) + ".\n")
+        write_unmeasured(doc, lost, "\nRuns that gave no value\n-----------------------\n\n")
+    print(f"wrote {args.doc}: {len(table)} figures, {sum(line[-1] != 'met' for line in table)} not met, "
+          f"{len(lost)} rows with lost runs")
+    return len(lost)
+
+
+def write_rst_table(doc, header, table):
+    doc.write(".. list-table::\n   :header-rows: 1\n\n")
+    for line in [header] + table:
+        doc.write("   * - " + "\n     - ".join(cell if cell else " " for cell in line) + "\n")
+
+
+def corners(args):
+    _, rows = load_config(args.config)
+    at = [f"vdd={args.vdd}", f"temp={args.temp}"]
+    command, lines = run_signoff(args.config, args.benches, args.out, args.corners, at, 0, args.jobs)
+    values = read_values(args.out)
+    lost = unmeasured(lines)
+
+    with open(args.doc, "w") as doc:
+        doc.write("# Corners\n\nGenerated by `python3 -m snel.sweep corners` (make corners); do not edit by hand. "
+                  f"It ran every row's bench over process {args.corners.replace(',', ', ')}, "
+                  f"supply {args.vdd.replace(',', ', ')} V and temperature {args.temp.replace(',', ', ')} C, "
+                  "with each row's loads and no mismatch, by this command:\n\n")
+        doc.write(f"```\n{command}\n```\n\n")
+        doc.write("The ss corner uses slow passives and the ff corner fast ones. "
+                  f"Every figure is from the {netlist_label(values)} netlist of snel_core.\n\n")
+        doc.write("| Row | Limit | Worst | Where | Met | Netlist |\n|---|---|---|---|---|---|\n")
+        failures, outside = [], []
+        for name, row in rows.items():
+            mine = [record for record in values if record["row"] == name]
+            if not mine:
+                continue
+            low, high = row.get("min"), row.get("max")
+
+            # Judge a row that names its corners only there, and show the rest as information
+            judged = [r for r in mine if "corners" not in row or r["where"].split()[0] in row["corners"]]
+            beyond = [r for r in mine if r not in judged and judge(r["value"], low, high) != "met"]
+            outside += [(name, record) for record in beyond]
+            least = worst(judged, low, high)
+            statuses = [judge(record["value"], low, high) for record in judged]
+            failures += [(name, record, status) for record, status in zip(judged, statuses) if status != "met"]
+            kind = " (stretch)" if row.get("stretch") else ""
+            labels = ", ".join(sorted({"extracted" if r["netlist"] in ("configured", "layout") else r["netlist"]
+                                       for r in mine}))
+            met = f"{statuses.count('met')} of {len(judged)}"
+            if len(judged) < len(mine):
+                met += f" at {', '.join(row['corners'])}"
+            doc.write(f"| {name}{kind} | {limit_text(low, high)} {row.get('unit', '')} | {least['value']:.4g} | "
+                      f"{least['where']} | {met} | {labels} |\n")
+        doc.write("\n## Not met\n\n")
+        if not failures:
+            doc.write("Every figure met its limit.\n")
+        else:
+            doc.write("| Row | Where | Value | Status |\n|---|---|---|---|\n")
+            for name, record, status in failures:
+                doc.write(f"| {name} | {record['where']} | {record['value']:.4g} | {status} |\n")
+        if outside:
+            doc.write("\nThese figures lie past the limit of a row that the specification states at fewer corners, "
+                      "so they are not judged:\n\n| Row | Where | Value |\n|---|---|---|\n")
+            for name, record in outside:
+                doc.write(f"| {name} | {record['where']} | {record['value']:.4g} |\n")
+        write_unmeasured(doc, lost, "\n## Runs that gave no value\n\n")
+        doc.write("\n## Every figure\n\n| Row | Where | Value |\n|---|---|---|\n")
+        for record in values:
+            doc.write(f"| {record['row']} | {record['where']} | {record['value']:.4g} |\n")
+    print(f"wrote {args.doc}: {len(values)} figures, {len(failures)} not met, {len(lost)} rows with lost runs")
+    return len(lost)
+
+
+def mismatch(args):
+    _, rows = load_config(args.config)
+    groups, commands, lost = {}, [], []
+    for index, (vdd, temp) in enumerate(args.conditions):
+        out = os.path.join(args.out, f"run{index}")
+        command, lines = run_signoff(args.config, args.benches, out, "tt", [f"vdd={vdd}", f"temp={temp}"],
+                                     args.samples, args.jobs)
+        commands.append(command)
+        lost_here = unmeasured(lines)
+        lost += lost_here
+        records = read_values(out)
+        for line in lost_here:
+            name = line[4:].split(",", 1)[0]
+            if rows[name].get("samples"):
+                records += printed_samples(out, rows[name], args.samples)
+        for record in records:
+            if "sample" not in record["where"]:
+                continue
+            condition = record["where"].rsplit(" sample", 1)[0]
+            groups.setdefault((record["row"], condition), []).append(record)
+
+    with open(args.doc, "w") as doc:
+        doc.write("# Mismatch\n\nGenerated by `python3 -m snel.sweep mismatch` (make mc); do not edit by hand. "
+                  f"Each condition ran {args.samples} mismatch samples with signoff's fixed seeds at the tt corner "
+                  "by these commands:\n\n```\n" + "\n".join(commands) + "\n```\n\n")
+        doc.write("| Row | Condition | Samples | Mean | Sigma | Worst | Limit | Met | Netlist |\n"
+                  "|---|---|---|---|---|---|---|---|---|\n")
+        for (name, condition), records in sorted(groups.items()):
+            row = rows[name]
+            low, high = row.get("min"), row.get("max")
+            numbers = [record["value"] for record in records]
+            least = worst(records, low, high)["value"]
+            met = sum(judge(value, low, high) == "met" for value in numbers)
+            counted = f"{len(numbers)} of {args.samples}" if len(numbers) < args.samples else f"{len(numbers)}"
+            doc.write(f"| {name} | {condition} | {counted} | {statistics.fmean(numbers):.4g} | "
+                      f"{statistics.stdev(numbers):.3g} | {least:.4g} | {limit_text(low, high)} {row.get('unit', '')} | "
+                      f"{met} of {len(numbers)} | {netlist_label(records)} |\n")
+        doc.write("\nThe output error is the worst over 0.1 to 5 mA, so its mean and sigma are of a magnitude. "
+                  "vout_shift_mismatch gives the signed error at 2.5 mA, whose sigma is the output's own.\n")
+        write_unmeasured(doc, lost, "\n## Runs that gave no value\n\n")
+    print(f"wrote {args.doc}: {len(groups)} groups, {len(lost)} rows with lost runs")
+    return len(lost)
+
+
+def condition_pair(text):
+    vdd, temp = text.split("@")
+    return float(vdd), float(temp)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    crossing = commands.add_parser("crossings")
+    crossing.add_argument("--config", default="sweeps/crossings.toml")
+    crossing.add_argument("--cases", nargs="+", required=True)
+    crossing.add_argument("--benches", nargs="+", default=["bias", "ota", "buffer", "loop", "psrr", "step", "startup"])
+    crossing.set_defaults(run=crossings)
+
+    corner = commands.add_parser("corners")
+    corner.add_argument("--config", default="sweeps/corners.toml")
+    corner.add_argument("--corners", default="ss,tt,ff")
+    corner.add_argument("--vdd", default="2.2,3.3,3.6")
+    corner.add_argument("--temp", default="-40,27,125")
+    corner.add_argument("--benches", nargs="+", default=["dc", "loop", "step", "psrr", "startup", "iq", "noise"])
+    corner.set_defaults(run=corners)
+
+    sample = commands.add_parser("mismatch")
+    sample.add_argument("--config", default="sweeps/mc.toml")
+    sample.add_argument("--samples", type=int, default=200)
+    sample.add_argument("--conditions", nargs="+", type=condition_pair,
+                        default=[(3.3, 27), (2.2, -40), (2.2, 125), (3.6, -40), (3.6, 125)])
+    sample.add_argument("--benches", nargs="+", default=["dc", "loop", "psrr"])
+    sample.set_defaults(run=mismatch)
+
+    for sub in (crossing, corner, sample):
+        sub.add_argument("--out", required=True)
+        sub.add_argument("--doc", required=True)
+        sub.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+
+    args = parser.parse_args(argv)
+    try:
+        lost = args.run(args)
+    except SweepError as error:
+        print(f"sweep failed: {error}", file=sys.stderr)
+        return 1
+    if lost:
+        print(f"sweep incomplete: {lost} rows lost runs, listed in {args.doc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
