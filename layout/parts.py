@@ -14,7 +14,6 @@ LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
     "Cont": (6, 0),
-    "nSD": (7, 0),
     "Metal1": (8, 0),
     "pSD": (14, 0),
     "Via1": (19, 0),
@@ -29,7 +28,6 @@ LAYERS = {
     "TopMetal1": (126, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
-    "Substrate": (40, 0),
     "EXTBlock": (111, 0),
 }
 LABELS = {
@@ -75,7 +73,6 @@ class Sheet:
         self.layout.technology_name = "sg13g2"
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(top_name)
-        self.library = db.Library.library_by_name("SG13_dev")
 
     def layer(self, name):
         return self.layout.layer(*LAYERS[name])

@@ -59,11 +59,15 @@ def limit_text(low, high):
 
 
 def worst(records, low, high):
-    """The record furthest toward failing its bound: lowest for a lone min, else highest."""
+    """The record furthest toward failing its bound: lowest for a lone min, highest for a lone max,
+    and furthest from the middle of a band."""
     if not records:
         raise SweepError("no values to judge")
     if low is not None and high is None:
         return min(records, key=lambda record: record["value"])
+    if low is not None and high is not None:
+        middle = (low + high) / 2
+        return max(records, key=lambda record: abs(record["value"] - middle))
     return max(records, key=lambda record: record["value"])
 
 

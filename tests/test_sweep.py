@@ -19,6 +19,11 @@ def test_worst_of_a_max_is_the_highest(values):
     assert sweep.worst(records(*values), None, 2.0)["value"] == 0.6
 
 
+@pytest.mark.parametrize("values", [(7.9, -9.2, 0.3), (-9.2, 0.3, 7.9)])
+def test_worst_of_a_band_is_furthest_from_its_middle(values):
+    assert sweep.worst(records(*values), -24, 24)["value"] == -9.2
+
+
 def test_worst_of_nothing_fails():
     with pytest.raises(sweep.SweepError):
         sweep.worst([], None, 1.0)
