@@ -19,13 +19,18 @@ Once snel.toml simulated the extracted core, every start-up run stopped with "no
 Operating point of the extracted core
 -------------------------------------
 
-In 200-sample mismatch runs on the extracted core (make mc) at tt, -40 C and 2.2 V, about 1 % of the dc, loop and PSRR runs find no operating point. Newton iteration, gmin stepping and source stepping fail, and ngspice's transient fallback then stops with a step too small and a matrix full of nan. In most lost loop runs the loaded analysis has converged and printed its phase margin, and the second analysis, with the load sink off, is the one that fails. The schematic converged in every sample, by gmin stepping, and the same 20 samples that CI runs at the supply and temperature extremes converge on the extracted core too.
+At tt, -40 C and 2.2 V every run on the extracted core, the nominal one too, fails Newton iteration, gmin stepping and source stepping, and reaches its operating point only through ngspice's transient fallback. The schematic at the same condition converges by dynamic gmin stepping. In the last make mc run, 3 of 200 loop runs and 3 of 200 PSRR runs at this condition found no operating point at all, because the transient fallback, which starts from the state that the failed source stepping left, stopped with a step too small and a matrix full of nan. In two of the three lost loop runs the loaded analysis had converged and printed its phase margin, and the second analysis, with the load sink off, is the one that failed. The 200 dc runs all converged.
 
-Each of these solver settings mended the failing decks that were kept and then lost other samples in the next 200-sample run, so none was kept:
+Each of these attempts mended the failing decks that were kept and then lost other samples of the next 200-sample run, so none was kept:
 
 - ``rshunt=1e12`` (1 TOhm from every node to ground), and ``gmin=1e-10``. Both also moved the output error, because the divider is sensitive to any added leakage (``gmin=1e-10`` moved it from 0.144 to 0.137 % at ss_cold, 2.2 V, -40 C).
 - ``abstol=1e-14`` and ``pivrel=1e-5``, which change no model.
 - Junction areas of the start-up stack segments set to the schematic's, in a trial deck.
 - A transient operating point with the supplies ramped over 10 us (``optran 1 1 1 100n 20u 10u``). It mended the lost runs but left other runs of the same set in a state with vout at 0 V, so it is unsafe.
+- ``optran 1 0 0 100n 10u 0`` (Newton, then the transient without stepping): every one of the 200 loop runs at 0.1 mA failed.
+- ``optran 0 0 0 100n 10u 0`` (the transient alone, from zero): 2 of the same 200 runs failed.
+- A ``.nodeset`` from the converged solution lets Newton converge directly, and the set can be cut to vin, vout, vbp and the sink's gate. A guess that is 50 mV off on vbp or 150 mV off on the sink's gate no longer converges, so no nodeset holds over corners, loads and samples.
+
+The floating nets of the extraction, which are the rppd bodies (net_*_26 in the divider, four more in the bias, each with about 16 fF to the substrate and a 1e15 Ohm tie), are not the cause: with a 1 GOhm tie in place of 1e15 Ohm the nominal deck failed in the same way. They also show that the body capacitance is not counted twice, because the kit's rppd subcircuit (postsim=0, as extracted) holds it from the resistor's ends to its bulk, and the extraction hangs its own copy on a net that touches neither terminal.
 
 Both configurations keep the first cut's solver options. make mc lists every lost run in doc/mismatch.md, takes the figure of a lost run from its log where the bench printed it before the failure, and counts the samples that each statistic covers. The lost runs stand in signoff/pending as an open item. Note that the extracted core also reaches its operating point through ngspice's transient fallback in some runs at 2.2 V of make crossings and make corners, and signoff notes that for each bench. The figures of those runs (output error, loop gain, bias current) show the regulator running, and their neighbours at other loads and corners agree with them.

@@ -44,7 +44,7 @@ Every figure below is from `signoff run signoff/snel.toml`, the run that CI make
 | model_pm | at most 5 deg | | | not built, listed |
 | noise, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 35.9 uVrms | 43.8 uVrms, fs_hot, 0.1 mA | met |
 
-The loop bench also prints the phase margin with the load sink off (pm_noload_deg), which no row judges: 22.7 deg at tt and 14.3 deg at ff_hot, so keep at least 0.1 mA of load. The quiescent current is specified at tt alone, and it reaches 200.5 uA at ff, 3.6 V and 125 C (make corners). startup_bias reads the branch current as the voltage on the reference rppd over its drawn 10736 Ohm, so it reads about 9 % high at ss_cold and 8 % low at ff_hot, where the resistor moves with its corner. At 2.2 V, and mostly at -40 C, ngspice finds the operating point of some runs of the extracted core only through its transient fallback, which signoff notes. The output error, loop gain and bias current of those runs show the regulator in its running state. In the 200-sample mismatch runs at -40 C and 2.2 V about 1 % of the runs find no operating point at all. They are listed in doc/mismatch.md and in signoff/pending, and doc/bench-failures.rst tells what was tried.
+The loop bench also prints the phase margin with the load sink off (pm_noload_deg), which no row judges: 22.7 deg at tt and 14.3 deg at ff_hot, so keep at least 0.1 mA of load. The quiescent current is specified at tt alone, and it reaches 200.5 uA at ff, 3.6 V and 125 C (make corners). startup_bias reads the branch current as the voltage on the reference rppd over its drawn 10736 Ohm, so it reads about 9 % high at ss_cold and 8 % low at ff_hot, where the resistor moves with its corner. At 2.2 V, and mostly at -40 C, ngspice finds the operating point of some runs of the extracted core only through its transient fallback, which signoff notes. The output error, loop gain and bias current of those runs show the regulator in its running state. In the 200-sample mismatch runs at -40 C and 2.2 V, 3 of 200 loop runs and 3 of 200 PSRR runs find no operating point at all. They are listed in doc/mismatch.md and in signoff/pending, and doc/bench-failures.rst tells what was tried.
 
 Sweeps outside CI, each recorded with the command that made it and on the extracted core where the regulator is simulated:
 
@@ -52,7 +52,7 @@ Sweeps outside CI, each recorded with the command that made it and on the extrac
 |---|---|---|
 | [doc/crossings.rst](doc/crossings.rst) | `make crossings` | ss at 125 C with 2.2 and 3.6 V, ff at -40 C with 2.2 and 3.6 V, ff at 125 C with 2.2 V, and passives against transistors, on the bias, OTA and buffer benches and the loop, PSRR, step and start-up of the regulator |
 | [doc/corners.md](doc/corners.md) | `make corners` | every row over ss, tt and ff, 2.2, 3.3 and 3.6 V, -40, 27 and 125 C |
-| [doc/mismatch.md](doc/mismatch.md) | `make mc` | 200 samples of output error, phase margin at 0.1 mA and PSRR at 10 kHz, at tt with 3.3 V and 27 C and at the supply and temperature extremes. The present record was made with `pivrel=1e-5` in the solver options, which the configurations no longer carry, and lacks the -40 C, 2.2 V groups that lost runs (signoff/pending) |
+| [doc/mismatch.md](doc/mismatch.md) | `make mc` | 200 samples of output error, phase margin at 0.1 mA and PSRR at 10 kHz, at tt with 3.3 V and 27 C and at the supply and temperature extremes. Every sample that gave a value met its limit (worst output error 0.919 %, phase margin 61.9 deg, PSRR 46.3 dB). At -40 C and 2.2 V, 3 loop runs and 3 PSRR runs found no operating point and are listed as failures |
 
 ![Loop gain at tt](doc/plots/loop_gain_tt.png)
 

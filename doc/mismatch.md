@@ -12,22 +12,26 @@ signoff sim sweeps/mc.toml dc loop psrr --samples 200 --out build/mc/run4 -j 8 -
 
 | Row | Condition | Samples | Mean | Sigma | Worst | Limit | Met | Netlist |
 |---|---|---|---|---|---|---|---|---|
+| phase_margin_mismatch | tt iload=0.0001 temp=-40.0 vdd=2.2 | 199 of 200 | 68.22 | 0.339 | 67.36 | at least 45 deg | 199 of 199 | extracted |
 | phase_margin_mismatch | tt iload=0.0001 temp=-40.0 vdd=3.6 | 200 | 67.31 | 0.341 | 66.44 | at least 45 deg | 200 of 200 | extracted |
 | phase_margin_mismatch | tt iload=0.0001 temp=125.0 vdd=2.2 | 200 | 63.25 | 0.257 | 62.61 | at least 45 deg | 200 of 200 | extracted |
 | phase_margin_mismatch | tt iload=0.0001 temp=125.0 vdd=3.6 | 200 | 62.56 | 0.252 | 61.92 | at least 45 deg | 200 of 200 | extracted |
 | phase_margin_mismatch | tt iload=0.0001 temp=27.0 vdd=3.3 | 200 | 65.96 | 0.3 | 65.2 | at least 45 deg | 200 of 200 | extracted |
+| psrr_10k_mismatch | tt iload=0.005 temp=-40.0 vdd=2.2 | 197 of 200 | 47.06 | 0.146 | 46.67 | at least 40 dB | 197 of 197 | extracted |
 | psrr_10k_mismatch | tt iload=0.005 temp=-40.0 vdd=3.6 | 200 | 48.25 | 0.174 | 47.75 | at least 40 dB | 200 of 200 | extracted |
 | psrr_10k_mismatch | tt iload=0.005 temp=125.0 vdd=2.2 | 200 | 46.54 | 0.105 | 46.25 | at least 40 dB | 200 of 200 | extracted |
 | psrr_10k_mismatch | tt iload=0.005 temp=125.0 vdd=3.6 | 200 | 46.91 | 0.109 | 46.6 | at least 40 dB | 200 of 200 | extracted |
 | psrr_10k_mismatch | tt iload=0.005 temp=27.0 vdd=3.3 | 200 | 47.65 | 0.144 | 47.25 | at least 40 dB | 200 of 200 | extracted |
+| vout_mismatch | tt temp=-40.0 vdd=2.2 | 200 | 0.2254 | 0.144 | 0.9194 | at most 2 % | 200 of 200 | extracted |
 | vout_mismatch | tt temp=-40.0 vdd=3.6 | 200 | 0.2034 | 0.138 | 0.86 | at most 2 % | 200 of 200 | extracted |
 | vout_mismatch | tt temp=125.0 vdd=2.2 | 200 | 0.2368 | 0.148 | 0.8957 | at most 2 % | 200 of 200 | extracted |
 | vout_mismatch | tt temp=125.0 vdd=3.6 | 200 | 0.226 | 0.15 | 0.871 | at most 2 % | 200 of 200 | extracted |
 | vout_mismatch | tt temp=27.0 vdd=3.3 | 200 | 0.2117 | 0.143 | 0.8705 | at most 2 % | 200 of 200 | extracted |
-| vout_shift_mismatch | tt temp=-40.0 vdd=3.6 | 200 | -0.3601 | 2.77 | 7.903 | -24 to 24 mV | 200 of 200 | extracted |
-| vout_shift_mismatch | tt temp=125.0 vdd=2.2 | 200 | 0.03927 | 2.91 | 9.158 | -24 to 24 mV | 200 of 200 | extracted |
-| vout_shift_mismatch | tt temp=125.0 vdd=3.6 | 200 | 0.183 | 2.9 | 9.28 | -24 to 24 mV | 200 of 200 | extracted |
-| vout_shift_mismatch | tt temp=27.0 vdd=3.3 | 200 | -0.08805 | 2.85 | 8.626 | -24 to 24 mV | 200 of 200 | extracted |
+| vout_shift_mismatch | tt temp=-40.0 vdd=2.2 | 200 | -0.8774 | 2.78 | -10.77 | -24 to 24 mV | 200 of 200 | extracted |
+| vout_shift_mismatch | tt temp=-40.0 vdd=3.6 | 200 | -0.3601 | 2.77 | -10.2 | -24 to 24 mV | 200 of 200 | extracted |
+| vout_shift_mismatch | tt temp=125.0 vdd=2.2 | 200 | 0.03927 | 2.91 | -10.43 | -24 to 24 mV | 200 of 200 | extracted |
+| vout_shift_mismatch | tt temp=125.0 vdd=3.6 | 200 | 0.183 | 2.9 | -10.24 | -24 to 24 mV | 200 of 200 | extracted |
+| vout_shift_mismatch | tt temp=27.0 vdd=3.3 | 200 | -0.08805 | 2.85 | -10.29 | -24 to 24 mV | 200 of 200 | extracted |
 
 The output error is the worst over 0.1 to 5 mA, so its mean and sigma are of a magnitude. vout_shift_mismatch gives the signed error at 2.5 mA, whose sigma is the output's own.
 
@@ -35,7 +39,5 @@ The output error is the worst over 0.1 to 5 mA, so its mean and sigma are of a m
 
 These rows lost runs, which count as failures:
 
-- vout_mismatch, not measured: 1 of 200 runs gave no value: at tt temp=-40.0 vdd=2.2 sample 139, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 4 more
-- vout_shift_mismatch, not measured: 1 of 200 runs gave no value: at tt temp=-40.0 vdd=2.2 sample 139, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 4 more
-- phase_margin_mismatch, not measured: 3 of 200 runs gave no value: at tt iload=0.0001 temp=-40.0 vdd=2.2 sample 57, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
-- psrr_10k_mismatch, not measured: 4 of 200 runs gave no value: at tt iload=0.005 temp=-40.0 vdd=2.2 sample 74, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
+- phase_margin_mismatch, not measured: 3 of 200 runs gave no value: at tt iload=0.0001 temp=-40.0 vdd=2.2 sample 95, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
+- psrr_10k_mismatch, not measured: 3 of 200 runs gave no value: at tt iload=0.005 temp=-40.0 vdd=2.2 sample 61, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
