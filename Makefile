@@ -52,7 +52,15 @@ corners: $(GDS)
 mc: $(GDS)
 	$(PYTHON) -m snel.sweep mismatch --out build/mc --doc doc/mismatch.md
 
-model datasheet:
+# fit the loop model at every corner and load, against the transistors
+MODEL_RUN := signoff sim $(CONFIG) model --out build/model
+
+model: $(GDS)
+	$(MODEL_RUN)
+	$(PYTHON) -m snel.report build/model/spec/model --doc doc/model.md --csv doc/model.csv \
+		--plot doc/plots/model_bode.png --command "$(MODEL_RUN)"
+
+datasheet:
 	@echo "make $@ is not built yet; see signoff/pending" >&2
 	@exit 1
 
