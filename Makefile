@@ -3,6 +3,7 @@
 CONFIG := signoff/snel.toml
 GDS := build/gds/snel_core.gds
 SIM := signoff sim $(CONFIG)
+PLOTS := build/plots
 PYTHON ?= python3
 
 .PHONY: typ plots test unit signoff gds crossings corners mc model layout datasheet clean
@@ -21,10 +22,14 @@ layout: $(GDS)
 typ: $(GDS)
 	$(SIM) dc loop psrr step startup --corner tt --samples 0 --at vdd=3.3 --at temp=27
 
-# redraw the README plots from fresh tt runs and the drawn core
+# rerun the benches that the plots need, one output folder each, and redraw the plots and the core
 plots: $(GDS)
-	$(SIM) loop step --corner tt --samples 0 --out build/plots
-	$(PYTHON) -m snel.plots build/plots/spec doc/plots
+	$(SIM) loop --corner tt,ff_hot --samples 0 --out $(PLOTS)/loop
+	$(SIM) psrr --corner tt,ss_cold --samples 0 --out $(PLOTS)/psrr
+	$(SIM) step --corner tt --samples 0 --out $(PLOTS)/step
+	$(SIM) startup --corner tt --samples 0 --at vdd=2.2,3.6 --at iload=1e-4,5e-3 --at temp=27 --out $(PLOTS)/startup
+	$(SIM) dc --corner tt --samples 0 --at vdd=3.3 --at temp=-40,27,125 --out $(PLOTS)/dc
+	$(PYTHON) -m snel.plots $(PLOTS) doc/plots
 	$(PYTHON) layout/picture.py $(GDS) doc/plots/core_layout.png
 
 # run everything that CI runs
@@ -60,9 +65,9 @@ model: $(GDS)
 	$(PYTHON) -m snel.report build/model/spec/model --doc doc/model.md --csv doc/model.csv \
 		--plot doc/plots/model_bode.png --command "$(MODEL_RUN)"
 
+# write doc/datasheet.md from the last runs of make signoff and make model
 datasheet:
-	@echo "make $@ is not built yet; see signoff/pending" >&2
-	@exit 1
+	$(PYTHON) -m snel.datasheet --out doc/datasheet.md
 
 clean:
 	rm -rf build

@@ -17,5 +17,11 @@ echo "vout_err_pct = $&worst"
 echo "ea_min_v = $&ea_low"
 echo "ea_max_v = $&ea_high"
 echo "vout_mid_mv = $&shift"
+
+* write the signed error over load for the plots
+let shift_pct = 100*(v(vout)-1.2)/1.2
+set wr_singlescale
+set wr_vecnames
+wrdata dc.txt shift_pct
 .endc
 .end

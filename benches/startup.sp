@@ -21,5 +21,6 @@ meas tran ibias_ua find branch_ua at=100u
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt v(vout)
+wrdata startup_vin.txt v(vin)
 .endc
 .end

@@ -31,3 +31,28 @@ def test_missing_values_table_fails(tmp_path):
 def test_empty_values_table_fails(tmp_path):
     with pytest.raises(MeasureError, match="no figures"):
         plots.netlist_kind(values(tmp_path))
+
+
+def test_run_folders_read_their_conditions(tmp_path):
+    for name in ("tt_iload_0.0001", "tt_iload_0.005", "tt_temp_-40_vdd_3.3", "ss_cold_iload_0.005", "tt2"):
+        (tmp_path / "loop" / name).mkdir(parents=True)
+    found = plots.run_folders(str(tmp_path), "loop", "tt")
+    assert [conditions for conditions, _ in found] == [{"iload": 1e-4}, {"iload": 5e-3}, {"temp": -40, "vdd": 3.3}]
+    assert [conditions for conditions, _ in plots.run_folders(str(tmp_path), "loop", "ss_cold")] == [{"iload": 5e-3}]
+
+
+def test_missing_runs_fail(tmp_path):
+    (tmp_path / "loop" / "tt_iload_0.0001").mkdir(parents=True)
+    with pytest.raises(MeasureError, match="no loop runs at ff_hot"):
+        plots.run_folders(str(tmp_path), "loop", "ff_hot")
+    with pytest.raises(MeasureError, match="no psrr runs"):
+        plots.bench_runs(str(tmp_path), "psrr")
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "psrr.txt").write_text("frequency rejection\n100 60.1\n1000 fast\n")
+    with pytest.raises(MeasureError, match="cannot read"):
+        plots.read_table(str(tmp_path / "psrr.txt"), 2)
+    (tmp_path / "psrr.txt").write_text("frequency rejection\n100 60.1\n1000 nan\n")
+    with pytest.raises(MeasureError, match="finite"):
+        plots.read_table(str(tmp_path / "psrr.txt"), 2)

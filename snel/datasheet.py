@@ -1,0 +1,586 @@
+"""SNEL datasheet."""
+
+import argparse
+import csv
+import glob
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+
+from snel.sweep import SweepError, limit_text, load_config, worst
+
+PORTS = {
+    "vin": ("supply", "input supply, which also feeds the pass device"),
+    "vref": ("input", "reference voltage, through its source resistance"),
+    "vout": ("output", "regulated output, with the output capacitor inside the macro"),
+    "vsense": ("input", "top of the feedback divider, which you tie to vout at the load"),
+    "gnd": ("supply", "ground and substrate"),
+}
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+MODEL_HEADER = ["corner", "iload_a", "figure", "value", "unit", "netlist"]
+
+# signoff calls a netlist that the configuration names "configured", and the regulator's
+# configuration names the extraction of the drawn core
+NETLISTS = {"configured": "extracted", "layout": "extracted", "schematic": "schematic"}
+MODEL_NETLISTS = {"model", "extracted", "schematic"}
+MODEL_BENCHES = {"model"}
+
+PASSIVES = {None: "typical", "wcs": "slow (wcs)", "bcs": "fast (bcs)"}
+
+MODEL_GROUPS = [
+    ("Loop", ["pm_deg", "pm_transistor_deg", "pm_error_deg", "ugf_hz", "gain_db"]),
+    ("Poles and zero", ["p1_hz", "p2_hz", "p3_hz", "z_hz"]),
+    ("Rejection, error and noise", ["psrr_10k_db", "psrr_1m_db", "vout_err_pct", "noise_uvrms"]),
+]
+
+MODEL_NAMES = {
+    "pm_deg": "phase margin",
+    "pm_transistor_deg": "phase margin",
+    "pm_error_deg": "phase margin difference",
+    "ugf_hz": "unity-gain frequency",
+    "gain_db": "dc loop gain",
+    "p1_hz": "dominant pole",
+    "p2_hz": "output pole",
+    "p3_hz": "gate pole",
+    "z_hz": "right-half-plane zero",
+    "psrr_10k_db": "PSRR at 10 kHz",
+    "psrr_1m_db": "PSRR at 1 MHz",
+    "vout_err_pct": "static error",
+    "noise_uvrms": "output noise",
+}
+
+# Double the pass device's active area for its n-well, guard ring and gate and drain buses,
+# which are not drawn yet
+PASS_OVERHEAD = 2.0
+
+KIT_RULES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech",
+                         "drc", "rule_decks", "sg13g2_tech_default.json")
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class DatasheetError(Exception):
+    """An input that is missing or cannot be read."""
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", text.strip().lower())
+    if not match:
+        raise DatasheetError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def read_text(path, what):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {what} {path}: {error}") from None
+
+
+def read_json(path, what):
+    try:
+        return json.loads(read_text(path, what))
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {what} is not JSON: {error}") from None
+
+
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"cannot read {path}: {error}") from None
+
+
+def read_csv(path, header, what):
+    """Read a table whose header must be exactly the one given, as (line number, record) pairs."""
+    text = read_text(path, what)
+    lines = list(csv.reader(text.splitlines()))
+    if not lines or lines[0] != header:
+        raise DatasheetError(f"{path}: {what} must begin with the header {','.join(header)}")
+    records = []
+    for number, cells in enumerate(lines[1:], 2):
+        if not cells:
+            continue
+        if len(cells) != len(header):
+            raise DatasheetError(f"{path} line {number}: expected {len(header)} fields, found {len(cells)}")
+        records.append((number, dict(zip(header, cells))))
+    if not records:
+        raise DatasheetError(f"{path}: {what} holds no figures")
+    return records
+
+
+def finite(place, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{place}: value '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{place}: value '{text}' is not finite")
+    return value
+
+
+def read_values(path):
+    """Read a values table of signoff, with every value a finite number and a known netlist."""
+    records = []
+    for number, record in read_csv(path, VALUES_HEADER, "the values table"):
+        record["value"] = finite(f"{path} line {number}", record["value"])
+        if record["netlist"] not in NETLISTS:
+            raise DatasheetError(f"{path} line {number}: unknown netlist '{record['netlist']}'")
+        records.append(record)
+    return records
+
+
+def read_model(path):
+    """Read the model's figures, which make model writes."""
+    if not os.path.exists(path):
+        raise DatasheetError(f"{path} is missing: run make model first, which writes the model's figures")
+    records = []
+    for number, record in read_csv(path, MODEL_HEADER, "the model's figures"):
+        record["iload_a"] = finite(f"{path} line {number}", record["iload_a"])
+        record["value"] = finite(f"{path} line {number}", record["value"])
+        if record["netlist"] not in MODEL_NETLISTS:
+            raise DatasheetError(f"{path} line {number}: netlist '{record['netlist']}' is none of "
+                                 f"{', '.join(sorted(MODEL_NETLISTS))}")
+        if not re.fullmatch(r"\w+", record["corner"]) or not re.fullmatch(r"\w+", record["figure"]):
+            raise DatasheetError(f"{path} line {number}: corner and figure must be plain names")
+        records.append(record)
+    return records
+
+
+def read_pending(path):
+    """Read signoff/pending as (key, reason) pairs."""
+    entries = []
+    for line in read_text(path, "the list of open items").splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        entries.append((key, reason.strip()))
+    return entries
+
+
+def pending_reason(entries, name, row):
+    """The reasons that signoff/pending gives for a row, under its signoff key or the row's own name."""
+    reasons = []
+    for key, reason in entries:
+        parts = key.split(":")
+        if key == row:
+            reasons.append(reason)
+        elif len(parts) == 3 and parts[1] == "spec" and glob_match(parts[0], name) and (
+                glob_match(parts[2], row) or parts[2].startswith(f"{row}/")):
+            reasons.append(reason)
+    return "; ".join(reasons)
+
+
+def glob_match(pattern, text):
+    return re.fullmatch(re.escape(pattern).replace(r"\*", ".*"), text) is not None
+
+
+def netlist_label(record, figure):
+    if figure.split(".", 1)[0] in MODEL_BENCHES:
+        return "model"
+    return NETLISTS[record["netlist"]]
+
+
+def row_summary(name, row, records, reason):
+    """Judge one row over its records: the worst value, its place, its netlists and its status."""
+    low, high = row.get("min"), row.get("max")
+    summary = {"name": name, "about": row.get("about", row["figure"]), "stretch": bool(row.get("stretch")),
+               "limit": f"{limit_text(low, high)} {row.get('unit', '')}", "reason": reason}
+    if not records:
+        if not reason:
+            raise DatasheetError(f"row {name} has no value in the values table and no entry in signoff/pending")
+        return summary | {"worst": None, "where": "", "netlist": "", "status": "pending"}
+    least = worst(records, low, high)
+    missed = any((low is not None and r["value"] < low) or (high is not None and r["value"] > high) for r in records)
+    status = ("missed" if missed else "met") + ", stretch" * summary["stretch"]
+    labels = sorted({netlist_label(record, row["figure"]) for record in records})
+    return summary | {"worst": least["value"], "unit": row.get("unit", ""), "where": least["where"],
+                      "netlist": " and ".join(labels), "status": status}
+
+
+def parse_where(where):
+    """Split a place of the values table (tt iload=0.0001 temp=-40.0 vdd=2.2 sample 3) into its corner,
+    its conditions and its sample."""
+    words = where.split()
+    if not words:
+        raise DatasheetError("a value has no corner in its where column")
+    conditions, sample = {}, None
+    rest = words[1:]
+    if len(rest) >= 2 and rest[-2] == "sample":
+        sample, rest = rest[-1], rest[:-2]
+    for word in rest:
+        key, equals, text = word.partition("=")
+        if not equals:
+            raise DatasheetError(f"cannot read the condition '{word}' in '{where}'")
+        conditions[key] = spice_number(text)
+    return words[0], conditions, sample
+
+
+def describe_where(where):
+    corner, conditions, sample = parse_where(where)
+    units = {"vdd": (1, "V"), "temp": (1, "C"), "iload": (1e3, "mA")}
+    parts = [corner]
+    for key, value in sorted(conditions.items(), key=lambda item: (list(units).index(item[0])
+                                                                   if item[0] in units else len(units), item[0])):
+        scale, unit = units.get(key, (1, ""))
+        parts.append(f"{value * scale:g} {unit}" if unit else f"{key} {value:g}")
+    if sample:
+        parts.append(f"sample {sample}")
+    return ", ".join(parts)
+
+
+def format_value(value, unit=""):
+    if unit == "Hz":
+        for scale, prefix in ((1e9, "G"), (1e6, "M"), (1e3, "k")):
+            if abs(value) >= scale:
+                return f"{value / scale:.3g} {prefix}Hz"
+        return f"{value:.3g} Hz"
+    return f"{value:.4g} {unit}".strip()
+
+
+def operating_conditions(corners, rows):
+    """Ranges of supply, temperature and load that the rows reach, from the corners and each row's at."""
+    supplies = [corner["vdd"] for corner in corners]
+    temperatures = [corner["temp"] for corner in corners]
+    loads = []
+    for row in rows.values():
+        at = row.get("at", {})
+        for key, found in (("vdd", supplies), ("temp", temperatures), ("iload", loads)):
+            value = at.get(key, [])
+            found += value if isinstance(value, list) else [value]
+    if not supplies or not temperatures or not loads:
+        raise DatasheetError("the configuration gives no supply, temperature or load")
+    return (min(supplies), max(supplies)), (min(temperatures), max(temperatures)), (min(loads), max(loads))
+
+
+def reference_source(path):
+    """The bench reference and its source resistance from the fixture deck."""
+    text = read_text(path, "the bench fixture")
+    voltage = re.search(r"^vreference\s+(\S+)\s+0\s+(\S+)", text, re.M | re.I)
+    if not voltage:
+        raise DatasheetError(f"{path}: no reference source vreference")
+    resistor = re.search(rf"^rreference\s+{re.escape(voltage.group(1))}\s+vref\s+(\S+)", text, re.M | re.I)
+    if not resistor:
+        raise DatasheetError(f"{path}: no source resistor rreference from {voltage.group(1)} to vref")
+    return spice_number(voltage.group(2)), spice_number(resistor.group(1))
+
+
+def subcircuit_ports(path, name):
+    match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", read_text(path, "the top cell"), re.M | re.I)
+    if not match:
+        raise DatasheetError(f"{path}: no .subckt {name}")
+    ports = match.group(1).split()
+    if set(ports) != set(PORTS):
+        raise DatasheetError(f"{path}: ports {' '.join(ports)} differ from the datasheet's {' '.join(PORTS)}")
+    return ports
+
+
+def instance_parameters(line):
+    return {key.lower(): spice_number(value) for key, value in re.findall(r"(\w+)=(\S+)", line.split(";")[0])}
+
+
+def pass_area(path):
+    """Active area of the pass device (W L + AS + AD, in um2) and its finger count."""
+    active, fingers = 0.0, 0
+    for line in read_text(path, "the pass device").splitlines():
+        if re.match(r"^x\S*\s.*\bsg13_hv_pmos\b", line, re.I):
+            values = instance_parameters(line)
+            try:
+                active += (values["w"] * values["l"] + values["as"] + values["ad"]) * 1e12
+            except KeyError as error:
+                raise DatasheetError(f"{path}: the pass device lacks {error}") from None
+            fingers += int(values.get("ng", 1))
+    if not active:
+        raise DatasheetError(f"{path}: no sg13_hv_pmos in the pass device")
+    return active, fingers
+
+
+def output_plates(path):
+    """The cap_cmim plates of the top cell as (count, width in um, length in um)."""
+    plates = []
+    for line in read_text(path, "the top cell").splitlines():
+        if re.match(r"^x\S*\s.*\bcap_cmim\b", line, re.I):
+            values = instance_parameters(line)
+            plates.append((values["w"] * 1e6, values["l"] * 1e6))
+    if not plates:
+        raise DatasheetError(f"{path}: no cap_cmim plate in the top cell")
+    return plates
+
+
+def metal5_enclosure(path):
+    rules = read_json(path, "the kit's rule values").get("drc_rules", {})
+    if "Mim_c" not in rules:
+        raise DatasheetError(f"{path}: no Metal5 enclosure of MIM (Mim_c)")
+    return float(rules["Mim_c"])
+
+
+def report_of(folder, what):
+    path = os.path.join(folder, "report.json")
+    if not os.path.exists(path):
+        raise DatasheetError(f"{path} is missing: run `{what}` first (make signoff)")
+    report = read_json(path, f"the report of {what}")
+    if "verdict" not in report or "figures" not in report:
+        raise DatasheetError(f"{folder}/report.json: the report of {what} has no verdict or figures")
+    return report
+
+
+def drawn_cells(config):
+    cells = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if not cells:
+        raise DatasheetError("the regulator's configuration draws no cell")
+    return cells
+
+
+def check_same_layout(report, core_report):
+    """Fail when the two runs read different drawings of the core."""
+    for path, digest in report.get("inputs", {}).items():
+        other = core_report.get("inputs", {}).get(path)
+        if path.endswith(".gds") and other and other != digest:
+            raise DatasheetError(f"the regulator and core runs read different versions of {path}: rerun both")
+
+
+def noload_margins(folder, values, rows):
+    """Phase margin with the load sink off, per loop run, as (where, value) pairs.
+
+    A row that judges pm_noload_deg puts it in the values table. Otherwise the loop bench only
+    prints it, and it is read from each run's log.
+    """
+    judged = [name for name, row in rows.items() if row["figure"] == "loop.pm_noload_deg"]
+    if judged:
+        return [(record["where"], record["value"]) for record in values if record["row"] in judged]
+    logs = sorted(glob.glob(os.path.join(folder, "spec", "loop", "*", "run.log")))
+    if not logs:
+        raise DatasheetError(f"no loop runs under {folder}/spec/loop, so no phase margin without load")
+    found = []
+    for log in logs:
+        hits = re.findall(r"^pm_noload_deg\s*=\s*(\S+)\s*$", read_text(log, "the loop log"), re.M)
+        if not hits:
+            raise DatasheetError(f"{log}: the loop bench printed no pm_noload_deg")
+        name = os.path.basename(os.path.dirname(log))
+        where = re.sub(r"_(iload|temp|vdd)_", r" \1=", name).replace("_sample_", " sample ")
+        found.append((where, finite(log, hits[-1])))
+    return found
+
+
+def table(lines, header):
+    text = "| " + " | ".join(header) + " |\n" + "|---" * len(header) + "|\n"
+    return text + "".join("| " + " | ".join(str(cell).replace("|", r"\|") for cell in line) + " |\n"
+                          for line in lines)
+
+
+def model_tables(records, order):
+    figures = {}
+    for record in records:
+        figures.setdefault(record["figure"], {})[(record["corner"], record["iload_a"])] = record
+    points = sorted({(r["corner"], r["iload_a"]) for r in records}, key=lambda point: (order(point[0]), point[1]))
+    grouped = [name for _, names in MODEL_GROUPS for name in names]
+    groups = MODEL_GROUPS + [("Other figures", [name for name in figures if name not in grouped])]
+    text = ""
+    for title, names in groups:
+        names = [name for name in names if name in figures]
+        if not names:
+            continue
+        header = ["Corner", "Load"]
+        for name in names:
+            labels = sorted({record["netlist"] for record in figures[name].values()})
+            header.append(f"{MODEL_NAMES.get(name, name)}, {' and '.join(labels)}")
+        lines = []
+        for corner, load in points:
+            cells = [corner, f"{load * 1e3:g} mA"]
+            for name in names:
+                record = figures[name].get((corner, load))
+                cells.append(format_value(record["value"], record["unit"]) if record else "not given")
+            lines.append(cells)
+        text += f"\n{title}:\n\n" + table(lines, header)
+    return text
+
+
+def corner_order(corners):
+    names = [corner["name"] for corner in corners]
+    return lambda corner: (names.index(corner) if corner in names else len(names), corner)
+
+
+def results_section(summaries, command, verdict, drawn):
+    text = "\n## Results\n\n"
+    text += (f"Every figure in this table is from `{command}`, which ended SIGNOFF {verdict}. "
+             "The netlist column says which netlist gave the figure. An extracted figure simulates "
+             f"{' and '.join(cell for cell, _ in drawn)} from the extraction of its drawn layout, with the pass "
+             "device and the output capacitor from their hand-written netlists. The worst value is the one nearest "
+             "to its limit or furthest past it, and the where column gives its corner and condition.\n\n")
+    lines = []
+    for summary in summaries:
+        shown = "pending" if summary["worst"] is None else format_value(summary["worst"], summary["unit"])
+        where = describe_where(summary["where"]) if summary["where"] else ""
+        lines.append([summary["name"], summary["about"], summary["limit"], shown, where, summary["netlist"],
+                      summary["status"]])
+    text += table(lines, ["Row", "Description", "Limit", "Worst", "Where", "Netlist", "Status"])
+    listed = [summary for summary in summaries if summary["reason"]]
+    if listed:
+        text += "\nThese rows stand in signoff/pending, with the reasons given there:\n\n"
+        text += "".join(f"- {summary['name']} ({summary['status']}): {summary['reason']}\n" for summary in listed)
+    return text
+
+
+def area_section(drawn, command, core_report, pass_device, top, kit_rules):
+    active, fingers = pass_area(pass_device)
+    plates = output_plates(top)
+    enclosure = metal5_enclosure(kit_rules)
+    pass_estimate = active * PASS_OVERHEAD
+    plate_area = sum(width * length for width, length in plates)
+    plate_estimate = sum((width + 2 * enclosure) * (length + 2 * enclosure) for width, length in plates)
+    total = sum(area for _, area in drawn) + pass_estimate + plate_estimate
+    left = [check for check in core_report.get("not_run", []) if check in ("drc", "lvs", "pex", "spec")]
+
+    text = "\n## Area\n\n"
+    text += (f"The drawn area is from `{command}`, which ended SIGNOFF {core_report['verdict']}"
+             + (f" with {', '.join(left)} not run" if left else "") + ". "
+             f"The pass device is estimated from {os.path.basename(pass_device)} as its active area "
+             f"(W L + AS + AD, {active:,.0f} um2 over {fingers} fingers) times {PASS_OVERHEAD:g} for its n-well, "
+             f"guard ring and buses. The output capacitor is estimated from the {len(plates)} cap_cmim plates in "
+             f"{os.path.basename(top)} ({plate_area:,.0f} um2), each grown by the kit's Metal5 enclosure "
+             f"of {enclosure:g} um (MIM.c).\n\n")
+    lines = [[cell, f"{area:,.0f}", "drawn"] for cell, area in drawn]
+    lines += [["pass device", f"{pass_estimate:,.0f}", "estimated"],
+              ["output capacitor", f"{plate_estimate:,.0f}", "estimated"],
+              ["total", f"{total:,.0f}", "estimated"]]
+    return text + table(lines, ["Part", "Area (um2)", "Source"])
+
+
+def light_load_section(margins, values, rows, load, command, order):
+    no_load, light = {}, {}
+    for where, value in margins:
+        corner = parse_where(where)[0]
+        no_load[corner] = min(value, no_load.get(corner, value))
+
+    # pair each with the phase margin at the lightest rated load
+    loop_rows = [name for name, row in rows.items() if row["figure"] == "loop.pm_deg"]
+    loop_records = [record for record in values if record["row"] in loop_rows]
+    if not loop_records:
+        raise DatasheetError("the values table holds no phase margin (loop.pm_deg)")
+    for record in loop_records:
+        corner, conditions, _ = parse_where(record["where"])
+        if math.isclose(conditions.get("iload", math.nan), load):
+            light[corner] = min(record["value"], light.get(corner, record["value"]))
+    label = " and ".join(sorted({netlist_label(record, "loop.pm_deg") for record in loop_records}))
+
+    lowest = min(no_load, key=no_load.get)
+    text = "\n## Outside the rated range\n\n"
+    text += (f"The loop bench also measures the phase margin with its load sink off, which no row judges. "
+             f"It falls to {no_load[lowest]:.3g} deg at {lowest}, so you must keep at least {load * 1e3:g} mA "
+             f"of load on vout. Both columns are from the loop runs of `{command}`, {label}.\n\n")
+    lines = [[corner, f"{no_load[corner]:.3g} deg", f"{light[corner]:.3g} deg" if corner in light else "not run"]
+             for corner in sorted(no_load, key=order)]
+    return text + table(lines, ["Corner", "No load", f"At {load * 1e3:g} mA"])
+
+
+def write(options):
+    corners, rows = load_config(options.config)
+    config = read_toml(options.config)
+    name = config.get("name", os.path.splitext(os.path.basename(options.config))[0])
+    core_config = read_toml(options.core_config)
+    core_name = core_config.get("name", os.path.splitext(os.path.basename(options.core_config))[0])
+    run = options.run or os.path.join("build", "signoff", name)
+    core_run = options.core_run or os.path.join("build", "signoff", core_name)
+    command = f"signoff run {options.config}"
+    core_command = f"signoff run {options.core_config}"
+
+    # read what the runs left
+    print(f"reading {run}", flush=True)
+    report = report_of(run, command)
+    values = read_values(os.path.join(run, "spec", "values.csv"))
+    unknown = sorted({record["row"] for record in values} - set(rows))
+    if unknown:
+        raise DatasheetError(f"{run}/spec/values.csv holds rows that {options.config} lacks: {', '.join(unknown)}")
+    margins = noload_margins(run, values, rows)
+    print(f"reading {core_run}", flush=True)
+    core_report = report_of(core_run, core_command)
+    check_same_layout(report, core_report)
+    drawn = []
+    for cell in drawn_cells(config):
+        key = f"{cell}.area_um2"
+        if key not in core_report["figures"]:
+            raise DatasheetError(f"{core_run}/report.json has no figure {key}")
+        drawn.append((cell, float(core_report["figures"][key])))
+    print(f"reading {options.model}", flush=True)
+    model = read_model(options.model)
+    pending = read_pending(options.pending)
+
+    # judge every row
+    summaries = [row_summary(row_name, row, [r for r in values if r["row"] == row_name],
+                             pending_reason(pending, name, row_name)) for row_name, row in rows.items()]
+
+    # describe the macro
+    ports = subcircuit_ports(options.top, name)
+    supply, temperature, load = operating_conditions(corners, rows)
+    reference, source = reference_source(options.fixture)
+    text = f"# {name.upper()} datasheet\n\n"
+    text += ("This file is generated by snel/datasheet.py (make datasheet) from the records that the runs leave. "
+             "Do not edit it by hand.\n\n")
+    text += ("SNEL is a low-dropout regulator hard macro on IHP SG13G2 that supplies 1.2 V to the analog front end "
+             "of a sensor or imaging chip. It needs no capacitor outside the macro, because a PMOS source follower "
+             "drives the gate of the PMOS pass device and a Miller capacitor from the output to the error-amplifier "
+             "output keeps the loop stable with only the cap_cmim array inside the macro at the output. You supply "
+             "the reference and tie vsense to vout at the load.\n\n")
+    text += "## Ports\n\n"
+    text += table([[port, *PORTS[port]] for port in ports], ["Port", "Direction", "Description"])
+    text += "\n## Operating conditions\n\n"
+    text += (f"The rows below are judged over these conditions, which are the ranges of the corners and loads in "
+             f"{options.config}. The reference is applied as the testbench applies it "
+             f"({os.path.basename(options.fixture)}).\n\n")
+    text += table([
+        ["input supply, vin", f"{supply[0]:g} to {supply[1]:g} V"],
+        ["load current", f"{load[0] * 1e3:g} to {load[1] * 1e3:g} mA"],
+        ["temperature", f"{temperature[0]:g} to {temperature[1]:g} C"],
+        ["reference, vref", f"{reference:g} V through {source / 1e3:g} kOhm"],
+    ], ["Condition", "Range"])
+    text += "\nThe corners of the rows are these:\n\n"
+    text += table([[corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C",
+                    PASSIVES.get(corner.get("res"), corner.get("res"))] for corner in corners],
+                  ["Corner", "Process", "Supply", "Temperature", "Passives"])
+
+    # add the figures
+    text += results_section(summaries, command, report["verdict"], drawn)
+    text += area_section(drawn, core_command, core_report, options.pass_device, options.top, options.kit_rules)
+    text += light_load_section(margins, values, rows, load[0], command, corner_order(corners))
+    text += "\n## Loop model\n\n"
+    text += (f"These figures are from {options.model}, which `make model` writes. The model figures are "
+             "predictions of the loop model from operating points at each corner and load, and the extracted "
+             "figures are the transistor figures that the model was compared with.\n")
+    text += model_tables(model, corner_order(corners))
+
+    with open(options.out, "w") as handle:
+        handle.write(text)
+    open_rows = sum(summary["status"] == "pending" for summary in summaries)
+    print(f"wrote {options.out}: {len(summaries)} rows, {open_rows} pending, {len(model)} model figures", flush=True)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", default="signoff/snel.toml")
+    parser.add_argument("--core-config", default="signoff/core.toml")
+    parser.add_argument("--run", help="the folder of the regulator's signoff run (default build/signoff/NAME)")
+    parser.add_argument("--core-run", help="the folder of the core's signoff run (default build/signoff/NAME)")
+    parser.add_argument("--model", default="doc/model.csv")
+    parser.add_argument("--pending", default="signoff/pending")
+    parser.add_argument("--top", default="cells/snel.sp")
+    parser.add_argument("--pass-device", default="cells/snel_pass.sp")
+    parser.add_argument("--fixture", default="benches/fixture.sp")
+    parser.add_argument("--kit-rules", default=KIT_RULES)
+    parser.add_argument("--out", default="doc/datasheet.md")
+    options = parser.parse_args(arguments)
+    try:
+        write(options)
+    except (DatasheetError, SweepError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,244 @@
+"""Tests of the datasheet generator."""
+
+import json
+import pathlib
+import shutil
+
+import pytest
+
+from snel import datasheet
+from snel.datasheet import DatasheetError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "datasheet"
+
+CONFIG = """
+name = "snel"
+
+[[cell]]
+name = "snel_core"
+layout = "build/gds/snel_core.gds"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[corner]]
+name = "ff_hot"
+process = "ff"
+vdd = 3.6
+temp = 125
+res = "bcs"
+
+[[spec]]
+name = "phase_margin"
+figure = "loop.pm_deg"
+min = 45
+unit = "deg"
+at = {iload = [1e-4, 1e-3, 5e-3]}
+
+[[spec]]
+name = "vout"
+figure = "dc.vout_err_pct"
+max = 2.0
+unit = "%"
+at = {vdd = [2.2, 3.3, 3.6], temp = [-40, 27, 125]}
+
+[[spec]]
+name = "psrr_1m"
+figure = "psrr.psrr_1m_db"
+min = 20
+unit = "dB"
+at = {iload = 5e-3}
+stretch = true
+
+[[spec]]
+name = "model_pm"
+figure = "model.pm_error_deg"
+max = 5
+unit = "deg"
+"""
+
+PENDING = """# open items
+snel:spec:model_pm          no figure yet
+psrr_1m                     stretch row missed
+"""
+
+LOOP_LOG = "pm_deg              =  6.592508e+01\npm_noload_deg       =  {value}\n"
+
+
+def record(value, where="tt", netlist="configured"):
+    return {"row": "row", "where": where, "value": value, "unit": "", "netlist": netlist}
+
+
+def summary(values, low=None, high=None, netlist="configured", figure="loop.pm_deg"):
+    row = {"figure": figure, "min": low, "max": high, "unit": "deg"}
+    records = [record(value, f"tt iload={index}", netlist) for index, value in enumerate(values)]
+    return datasheet.row_summary("row", row, records, "")
+
+
+@pytest.mark.parametrize("values", [(65.9, 58.2, 80.8), (80.8, 58.2, 65.9)])
+def test_worst_of_a_min_row_is_the_lowest(values):
+    found = summary(values, low=45)
+    assert found["worst"] == 58.2
+    assert found["status"] == "met"
+
+
+@pytest.mark.parametrize("values", [(0.11, 0.14, 0.07), (0.07, 0.14, 0.11)])
+def test_worst_of_a_max_row_is_the_highest(values):
+    assert summary(values, high=2.0)["worst"] == 0.14
+
+
+@pytest.mark.parametrize("values", [(7.9, -9.2, 0.3), (-9.2, 0.3, 7.9)])
+def test_worst_of_a_band_is_furthest_from_its_middle(values):
+    assert summary(values, low=-24, high=24)["worst"] == -9.2
+
+
+@pytest.mark.parametrize("values", [(44.0, 46.0), (46.0, 44.0)])
+def test_one_value_past_its_limit_misses_the_row(values):
+    found = summary(values, low=45)
+    assert (found["worst"], found["status"]) == (44.0, "missed")
+
+
+@pytest.mark.parametrize("netlist, label", [("configured", "extracted"), ("layout", "extracted"),
+                                            ("schematic", "schematic")])
+def test_netlist_labels(netlist, label):
+    assert summary((60.0,), low=45, netlist=netlist)["netlist"] == label
+
+
+def test_model_bench_is_labelled_model():
+    assert summary((2.8,), high=5, figure="model.pm_error_deg")["netlist"] == "model"
+
+
+def test_row_without_value_needs_a_pending_reason():
+    row = {"figure": "model.pm_error_deg", "max": 5, "unit": "deg"}
+    assert datasheet.row_summary("model_pm", row, [], "no figure yet")["status"] == "pending"
+    with pytest.raises(DatasheetError, match="no entry in signoff/pending"):
+        datasheet.row_summary("model_pm", row, [], "")
+
+
+def test_pending_keys_match_their_rows():
+    entries = [("snel:spec:model_pm", "no figure"), ("psrr_1m", "missed"), ("snel:spec:vout/schematic", "drawn"),
+               ("loop-model", "not built")]
+    assert datasheet.pending_reason(entries, "snel", "model_pm") == "no figure"
+    assert datasheet.pending_reason(entries, "snel", "psrr_1m") == "missed"
+    assert datasheet.pending_reason(entries, "snel", "vout") == "drawn"
+    assert datasheet.pending_reason(entries, "snel", "phase_margin") == ""
+
+
+def test_where_is_put_into_words():
+    assert datasheet.describe_where("ss_cold iload=0.0001 temp=-40.0 vdd=2.2") == "ss_cold, 2.2 V, -40 C, 0.1 mA"
+    assert datasheet.describe_where("tt temp=125.0 vdd=2.2 sample 18") == "tt, 2.2 V, 125 C, sample 18"
+
+
+def test_case_values_are_read_with_their_labels():
+    values = datasheet.read_values(CASES / "values.csv")
+    assert len(values) == 11
+    assert {datasheet.NETLISTS[record["netlist"]] for record in values} == {"extracted", "schematic"}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "must begin with the header"),
+    ("row,where,value,unit\nvout,tt,0.1,%\n", "must begin with the header"),
+    ("row,where,value,unit,netlist\n", "holds no figures"),
+    ("row,where,value,unit,netlist\nvout,tt,fast,%,configured\n", "is not a number"),
+    ("row,where,value,unit,netlist\nvout,tt,nan,%,configured\n", "is not finite"),
+    ("row,where,value,unit,netlist\nvout,tt,0.1,%\n", "expected 5 fields"),
+    ("row,where,value,unit,netlist\nvout,tt,0.1,%,drawn\n", "unknown netlist"),
+])
+def test_garbled_values_fail(tmp_path, text, message):
+    (tmp_path / "values.csv").write_text(text)
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_missing_values_fail(tmp_path):
+    with pytest.raises(DatasheetError, match="cannot read"):
+        datasheet.read_values(tmp_path / "values.csv")
+
+
+def test_missing_model_names_make_model(tmp_path):
+    with pytest.raises(DatasheetError, match="make model"):
+        datasheet.read_model(tmp_path / "model.csv")
+
+
+@pytest.mark.parametrize("line, message", [
+    ("tt,0.0001,pm_deg,63.1,deg,guess", "is none of"),
+    ("tt,light,pm_deg,63.1,deg,model", "is not a number"),
+    ("tt,0.0001,pm deg,63.1,deg,model", "plain names"),
+])
+def test_garbled_model_fails(tmp_path, line, message):
+    (tmp_path / "model.csv").write_text(",".join(datasheet.MODEL_HEADER) + "\n" + line + "\n")
+    with pytest.raises(DatasheetError, match=message):
+        datasheet.read_model(tmp_path / "model.csv")
+
+
+def project(tmp_path, noload=("2.272734e+01", "1.43e+01")):
+    """Lay out the runs and files that the generator reads, from the cases and the project's cells."""
+    run = tmp_path / "run"
+    (run / "spec").mkdir(parents=True)
+    shutil.copy(CASES / "values.csv", run / "spec" / "values.csv")
+    gds = {"build/gds/snel_core.gds": "0123"}
+    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": {}, "inputs": gds}))
+    for corner, value in zip(("tt", "ff_hot"), noload):
+        folder = run / "spec" / "loop" / f"{corner}_iload_0.0001"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(LOOP_LOG.format(value=value))
+    core = tmp_path / "core"
+    core.mkdir()
+    (core / "report.json").write_text(json.dumps({"verdict": "PASS", "not_run": [], "inputs": gds,
+                                                  "figures": {"snel_core.area_um2": 23600.953}}))
+    (tmp_path / "snel.toml").write_text(CONFIG)
+    (tmp_path / "core.toml").write_text('name = "core"\n')
+    (tmp_path / "pending").write_text(PENDING)
+    (tmp_path / "rules.json").write_text(json.dumps({"drc_rules": {"Mim_c": 0.6}}))
+    return ["--config", str(tmp_path / "snel.toml"), "--core-config", str(tmp_path / "core.toml"),
+            "--run", str(run), "--core-run", str(core), "--model", str(CASES / "model.csv"),
+            "--pending", str(tmp_path / "pending"), "--top", str(ROOT / "cells" / "snel.sp"),
+            "--pass-device", str(ROOT / "cells" / "snel_pass.sp"), "--fixture", str(ROOT / "benches" / "fixture.sp"),
+            "--kit-rules", str(tmp_path / "rules.json"), "--out", str(tmp_path / "datasheet.md")]
+
+
+def test_datasheet_from_cases(tmp_path):
+    assert datasheet.main(project(tmp_path)) == 0
+    text = (tmp_path / "datasheet.md").read_text()
+    assert "generated by snel/datasheet.py (make datasheet)" in text
+    assert "| phase_margin | loop.pm_deg | at least 45 deg | 58.2 deg | ff_hot, 0.1 mA | extracted | met |" in text
+    assert "| vout | dc.vout_err_pct | at most 2 % | 0.1441 % | ff_hot, 2.2 V, -40 C | extracted | met |" in text
+    assert ("| psrr_1m | psrr.psrr_1m_db | at least 20 dB | 7.2 dB | ff_hot, 5 mA | schematic | missed, stretch |"
+            in text)
+    assert "| model_pm | model.pm_error_deg | at most 5 deg | pending |  |  | pending |" in text
+    assert "- model_pm (pending): no figure yet" in text
+    assert "| 2.2 to 3.6 V |" in text and "| 0.1 to 5 mA |" in text and "| -40 to 125 C |" in text
+    assert "| 0.6 V through 10 kOhm |" in text
+    assert "| snel_core | 23,601 | drawn |" in text
+    assert "| output capacitor | 34,532 | estimated |" in text
+    assert "It falls to 14.3 deg at ff_hot" in text
+    assert "| ff_hot | 14.3 deg | 58.2 deg |" in text
+    assert "phase margin, extracted" in text and "phase margin, model" in text
+
+
+def test_missing_model_stops_the_datasheet(tmp_path, capsys):
+    arguments = project(tmp_path)
+    arguments[arguments.index("--model") + 1] = str(tmp_path / "model.csv")
+    assert datasheet.main(arguments) == 1
+    assert "run make model first" in capsys.readouterr().err
+    assert not (tmp_path / "datasheet.md").exists()
+
+
+def test_loop_log_without_noload_margin_fails(tmp_path, capsys):
+    arguments = project(tmp_path, noload=("2.272734e+01", "garbled"))
+    assert datasheet.main(arguments) == 1
+    assert "is not a number" in capsys.readouterr().err
+
+
+def test_different_layouts_fail(tmp_path, capsys):
+    arguments = project(tmp_path)
+    report = tmp_path / "core" / "report.json"
+    content = json.loads(report.read_text())
+    content["inputs"] = {"build/gds/snel_core.gds": "4567"}
+    report.write_text(json.dumps(content))
+    assert datasheet.main(arguments) == 1
+    assert "different versions" in capsys.readouterr().err

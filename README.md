@@ -56,9 +56,17 @@ Sweeps outside CI, each recorded with the command that made it and on the extrac
 
 ![Loop gain at tt](doc/plots/loop_gain_tt.png)
 
+![Loop gain at ff_hot](doc/plots/loop_gain_ff_hot.png)
+
+![PSRR at 5 mA](doc/plots/psrr_5ma.png)
+
 ![Load step at tt](doc/plots/load_step_tt.png)
 
-The two plots come from `make plots`, which reruns the loop and step benches at tt on the extracted core.
+![Start-up at tt](doc/plots/startup_tt.png)
+
+![Output error over load at tt](doc/plots/vout_error_tt.png)
+
+The plots come from `make plots`, which reruns the loop bench at tt and ff_hot, the PSRR bench at tt and ss_cold, and the step, start-up and DC benches at tt, all on the extracted core. `make datasheet` writes doc/datasheet.md from the last `make signoff` runs and the model's figures in doc/model.csv.
 
 ## Drawn core
 
@@ -90,7 +98,8 @@ make test
 | `make gds` | draws build/gds/snel_core.gds from layout/core.py |
 | `make layout` | draws the core and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's rows and its layout fault) |
 | `make crossings`, `make corners`, `make mc` | the sweeps above, which rewrite their records in doc/ (about 1, 5 and 40 minutes on 8 cores) |
-| `make plots` | the plots in doc/plots/, from fresh tt runs and the GDS |
+| `make plots` | the plots in doc/plots/, from fresh runs of the benches and the GDS |
+| `make datasheet` | doc/datasheet.md, from the last `make signoff` runs and doc/model.csv |
 
 `signoff` is the project's sign-off tool, and the project writes none of the checks that it makes. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the one list of open items, which also names every part of the specification that is not built yet.
 
@@ -113,7 +122,7 @@ make test
 | layout/ | the drawing of the core (core.py with one module per group, parts.py), the rule measurements (rules.py) and the layout picture |
 | signoff/ | the configurations of the regulator (snel.toml) and the drawn core (core.toml), the copy of the locked limits, and pending |
 | sweeps/ | the configurations of the crossings, corners and mismatch sweeps, which add corners and rows to snel.toml |
-| snel/ | measurement, sweep and plotting code in Python |
+| snel/ | measurement, sweep, plotting and datasheet code in Python |
 | tests/ | unit tests, their test inputs in tests/cases/, and the patches of the planted faults in tests/faults/ |
 | doc/ | the design review table, design failure notes, sweep records and plots |
 
