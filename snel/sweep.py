@@ -113,11 +113,12 @@ def write_unmeasured(doc, lines, heading):
         doc.write(f"- {line[4:].split('; see ')[0]}\n")
 
 
-def printed_samples(out, row, samples):
+def printed_samples(out, row, samples, netlist):
     """Read a row's figure from the log of every sample run, for a row that lost some runs.
 
     signoff leaves such a row out of values.csv, but each run's log keeps what the bench printed.
-    A run whose log lacks the figure is missing from the result.
+    A run whose log lacks the figure is missing from the result. netlist is the label that the
+    run's values table gives its other rows.
     """
     bench, figure = row["figure"].split(".", 1)
     pattern = re.compile(rf"^{re.escape(figure)}\s*=\s*(\S+)\s*$")
@@ -136,7 +137,7 @@ def printed_samples(out, row, samples):
         if values:
             where = re.sub(r"_(iload|temp|vdd)_", r" \1=", name[:match.start()])
             records.append({"row": row["name"], "where": f"{where} sample {match.group(1)}",
-                            "value": values[-1], "netlist": "configured"})
+                            "value": values[-1], "netlist": netlist})
     return records
 
 
@@ -179,8 +180,17 @@ def read_values(out):
 
 
 def netlist_label(values):
-    labels = {record["netlist"] for record in values}
-    return "extracted" if labels & {"configured", "layout"} else "schematic"
+    """Say extracted or schematic, and both where the records mix them."""
+    labels = {"extracted" if record["netlist"] in ("configured", "layout") else "schematic" for record in values}
+    return " and ".join(sorted(labels))
+
+
+def run_netlist(records, out):
+    """The one netlist label of a run's values table."""
+    labels = {record["netlist"] for record in records}
+    if len(labels) != 1:
+        raise SweepError(f"{out}/spec/values.csv names {len(labels)} netlists ({', '.join(sorted(labels))}), expected one")
+    return labels.pop()
 
 
 def crossings(args):
@@ -309,7 +319,7 @@ def mismatch(args):
         for line in lost_here:
             name = line[4:].split(",", 1)[0]
             if rows[name].get("samples"):
-                records += printed_samples(out, rows[name], args.samples)
+                records += printed_samples(out, rows[name], args.samples, run_netlist(records, out))
         for record in records:
             if "sample" not in record["where"]:
                 continue

@@ -92,9 +92,23 @@ def test_printed_samples_keep_what_the_bench_printed(tmp_path):
     sample_log(tmp_path, "tt_iload_0.0001_temp_-40.0_vdd_2.2_sample_2", "Error: Transient op failed\n")
     sample_log(tmp_path, "tt_iload_0.0001_temp_-40.0_vdd_2.2", "pm_deg = 50\n")
     row = {"name": "phase_margin_mismatch", "figure": "loop.pm_deg"}
-    found = sweep.printed_samples(str(tmp_path), row, 200)
+    found = sweep.printed_samples(str(tmp_path), row, 200, "configured")
     assert [(r["where"], r["value"]) for r in found] == [("tt iload=0.0001 temp=-40.0 vdd=2.2 sample 1", 67.7)]
+    assert found[0]["netlist"] == "configured"
 
 
 def test_printed_samples_of_a_missing_bench_are_none(tmp_path):
-    assert sweep.printed_samples(str(tmp_path), {"name": "x", "figure": "psrr.psrr_10k_db"}, 200) == []
+    assert sweep.printed_samples(str(tmp_path), {"name": "x", "figure": "psrr.psrr_10k_db"}, 200, "configured") == []
+
+
+def test_netlist_label_names_a_mix():
+    extracted, schematic = {"netlist": "configured"}, {"netlist": "schematic"}
+    assert sweep.netlist_label([extracted, extracted]) == "extracted"
+    assert sweep.netlist_label([schematic]) == "schematic"
+    assert sweep.netlist_label([schematic, extracted]) == "extracted and schematic"
+
+
+def test_run_netlist_needs_one_label():
+    assert sweep.run_netlist([{"netlist": "configured"}], "run0") == "configured"
+    with pytest.raises(sweep.SweepError, match="expected one"):
+        sweep.run_netlist([{"netlist": "configured"}, {"netlist": "schematic"}], "run0")
