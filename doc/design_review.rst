@@ -40,13 +40,13 @@ The plan was reviewed before circuit work by reviewers who had only the specific
    * - 6
      - A loop model of four singularities misses the fb pole, the mirror poles and C_ea, and reads 5 to 20 deg off the transistors.
      - serious
-     - The model is to solve the three-node loop times the divider network and the mirror term.
-     - Open: the model is not built (signoff/pending, model_pm and loop-model).
+     - snel/model.py solves the three-node loop (ea, gate, vout) from the blocks' admittances, times the divider network and the OTA's mirror term, and still reports the four named singularities and their loop alone.
+     - model bench in ``signoff run signoff/snel.toml`` at every corner, 0.1 and 5 mA (make model, doc/model.md): at most 0.36 deg from the extracted transistors, where the four singularities alone read 0.9 to 6.7 deg high. tests/test_model.py holds known one-, two- and three-pole loops.
    * - 7
      - The current-mirror OTA is off by (vin - ea - Vsg,diode) / A_ota, so a low OTA gain leaves the output 55 to 140 mV low at ss_cold, 2.2 V, 5 mA.
      - serious
      - Long-L output devices and a PMOS output mirror skewed by 1 % to balance near vin - ea = 1.4 V.
-     - dc at ss_cold, 2.2 V, -40 C: 0.14 %. OTA gain from the ota block bench at ss_cold: 56.9 dB with its output 1.4 V below vin. The model does not print it yet.
+     - dc at ss_cold, 2.2 V, -40 C: 0.14 %. OTA gain from the ota block bench at ss_cold: 56.9 dB with its output 1.4 V below vin. The model, with the OTA's offset at the loop's own operating point, gives 0.145 % at ss_cold, 5 mA, against 0.144 % from the extracted transistors (doc/model.md).
    * - 8
      - A follower current of 120 uA cannot give 3 mS.
      - minor
