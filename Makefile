@@ -67,7 +67,7 @@ model: $(GDS)
 
 # write doc/datasheet.md from the last runs of make signoff and make model
 datasheet:
-	$(PYTHON) -m snel.datasheet --out doc/datasheet.md
+	$(PYTHON) -m snel.datasheet --out doc/datasheet.md --readme README.md
 
 clean:
 	rm -rf build

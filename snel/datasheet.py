@@ -479,6 +479,23 @@ def light_load_section(margins, values, rows, load, command, order):
     return text + table(lines, ["Corner", "No load", f"At {load * 1e3:g} mA"])
 
 
+README_START = "<!-- results: written by make datasheet from doc/datasheet.md -->"
+README_END = "<!-- end of results -->"
+
+
+def copy_results(path, section, source):
+    """Put the datasheet's results table into the README between its two markers."""
+    text = read_text(path, "the README")
+    start, end = text.find(README_START), text.find(README_END)
+    if start < 0 or end < start:
+        raise DatasheetError(f"{path} lacks the markers {README_START} and {README_END}")
+    body = section.split("\n", 3)[3].strip()
+    text = text[:start + len(README_START)] + "\n" + body + "\n" + text[end:]
+    with open(path, "w") as handle:
+        handle.write(text)
+    print(f"copied the results of {source} into {path}", flush=True)
+
+
 def write(options):
     corners, rows = load_config(options.config)
     config = read_toml(options.config)
@@ -556,6 +573,8 @@ def write(options):
 
     with open(options.out, "w") as handle:
         handle.write(text)
+    if options.readme:
+        copy_results(options.readme, results_section(summaries, command, report["verdict"], drawn), options.out)
     open_rows = sum(summary["status"] == "pending" for summary in summaries)
     print(f"wrote {options.out}: {len(summaries)} rows, {open_rows} pending, {len(model)} model figures", flush=True)
 
@@ -573,6 +592,7 @@ def main(arguments=None):
     parser.add_argument("--fixture", default="benches/fixture.sp")
     parser.add_argument("--kit-rules", default=KIT_RULES)
     parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--readme", help="also copy the results table into this README, between its markers")
     options = parser.parse_args(arguments)
     try:
         write(options)

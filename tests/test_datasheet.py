@@ -242,3 +242,20 @@ def test_different_layouts_fail(tmp_path, capsys):
     report.write_text(json.dumps(content))
     assert datasheet.main(arguments) == 1
     assert "different versions" in capsys.readouterr().err
+
+
+def test_results_go_between_the_readme_markers(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text(f"# SNEL\n\n{datasheet.README_START}\nold table\n{datasheet.README_END}\n\nrest\n")
+    datasheet.copy_results(str(readme), "\n## Results\n\nNew text.\n\n| a |\n", "datasheet.md")
+    text = readme.read_text()
+    assert "old table" not in text
+    assert f"{datasheet.README_START}\nNew text.\n\n| a |\n{datasheet.README_END}" in text
+    assert text.endswith("rest\n")
+
+
+def test_readme_without_markers_fails(tmp_path):
+    readme = tmp_path / "README.md"
+    readme.write_text("# SNEL\n")
+    with pytest.raises(DatasheetError, match="lacks the markers"):
+        datasheet.copy_results(str(readme), "\n## Results\n\nNew text.\n", "datasheet.md")

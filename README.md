@@ -23,26 +23,9 @@ Until the bias carries current, ea and the pass gate are held at vin, so the out
 
 ## Results
 
-Every figure below is from `signoff run signoff/snel.toml`, the run that CI makes, with snel_core simulated from Magic's extraction of the drawn core (the values table names it "configured") and the pass device and Cout from their hand-written netlists. The tt column is the typical corner at 3.3 V and 27 C unless the row sets the supply. The worst column covers tt, ss_cold (ss, 2.2 V, -40 C, slow passives), ff_hot (ff, 3.6 V, 125 C, fast passives) and the project's own fs_hot and sf_hot (3.6 V, 125 C, typical passives), each with the supplies, temperatures and loads that its row names.
-
-| Row | Limit | tt | Worst, where | Status |
-|---|---|---|---|---|
-| vout_tt, output error over 0.1 to 5 mA | at most 2 % | 0.035 % | | met |
-| vout, over supply and temperature | at most 2 % | 0.110 % (-40 C, 2.2 V) | 0.144 %, ss_cold, -40 C, 2.2 V | met |
-| vout_mismatch, 20 samples | at most 2 % | | 0.639 %, tt, 125 C, 2.2 V, sample 18 | met |
-| phase_margin at 0.1 / 1 / 5 mA | at least 45 deg | 65.9 / 80.8 / 83.2 deg | 58.2 deg, ff_hot, 0.1 mA | met |
-| step_undershoot | at most 200 mV | 52.5 mV | 70.9 mV, fs_hot | met |
-| step_overshoot | at most 200 mV | 57.0 mV | 75.1 mV, fs_hot | met |
-| step_settle_up | at most 5 us | 0.65 us | 0.97 us, fs_hot | met |
-| step_settle_down | at most 5 us | 1.10 us | 1.12 us, fs_hot | met |
-| psrr_10k at 5 mA | at least 40 dB | 47.7 dB | 45.0 dB, ss_cold | met |
-| psrr_1m at 5 mA (stretch) | at least 20 dB | 8.4 dB | 7.2 dB, ss_cold | missed, listed |
-| startup_time | at most 50 us | 7.9 us (2.2 V, 0.1 mA) | 10.0 us, fs_hot, 3.6 V, 0.1 mA | met |
-| startup_bias | at least 1 uA | 4.9 uA (2.2 V) | 3.9 uA, ss_cold, 2.2 V | met |
-| startup_peak (own row) | at most 1.32 V | 1.239 V (-40 C, 3.6 V, 0.1 mA) | 1.247 V, ff_hot, -40 C, 3.6 V, 0.1 mA | met |
-| iq, no load | at most 200 uA | 151 uA | (tt only) | met |
-| model_pm | at most 5 deg | | | not built, listed |
-| noise, 10 Hz to 100 kHz (stretch) | at most 80 uVrms | 35.9 uVrms | 43.8 uVrms, fs_hot, 0.1 mA | met |
+<!-- results: written by make datasheet from doc/datasheet.md -->
+(not yet written)
+<!-- end of results -->
 
 The loop bench also prints the phase margin with the load sink off (pm_noload_deg), which no row judges: 22.7 deg at tt and 14.3 deg at ff_hot, so keep at least 0.1 mA of load. The quiescent current is specified at tt alone, and it reaches 200.5 uA at ff, 3.6 V and 125 C (make corners). startup_bias reads the branch current as the voltage on the reference rppd over its drawn 10736 Ohm, so it reads about 9 % high at ss_cold and 8 % low at ff_hot, where the resistor moves with its corner. At 2.2 V, and mostly at -40 C, ngspice finds the operating point of some runs of the extracted core only through its transient fallback, which signoff notes. The output error, loop gain and bias current of those runs show the regulator in its running state. In the 200-sample mismatch runs at -40 C and 2.2 V, 3 of 200 loop runs and 3 of 200 PSRR runs find no operating point at all. They are listed in doc/mismatch.md and in signoff/pending, and doc/bench-failures.rst tells what was tried.
 
@@ -68,6 +51,12 @@ Sweeps outside CI, each recorded with the command that made it and on the extrac
 
 The plots come from `make plots`, which reruns the loop bench at tt and ff_hot, the PSRR bench at tt and ss_cold, and the step, start-up and DC benches at tt, all on the extracted core. `make datasheet` writes doc/datasheet.md from the last `make signoff` runs and the model's figures in doc/model.csv.
 
+## Loop model
+
+`make model` runs the model bench of signoff/snel.toml at every corner, at 0.1 and 5 mA, and writes [doc/model.md](doc/model.md), doc/model.csv and the Bode plot below. At each corner and load the bench finds the operating point of the regulator with its extracted core, then simulates the schematic OTA, buffer, divider and pass device, the output capacitor, the load sink and the Miller capacitor at that point, and reads the wire capacitance of the extraction. snel/model.py solves the loop (ea, gate and vout, times the divider and the OTA's mirror term) from those admittances and compares its phase margin with the one of the transistors, simulated in the same run. It also gives the four named singularities (the dominant pole 1/(gm_p Ro_p Ro_a Cc), the output pole gm_p/Cout, the gate pole gm_buf/Cgate and the right-half-plane zero gm_p/Cc), the loop gain, PSRR at 10 kHz and 1 MHz, the static error and the output noise. The model_pm row of signoff judges the difference, which the values table labels schematic because the block cells are listed schematics.
+
+![Loop gain, model against extracted transistors](doc/plots/model_bode.png)
+
 ## Drawn core
 
 snel_core is drawn by `layout/core.py` with klayout.db and the kit's PCells, 217.2 x 108.7 um (23,601 um2, from `signoff run signoff/core.toml`). The pass device and the 50 pF Cout, about 33,300 um2 of cap_cmim, stay outside it. Each group is a module of its own, placed and joined on Metal3 and Metal4 by core.py.
@@ -91,15 +80,16 @@ python3 -m pip install -r requirements.txt && make typ
 make test
 ```
 
-`make typ` draws the core and runs the DC sweep, loop gain, PSRR, load step and start-up of the whole regulator at tt, 3.3 V and 27 C through `signoff sim`, with the core extracted. `make test` runs the unit tests of the measurement and layout-rule code, draws the core, and then runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. No GDS is committed, so every target that simulates draws the core first.
+`make typ` draws the core and runs the DC sweep, loop gain, PSRR, load step and start-up of the whole regulator at tt, 3.3 V and 27 C through `signoff sim`, with the core extracted. `make test` runs the unit tests of the model, measurement, datasheet and layout-rule code, draws the core, and then runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. No GDS is committed, so every target that simulates draws the core first.
 
 | Target | What it does |
 |---|---|
 | `make gds` | draws build/gds/snel_core.gds from layout/core.py |
 | `make layout` | draws the core and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's rows and its layout fault) |
-| `make crossings`, `make corners`, `make mc` | the sweeps above, which rewrite their records in doc/ (about 1, 5 and 40 minutes on 8 cores) |
+| `make crossings`, `make corners`, `make mc` | the sweeps above, which rewrite their records in doc/ (about 1, 5 and 20 minutes on 8 cores) |
+| `make model` | the loop model at every corner, 0.1 and 5 mA: doc/model.md, doc/model.csv and doc/plots/model_bode.png (under a minute) |
 | `make plots` | the plots in doc/plots/, from fresh runs of the benches and the GDS |
-| `make datasheet` | doc/datasheet.md, from the last `make signoff` runs and doc/model.csv |
+| `make datasheet` | doc/datasheet.md and the results table of this README, from the last `make signoff` runs and doc/model.csv |
 
 `signoff` is the project's sign-off tool, and the project writes none of the checks that it makes. Its last line gives the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, the one list of open items, which also names every part of the specification that is not built yet.
 
@@ -122,8 +112,8 @@ make test
 | layout/ | the drawing of the core (core.py with one module per group, parts.py), the rule measurements (rules.py) and the layout picture |
 | signoff/ | the configurations of the regulator (snel.toml) and the drawn core (core.toml), the copy of the locked limits, and pending |
 | sweeps/ | the configurations of the crossings, corners and mismatch sweeps, which add corners and rows to snel.toml |
-| snel/ | measurement, sweep, plotting and datasheet code in Python |
+| snel/ | the loop model (model.py) and its block simulations (blocks.py, the model bench) and record (report.py), and the measurement, sweep, plotting and datasheet code, in Python |
 | tests/ | unit tests, their test inputs in tests/cases/, and the patches of the planted faults in tests/faults/ |
-| doc/ | the design review table, design failure notes, sweep records and plots |
+| doc/ | the datasheet, the design review table, design failure notes, the model and sweep records, and plots |
 
 The block benches are not judged by any row. Run them with `signoff sim signoff/snel.toml bias ota buffer --corner tt,ss_cold,ff_hot`.
