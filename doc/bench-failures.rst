@@ -34,3 +34,8 @@ Each of these attempts mended the failing decks that were kept and then lost oth
 The floating nets of the extraction, which are the rppd bodies (net_*_26 in the divider, four more in the bias, each with about 16 fF to the substrate and a 1e15 Ohm tie), are not the cause: with a 1 GOhm tie in place of 1e15 Ohm the nominal deck failed in the same way. They also show that the body capacitance is not counted twice, because the kit's rppd subcircuit (postsim=0, as extracted) holds it from the resistor's ends to its bulk, and the extraction hangs its own copy on a net that touches neither terminal.
 
 Both configurations keep the first cut's solver options. make mc lists every lost run in doc/mismatch.md, takes the figure of a lost run from its log where the bench printed it before the failure, and counts the samples that each statistic covers. The lost runs stand in signoff/pending as an open item. Note that the extracted core also reaches its operating point through ngspice's transient fallback in some runs at 2.2 V of make crossings and make corners, and signoff notes that for each bench. The figures of those runs (output error, loop gain, bias current) show the regulator running, and their neighbours at other loads and corners agree with them.
+
+Mirror fit of the loop model
+----------------------------
+
+The first model bench stopped at tt with "the mirror fit missed the OTA's transconductance by 4.4 % rms". The fit of the three mirror poles ran up to 300 MHz, where the OTA's feedthrough capacitance and its poles above the mirrors turn the transconductance's phase past -30 deg and its magnitude up again, which three poles cannot follow. The fit now stops at 50 MHz, about twenty times the crossover, and misses by about 2 % there. The phase-margin error of the model is at most 0.36 deg at every corner and load (doc/model.md).

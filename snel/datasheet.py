@@ -31,10 +31,21 @@ MODEL_BENCHES = {"model"}
 
 PASSIVES = {None: "typical", "wcs": "slow (wcs)", "bcs": "fast (bcs)"}
 
+# Words for the locked rows that carry no about of their own
+DESCRIPTIONS = {
+    "step_undershoot": "dip of vout on the 0.1 to 5 mA load step with 1 us edges",
+    "step_overshoot": "rise of vout on the 5 to 0.1 mA load step with 1 us edges",
+    "psrr_10k": "supply rejection at 10 kHz",
+    "psrr_1m": "supply rejection at 1 MHz",
+    "startup_time": "time from the start of a 10 us input ramp until vout stays within 2 % of 1.2 V",
+    "noise": "output noise from 10 Hz to 100 kHz",
+}
+
 MODEL_GROUPS = [
-    ("Loop", ["pm_deg", "pm_transistor_deg", "pm_error_deg", "ugf_hz", "gain_db"]),
-    ("Poles and zero", ["p1_hz", "p2_hz", "p3_hz", "z_hz"]),
-    ("Rejection, error and noise", ["psrr_10k_db", "psrr_1m_db", "vout_err_pct", "noise_uvrms"]),
+    ("Loop", ["pm_deg", "pm_transistor_deg", "pm_error_deg", "ugf_hz", "ugf_transistor_hz", "gain_db"]),
+    ("Poles and zero", ["p1_hz", "p2_hz", "p3_hz", "z_hz", "pm_four_deg"]),
+    ("Rejection, error and noise", ["psrr_10k_db", "psrr_1m_db", "vout_v", "vout_err_pct", "vout_transistor_err_pct",
+                                    "noise_uvrms"]),
 ]
 
 MODEL_NAMES = {
@@ -42,14 +53,18 @@ MODEL_NAMES = {
     "pm_transistor_deg": "phase margin",
     "pm_error_deg": "phase margin difference",
     "ugf_hz": "unity-gain frequency",
+    "ugf_transistor_hz": "unity-gain frequency",
     "gain_db": "dc loop gain",
     "p1_hz": "dominant pole",
     "p2_hz": "output pole",
     "p3_hz": "gate pole",
     "z_hz": "right-half-plane zero",
+    "pm_four_deg": "phase margin of these four alone",
     "psrr_10k_db": "PSRR at 10 kHz",
     "psrr_1m_db": "PSRR at 1 MHz",
+    "vout_v": "static output",
     "vout_err_pct": "static error",
+    "vout_transistor_err_pct": "static error",
     "noise_uvrms": "output noise",
 }
 
@@ -190,7 +205,7 @@ def netlist_label(record, figure):
 def row_summary(name, row, records, reason):
     """Judge one row over its records: the worst value, its place, its netlists and its status."""
     low, high = row.get("min"), row.get("max")
-    summary = {"name": name, "about": row.get("about", row["figure"]), "stretch": bool(row.get("stretch")),
+    summary = {"name": name, "about": row.get("about", DESCRIPTIONS.get(name, row["figure"])), "stretch": bool(row.get("stretch")),
                "limit": f"{limit_text(low, high)} {row.get('unit', '')}", "reason": reason}
     if not records:
         if not reason:

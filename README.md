@@ -23,11 +23,44 @@ Until the bias carries current, ea and the pass gate are held at vin, so the out
 
 ## Results
 
+The table below is the results table of the datasheet, [doc/datasheet.md](doc/datasheet.md), which also gives the ports, the operating conditions, the area and the loop model's figures at every corner. `make test` (or `make signoff`), then `make model` and `make datasheet`, remake both from fresh runs. The model_pm row compares the loop model with the extracted transistors, and signoff's own values table labels it schematic, because the model's block simulations use the schematic OTA, buffer and divider.
+
 <!-- results: written by make datasheet from doc/datasheet.md -->
-(not yet written)
+Every figure in this table is from `signoff run signoff/snel.toml`, which ended SIGNOFF PASS. The netlist column says which netlist gave the figure. An extracted figure simulates snel_core from the extraction of its drawn layout, with the pass device and the output capacitor from their hand-written netlists. The worst value is the one nearest to its limit or furthest past it, and the where column gives its corner and condition.
+
+| Row | Description | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| vout_tt | regulation at typical alone: worst output error over 0.1 to 5 mA | at most 2 % | 0.03515 % | tt | extracted | met |
+| vout | worst output error over 0.1 to 5 mA, every corner, supply and temperature | at most 2 % | 0.1441 % | ss_cold, 2.2 V, -40 C | extracted | met |
+| vout_mismatch | worst output error over 0.1 to 5 mA in every mismatch sample, at the supply and temperature extremes | at most 2 % | 0.6393 % | tt, 2.2 V, 125 C, sample 18 | extracted | met |
+| phase_margin | loop phase margin at 0.1, 1 and 5 mA | at least 45 deg | 58.22 deg | ff_hot, 0.1 mA | extracted | met |
+| step_undershoot | dip of vout on the 0.1 to 5 mA load step with 1 us edges | at most 200 mV | 70.93 mV | fs_hot | extracted | met |
+| step_overshoot | rise of vout on the 5 to 0.1 mA load step with 1 us edges | at most 200 mV | 75.05 mV | fs_hot | extracted | met |
+| step_settle_up | time from the start of the 0.1 to 5 mA edge until vout stays within 12 mV of its settled level | at most 5 us | 0.9729 us | fs_hot | extracted | met |
+| step_settle_down | time from the start of the 5 to 0.1 mA edge until vout stays within 12 mV of its settled level | at most 5 us | 1.124 us | fs_hot | extracted | met |
+| psrr_10k | supply rejection at 10 kHz | at least 40 dB | 45 dB | ss_cold, 5 mA | extracted | met |
+| psrr_1m | supply rejection at 1 MHz | at least 20 dB | 7.161 dB | ss_cold, 5 mA | extracted | missed, stretch |
+| startup_time | time from the start of a 10 us input ramp until vout stays within 2 % of 1.2 V | at most 50 us | 10.02 us | fs_hot, 3.6 V, 0.1 mA | extracted | met |
+| startup_bias | reference branch current at the end of start-up: a fifth of its design value, decades above its zero-current state | at least 1 uA | 3.95 uA | ss_cold, 2.2 V, 5 mA | extracted | met |
+| iq | input current with no load, taken from a settled transient | at most 200 uA | 150.8 uA | tt | extracted | met |
+| model_pm | \|phase margin of the loop model - phase margin of the transistors\| | at most 5 deg | 0.3603 deg | fs_hot, 0.1 mA | model | met |
+| noise | output noise from 10 Hz to 100 kHz | at most 80 uVrms | 43.79 uVrms | fs_hot, 0.1 mA | extracted | met, stretch |
+| startup_peak | highest vout during and after the 10 us input ramp, for the thin-oxide loads on the 1.2 V rail | at most 1.32 V | 1.247 V | ff_hot, 3.6 V, -40 C, 0.1 mA | extracted | met |
+
+These rows stand in signoff/pending, with the reasons given there:
+
+- psrr_1m (missed, stretch): stretch row missed on the extracted core: 7.2 dB at ss_cold, 5 mA, and 6.4 dB at ss, 125 C, 2.2 V in make corners (at least 20 dB); the loop gain is about 2.6 at 1 MHz, so this architecture cannot reach it without a supply feed-forward
 <!-- end of results -->
 
 The loop bench also prints the phase margin with the load sink off (pm_noload_deg), which no row judges: 22.7 deg at tt and 14.3 deg at ff_hot, so keep at least 0.1 mA of load. The quiescent current is specified at tt alone, and it reaches 200.5 uA at ff, 3.6 V and 125 C (make corners). startup_bias reads the branch current as the voltage on the reference rppd over its drawn 10736 Ohm, so it reads about 9 % high at ss_cold and 8 % low at ff_hot, where the resistor moves with its corner. At 2.2 V, and mostly at -40 C, ngspice finds the operating point of some runs of the extracted core only through its transient fallback, which signoff notes. The output error, loop gain and bias current of those runs show the regulator in its running state. In the 200-sample mismatch runs at -40 C and 2.2 V, 3 of 200 loop runs and 3 of 200 PSRR runs find no operating point at all. They are listed in doc/mismatch.md and in signoff/pending, and doc/bench-failures.rst tells what was tried.
+
+Three faults are planted by the sign-off, each in a copy of the project, and each must turn a passing row into a failing one. The circuit faults change the schematic and the drawing alike and redraw the GDS.
+
+| Fault | Patch | Caught by, in `signoff run` of both configurations |
+|---|---|---|
+| Miller capacitor drawn 14.1 x 14.1 um, a tenth of its area | tests/faults/miller_cap_tenth.patch | phase_margin of snel.toml: 15 of 15 runs under 45 deg, down to -48.9 deg at ff_hot, 1 mA |
+| start device xmn_start with its gate on gnd | tests/faults/start_gate_grounded.patch | startup_bias of snel.toml: 8 of 20 runs under 1 uA, 1.5e-7 uA at ss_cold, 2.2 V, 5 mA; at 125 C leakage still starts the bias |
+| ready track 0.22 um from the vbp track on Metal3 | tests/faults/ready_track_pitch.patch | wide_space_slack of core.toml: -0.02 um |
 
 Sweeps outside CI, each recorded with the command that made it and on the extracted core where the regulator is simulated:
 
