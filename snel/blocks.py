@@ -264,16 +264,20 @@ def top_cell_lines():
     return [line.split(";")[0].strip() for line in body.group(1).splitlines() if re.match(r"[a-zA-Z]", line)]
 
 
+def wrapped(run, name, title, elements, ports, bias, drives):
+    """Admittances of element lines taken from a netlist, wrapped in a subcircuit of their own."""
+    extra = [f".subckt {name} {' '.join(ports)}", *elements, f".ends {name}"]
+    lines, currents = block_deck(run, title, name, ports, bias, {drive: [drive] for drive in drives}, extra)
+    return admittances(run, name.split("_", 1)[1], lines, currents, drives)[0]
+
+
 def loads(run, point):
     """Output capacitor and the wrapper's wire loads on vout and the pass gate."""
     kept = [line for line in top_cell_lines() if set(line.split()[1:3]) <= {"vout", "gate", "gnd"}]
     if not any("cap_cmim" in line for line in kept):
         raise BlockError("cells/snel.sp gave no output capacitor")
-    extra = [".subckt snel_loads vout gate gnd", *kept, ".ends snel_loads"]
     bias = {"vout": point["op.vout"], "gate": point["op.gate"]}
-    lines, currents = block_deck(run, "SNEL output loads", "snel_loads", ["vout", "gate", "gnd"], bias,
-                                 {"vout": ["vout"], "gate": ["gate"]}, extra)
-    return admittances(run, "loads", lines, currents, ["vout", "gate"])[0]
+    return wrapped(run, "snel_loads", "SNEL output loads", kept, ["vout", "gate", "gnd"], bias, ["vout", "gate"])
 
 
 def sink(run, point):
@@ -281,11 +285,8 @@ def sink(run, point):
     line = next((line for line in fixture_lines() if line.startswith("xsink ")), None)
     if line is None:
         raise BlockError("benches/fixture.sp has no xsink")
-    extra = [".subckt bench_sink vout sinkgate", line, ".ends bench_sink"]
     bias = {"vout": point["op.vout"], "sinkgate": point["op.sinkgate"]}
-    lines, currents = block_deck(run, "SNEL bench sink", "bench_sink", ["vout", "sinkgate"], bias,
-                                 {"vout": ["vout"]}, extra)
-    return admittances(run, "sink", lines, currents, ["vout"])[0]
+    return wrapped(run, "bench_sink", "SNEL bench sink", [line], ["vout", "sinkgate"], bias, ["vout"])
 
 
 def core_lines(run):
@@ -304,12 +305,9 @@ def miller(run, point):
                  if "cap_cmim" in line.split() and set(line.split()[1:3]) == {"ea", "vout"}), None)
     if line is None:
         raise BlockError("snel_core has no cap_cmim between ea and vout")
-    extra = [".subckt snel_miller ea vout", line, ".ends snel_miller"]
     bias = {"ea": point["op.ea"], "vout": point["op.vout"]}
-    lines, currents = block_deck(run, "SNEL Miller capacitor", "snel_miller", ["ea", "vout"], bias,
-                                 {"ea": ["ea"]}, extra)
-    params = admittances(run, "miller", lines, currents, ["ea"])[0]
-    return {"cc": params["miller.c.ea.ea"]}
+    return {"cc": wrapped(run, "snel_miller", "SNEL Miller capacitor", [line], ["ea", "vout"], bias, ["ea"])
+            ["miller.c.ea.ea"]}
 
 
 def wires(run):
