@@ -39,3 +39,8 @@ Mirror fit of the loop model
 ----------------------------
 
 The first model bench stopped at tt with "the mirror fit missed the OTA's transconductance by 4.4 % rms". The fit of the three mirror poles ran up to 300 MHz, where the OTA's feedthrough capacitance and its poles above the mirrors turn the transconductance's phase past -30 deg and its magnitude up again, which three poles cannot follow. The fit now stops at 50 MHz, about twenty times the crossover, and misses by about 2 % there. The phase-margin error of the model is at most 0.36 deg at every corner and load (doc/model.md).
+
+Two drawings at once
+--------------------
+
+The first CI run with both circuit faults stopped with "the fault's build failed" for one of them. signoff builds the faults' GDS in parallel, and the kit's PCell library, on import, writes a preprocessed module under a fixed name in the temp folder and deletes it, so one build deleted the file of the other (FileNotFoundError on via_stack_code_pre.py). layout/parts.py now gives the library a temp folder of the process's own while it loads. The drawn core is unchanged (klayout's layout comparison), and six drawings started at once all finish.

@@ -1,14 +1,25 @@
 """Drawing primitives for the SNEL core on the IHP SG13G2 kit."""
 
 import os
+import shutil
 import sys
+import tempfile
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
 sys.path.insert(0, os.path.join(KIT, "python"))
 sys.path.insert(0, os.path.join(KIT, "python", "pycell4klayout-api", "source", "python"))
 
 import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+
+# Load the kit's PCells with a temp folder of this process's own. The library writes
+# and deletes fixed file names in the temp folder, so two drawings at once would race.
+_shared_temp = tempfile.tempdir
+tempfile.tempdir = tempfile.mkdtemp(prefix="snel_pcells_")
+try:
+    import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+finally:
+    shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+    tempfile.tempdir = _shared_temp
 
 LAYERS = {
     "Activ": (1, 0),
