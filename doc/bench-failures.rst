@@ -21,12 +21,15 @@ Operating point of the extracted core
 
 At tt, -40 C and 2.2 V every run on the extracted core, the nominal one too, fails Newton iteration, gmin stepping and source stepping, and reaches its operating point only through ngspice's transient fallback. The schematic at the same condition converges by dynamic gmin stepping. In the last make mc run, 3 of 200 loop runs and 3 of 200 PSRR runs at this condition found no operating point at all, because the transient fallback, which starts from the state that the failed source stepping left, stopped with a step too small and a matrix full of nan. In two of the three lost loop runs the loaded analysis had converged and printed its phase margin, and the second analysis, with the load sink off, is the one that failed. The 200 dc runs all converged.
 
-Each of these attempts mended the failing decks that were kept and then lost other samples of the next 200-sample run, so none was kept:
+Each of these solver settings mended the failing decks that were kept and then lost other samples of the next 200-sample run, so none was kept:
 
 - ``rshunt=1e12`` (1 TOhm from every node to ground), and ``gmin=1e-10``. Both also moved the output error, because the divider is sensitive to any added leakage (``gmin=1e-10`` moved it from 0.144 to 0.137 % at ss_cold, 2.2 V, -40 C).
 - ``abstol=1e-14`` and ``pivrel=1e-5``, which change no model.
 - Junction areas of the start-up stack segments set to the schematic's, in a trial deck.
 - A transient operating point with the supplies ramped over 10 us (``optran 1 1 1 100n 20u 10u``). It mended the lost runs but left other runs of the same set in a state with vout at 0 V, so it is unsafe.
+
+None of these later attempts holds either:
+
 - ``optran 1 0 0 100n 10u 0`` (Newton, then the transient without stepping): every one of the 200 loop runs at 0.1 mA failed.
 - ``optran 0 0 0 100n 10u 0`` (the transient alone, from zero): 2 of the same 200 runs failed.
 - A ``.nodeset`` from the converged solution lets Newton converge directly, and the set can be cut to vin, vout, vbp and the sink's gate. A guess that is 50 mV off on vbp or 150 mV off on the sink's gate no longer converges, so no nodeset holds over corners, loads and samples.

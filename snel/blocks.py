@@ -11,6 +11,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from snel import model
+from snel.netlist import NetlistError, reference_source
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST_CELLS = ("snel_core", "snel_pass")
@@ -332,13 +333,18 @@ def write_params(path, params):
             handle.write(f"{name} = {params[name]:.9g}\n")
 
 
-def bench(args):
+def bench():
     """Command bench: simulate the blocks, fit the model and compare it with the transistors."""
-    run = {"dir": os.environ["SIGNOFF_DIR"], "header": os.environ["SIGNOFF_HEADER"],
-           "netlist": os.environ["SIGNOFF_NETLIST"]}
-    iload = float(os.environ.get("SIGNOFF_ILOAD", args.iload))
+    try:
+        run = {"dir": os.environ["SIGNOFF_DIR"], "header": os.environ["SIGNOFF_HEADER"],
+               "netlist": os.environ["SIGNOFF_NETLIST"]}
+        iload, temperature = float(os.environ["SIGNOFF_ILOAD"]), float(os.environ["SIGNOFF_TEMP"])
+    except KeyError as error:
+        raise BlockError(f"the run sets no {error.args[0]}") from None
     point, frequency, transistors = regulator(run, iload)
-    params = dict(point, temp=float(os.environ["SIGNOFF_TEMP"]), iload=iload)
+    _, source = reference_source(os.path.join(ROOT, "benches", "fixture.sp"))
+    params = dict(point, temp=temperature, iload=iload)
+    params["reference.r"] = source
     for simulate in (ota, buffer, pass_device, divider, loads, sink, miller):
         params.update(simulate(run, point))
     params.update(wires(run))
@@ -355,19 +361,17 @@ def bench(args):
     figures["pm_transistor_deg"] = transistor_pm
     figures["ugf_transistor_hz"] = transistor_ugf
     figures["pm_error_deg"] = abs(figures["pm_deg"] - transistor_pm)
-    figures["vout_transistor_err_pct"] = 100 * abs(point["op.vout"] - 1.2) / 1.2
+    figures["vout_transistor_err_pct"] = 100 * abs(point["op.vout"] - model.TARGET) / model.TARGET
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--iload", type=float, default=1e-3, help="load in A when the run sets none")
-    args = parser.parse_args(argv)
+    argparse.ArgumentParser(description=__doc__).parse_args(argv)
     try:
-        return bench(args)
-    except (BlockError, model.ModelError, KeyError) as error:
+        return bench()
+    except (BlockError, NetlistError, model.ModelError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 

@@ -10,7 +10,8 @@ import re
 import sys
 import tomllib
 
-from snel.sweep import SweepError, limit_text, load_config, worst
+from snel.netlist import NetlistError, reference_source, spice_number
+from snel.sweep import SweepError, folder_where, limit_text, load_config, worst
 
 PORTS = {
     "vin": ("supply", "input supply, which also feeds the pass device"),
@@ -75,18 +76,8 @@ PASS_OVERHEAD = 2.0
 KIT_RULES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech",
                          "drc", "rule_decks", "sg13g2_tech_default.json")
 
-SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-
-
 class DatasheetError(Exception):
     """An input that is missing or cannot be read."""
-
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", text.strip().lower())
-    if not match:
-        raise DatasheetError(f"not a SPICE number: {text}")
-    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
 def read_text(path, what):
@@ -274,18 +265,6 @@ def operating_conditions(corners, rows):
     return (min(supplies), max(supplies)), (min(temperatures), max(temperatures)), (min(loads), max(loads))
 
 
-def reference_source(path):
-    """The bench reference and its source resistance from the fixture deck."""
-    text = read_text(path, "the bench fixture")
-    voltage = re.search(r"^vreference\s+(\S+)\s+0\s+(\S+)", text, re.M | re.I)
-    if not voltage:
-        raise DatasheetError(f"{path}: no reference source vreference")
-    resistor = re.search(rf"^rreference\s+{re.escape(voltage.group(1))}\s+vref\s+(\S+)", text, re.M | re.I)
-    if not resistor:
-        raise DatasheetError(f"{path}: no source resistor rreference from {voltage.group(1)} to vref")
-    return spice_number(voltage.group(2)), spice_number(resistor.group(1))
-
-
 def subcircuit_ports(path, name):
     match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", read_text(path, "the top cell"), re.M | re.I)
     if not match:
@@ -378,7 +357,7 @@ def noload_margins(folder, values, rows):
         if not hits:
             raise DatasheetError(f"{log}: the loop bench printed no pm_noload_deg")
         name = os.path.basename(os.path.dirname(log))
-        where = re.sub(r"_(iload|temp|vdd)_", r" \1=", name).replace("_sample_", " sample ")
+        where = folder_where(name)
         found.append((where, finite(log, hits[-1])))
     return found
 
@@ -611,7 +590,7 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     try:
         write(options)
-    except (DatasheetError, SweepError) as error:
+    except (DatasheetError, NetlistError, SweepError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
     return 0

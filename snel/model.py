@@ -9,6 +9,7 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 NOISE_BAND = (10.0, 100e3)
+TARGET = 1.2
 
 # Model nodes; vsense is the divider's end of the loop break
 NODES = ["fb", "ea", "gate", "vout", "vsense"]
@@ -58,7 +59,7 @@ def read_params(path):
 
 def required_names():
     """Every parameter that the model reads."""
-    names = ["cc", "ota.i0", "ota.noise_vrms", "op.vref", "op.vout", "temp"]
+    names = ["cc", "ota.i0", "ota.noise_vrms", "op.vref", "op.vout", "reference.r", "temp"]
     names += [f"ota.mirror_{name}_hz" for name in ("sink", "feed", "source")]
     for block, terminals in BLOCKS.items():
         drives = list(terminals) + (["supply"] if block in SUPPLIED else [])
@@ -161,36 +162,39 @@ def crossing(frequency, gain):
     return 10 ** log_f, margin
 
 
+def stages(params):
+    """Low-frequency gains and resistances of the loop's stages."""
+    return {
+        "gm_a": -params["ota.g.out.inp"],
+        "ro_a": 1 / (params["ota.g.out.out"] + params["buffer.g.in.in"]),
+        "follower": -params["buffer.g.out.in"] / params["buffer.g.out.out"],
+        "gm_buf": params["buffer.g.out.out"],
+        "gm_p": params["pass.g.vout.gate"],
+        "ro_p": 1 / (params["pass.g.vout.vout"] + params["sink.g.vout.vout"]),
+    }
+
+
 def singularities(params):
     """The four named singularities in hertz: p1, p2, p3 and the right-half-plane zero."""
-    gm_p = params["pass.g.vout.gate"]
-    ro_p = 1 / (params["pass.g.vout.vout"] + params["sink.g.vout.vout"])
-    ro_a = 1 / (params["ota.g.out.out"] + params["buffer.g.in.in"])
-    gm_buf = params["buffer.g.out.out"]
+    stage = stages(params)
     c_out = params["loads.c.vout.vout"] + params["pass.c.vout.vout"]
     c_gate = params["loads.c.gate.gate"] + params["pass.c.gate.gate"] + params["buffer.c.out.out"]
     cc = params["cc"]
     hertz = 1 / (2 * math.pi)
     return {
-        "p1_hz": hertz / (gm_p * ro_p * ro_a * cc),
-        "p2_hz": hertz * gm_p / c_out,
-        "p3_hz": hertz * gm_buf / c_gate,
-        "z_hz": hertz * gm_p / cc,
+        "p1_hz": hertz / (stage["gm_p"] * stage["ro_p"] * stage["ro_a"] * cc),
+        "p2_hz": hertz * stage["gm_p"] / c_out,
+        "p3_hz": hertz * stage["gm_buf"] / c_gate,
+        "z_hz": hertz * stage["gm_p"] / cc,
     }
 
 
 def four_term_loop(params):
     """Loop from the four singularities alone, as a transfer function."""
-    poles = singularities(params)
-    beta = divider_ratio(params)
-    follower = -params["buffer.g.out.in"] / params["buffer.g.out.out"]
-    gm_a = -params["ota.g.out.inp"]
-    gm_p = params["pass.g.vout.gate"]
-    ro_p = 1 / (params["pass.g.vout.vout"] + params["sink.g.vout.vout"])
-    ro_a = 1 / (params["ota.g.out.out"] + params["buffer.g.in.in"])
-    dc_gain = beta * gm_a * ro_a * follower * gm_p * ro_p
+    stage = stages(params)
+    dc_gain = divider_ratio(params) * stage["gm_a"] * stage["ro_a"] * stage["follower"] * stage["gm_p"] * stage["ro_p"]
+    w = {name: 2 * math.pi * value for name, value in singularities(params).items()}
     s = control.tf("s")
-    w = {name: 2 * math.pi * value for name, value in poles.items()}
     return dc_gain * (1 - s / w["z_hz"]) / ((1 + s / w["p1_hz"]) * (1 + s / w["p2_hz"]) * (1 + s / w["p3_hz"]))
 
 
@@ -211,13 +215,12 @@ def output_noise(params):
     beta = divider_ratio(params)
     r_top = 1 / -params["divider.g.fb.vsense"]
     r_bottom = 1 / (params["divider.g.fb.fb"] + params["divider.g.fb.vsense"])
-    source = params.get("reference.r", 10e3)
-    density = 4 * BOLTZMANN * temperature * (source + r_top * r_bottom / (r_top + r_bottom))
+    density = 4 * BOLTZMANN * temperature * (params["reference.r"] + r_top * r_bottom / (r_top + r_bottom))
     band = NOISE_BAND[1] - NOISE_BAND[0]
     return math.sqrt(params["ota.noise_vrms"] ** 2 + density * band) / beta
 
 
-def predict(params, frequency=None, target=1.2):
+def predict(params, frequency=None):
     """Every figure of the model at one corner and load."""
     frequency = np.logspace(0, 9, 361) if frequency is None else frequency
     gain = loop_gain(params, frequency)
@@ -230,7 +233,7 @@ def predict(params, frequency=None, target=1.2):
         "psrr_10k_db": float(-20 * np.log10(abs(supply_gain(params, [10e3])[0]))),
         "psrr_1m_db": float(-20 * np.log10(abs(supply_gain(params, [1e6])[0]))),
         "vout_v": vout,
-        "vout_err_pct": 100 * abs(vout - target) / target,
+        "vout_err_pct": 100 * abs(vout - TARGET) / TARGET,
         "noise_uvrms": 1e6 * output_noise(params),
     }
     figures.update(singularities(params))
@@ -239,13 +242,3 @@ def predict(params, frequency=None, target=1.2):
     figures["pm_four_deg"] = float(four_margin)
     return figures, gain
 
-
-def worst(records, key, low=None, high=None):
-    """Record whose key is worst against a limit: lowest for a minimum, highest for a maximum."""
-    if not records:
-        raise ModelError("no records to pick the worst from")
-    if low is not None and high is None:
-        return min(records, key=lambda record: record[key])
-    if high is not None and low is None:
-        return max(records, key=lambda record: record[key])
-    raise ModelError("give exactly one limit, low or high")

@@ -1,6 +1,7 @@
 """Plots of the SNEL benches for the README and the datasheet."""
 
 import argparse
+import csv
 import os
 import re
 import sys
@@ -12,7 +13,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from snel.measure import MeasureError, read_waveform
-from snel.sweep import SweepError, load_config
+from snel.sweep import SweepError, load_config, netlist_label
 
 CONDITION = re.compile(r"_(iload|temp|vdd)_([-+]?[\d.]+(?:e[-+]?\d+)?)")
 
@@ -31,15 +32,16 @@ def read_table(path, columns):
 
 
 def netlist_kind(runs):
-    """Say whether the runs simulated the extracted core or the schematic, from their values table."""
+    """Say whether the runs simulated the extracted core, the schematic or both, from their values table."""
     try:
-        with open(f"{runs}/values.csv") as handle:
-            labels = {line.rstrip().rsplit(",", 1)[-1] for line in list(handle)[1:]}
+        with open(f"{runs}/values.csv", newline="") as handle:
+            records = list(csv.DictReader(handle))
     except OSError as error:
         raise MeasureError(f"cannot read the values table of {runs}: {error}") from None
-    if not labels:
+    if not records:
         raise MeasureError(f"{runs}/values.csv holds no figures")
-    return "extracted core" if labels <= {"configured", "layout"} else "schematic"
+    label = netlist_label(records)
+    return "extracted core" if label == "extracted" else label
 
 
 def bench_runs(root, bench):

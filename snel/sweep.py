@@ -113,6 +113,11 @@ def write_unmeasured(doc, lines, heading):
         doc.write(f"- {line[4:].split('; see ')[0]}\n")
 
 
+def folder_where(name):
+    """The place of a run, as values.csv gives it, from its folder (tt_iload_0.0001_sample_3)."""
+    return re.sub(r"_(iload|temp|vdd)_", r" \1=", name).replace("_sample_", " sample ")
+
+
 def printed_samples(out, row, samples, netlist):
     """Read a row's figure from the log of every sample run, for a row that lost some runs.
 
@@ -135,8 +140,7 @@ def printed_samples(out, row, samples, netlist):
             continue
         values = [float(hit.group(1)) for hit in found if hit]
         if values:
-            where = re.sub(r"_(iload|temp|vdd)_", r" \1=", name[:match.start()])
-            records.append({"row": row["name"], "where": f"{where} sample {match.group(1)}",
+            records.append({"row": row["name"], "where": folder_where(name),
                             "value": values[-1], "netlist": netlist})
     return records
 

@@ -7,7 +7,8 @@ import tomllib
 import numpy as np
 import pytest
 
-from snel import model
+from snel import model, report
+from snel.sweep import SweepError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 FREQUENCY = np.logspace(0, 10, 4001)
@@ -120,18 +121,17 @@ def test_static_output_follows_divider_and_offset():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_pick_in_both_orders(order):
-    records = [{"corner": "tt", "pm": 65.9}, {"corner": "ff_hot", "pm": 58.2}, {"corner": "ss_cold", "pm": 71.5}]
-    records = records[::order]
-    assert model.worst(records, "pm", low=45)["corner"] == "ff_hot"
-    assert model.worst(records, "pm", high=90)["corner"] == "ss_cold"
+def test_worst_run_in_both_orders(order):
+    runs = [{"corner": "tt", "figures": {"pm_deg": 65.9, "pm_error_deg": 0.34}},
+            {"corner": "ff_hot", "figures": {"pm_deg": 58.2, "pm_error_deg": 0.20}},
+            {"corner": "fs_hot", "figures": {"pm_deg": 62.8, "pm_error_deg": 0.36}}][::order]
+    assert report.worst_run(runs, "pm_deg", low=45)["corner"] == "ff_hot"
+    assert report.worst_run(runs, "pm_error_deg", high=5)["corner"] == "fs_hot"
 
 
-def test_worst_pick_needs_one_limit():
-    with pytest.raises(model.ModelError):
-        model.worst([{"pm": 1.0}], "pm", low=0, high=2)
-    with pytest.raises(model.ModelError):
-        model.worst([], "pm", low=0)
+def test_worst_run_of_nothing_fails():
+    with pytest.raises(SweepError):
+        report.worst_run([], "pm_deg", low=45)
 
 
 def test_missing_file_fails():

@@ -19,8 +19,12 @@ def test_configured_runs_are_extracted(tmp_path):
 
 
 @pytest.mark.parametrize("labels", [("configured", "schematic"), ("schematic", "configured")])
-def test_any_schematic_run_labels_the_plot_schematic(tmp_path, labels):
-    assert plots.netlist_kind(values(tmp_path, *labels)) == "schematic"
+def test_a_mix_of_runs_names_both(tmp_path, labels):
+    assert plots.netlist_kind(values(tmp_path, *labels)) == "extracted and schematic"
+
+
+def test_schematic_runs_are_schematic(tmp_path):
+    assert plots.netlist_kind(values(tmp_path, "schematic")) == "schematic"
 
 
 def test_missing_values_table_fails(tmp_path):

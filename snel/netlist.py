@@ -1,0 +1,32 @@
+"""Values read from SPICE netlists of the project."""
+
+import re
+
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class NetlistError(Exception):
+    """A netlist line or value that cannot be read."""
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?\w*", text.strip().lower())
+    if not match:
+        raise NetlistError(f"not a SPICE number: {text}")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def reference_source(path):
+    """The bench reference and its source resistance, from the fixture deck."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise NetlistError(f"cannot read the bench fixture {path}: {error}") from None
+    voltage = re.search(r"^vreference\s+(\S+)\s+0\s+(\S+)", text, re.M | re.I)
+    if not voltage:
+        raise NetlistError(f"{path}: no reference source vreference")
+    resistor = re.search(rf"^rreference\s+{re.escape(voltage.group(1))}\s+vref\s+(\S+)", text, re.M | re.I)
+    if not resistor:
+        raise NetlistError(f"{path}: no source resistor rreference from {voltage.group(1)} to vref")
+    return spice_number(voltage.group(2)), spice_number(resistor.group(1))
