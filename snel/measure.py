@@ -85,6 +85,25 @@ def step_figures(path, up, down, stop, band):
     }
 
 
+def deviation(time, value, start, stop):
+    """Largest distance from the level at stop, within start to stop."""
+    level = value_at(time, value, stop)
+    value_at(time, value, start)
+    inside = (time >= start) & (time <= stop)
+    return float(np.abs(value[inside] - level).max())
+
+
+def line_figures(path, windows, band):
+    """Worst deviation from the settled level and worst settling time over the edges' windows."""
+    time, value = read_waveform(path)
+    if not windows:
+        raise MeasureError("no edge window given")
+    return {
+        "dev_mv": 1e3 * max(deviation(time, value, start, stop) for start, stop in windows),
+        "settle_us": 1e6 * max(settle_time(time, value, start, stop, band) for start, stop in windows),
+    }
+
+
 def startup_figures(path, stop, band, level):
     """Time from the start of the input ramp until the output stays within band of level."""
     time, value = read_waveform(path)
@@ -105,11 +124,17 @@ def main(arguments=None):
     startup.add_argument("--stop", type=float, required=True)
     startup.add_argument("--band", type=float, required=True)
     startup.add_argument("--level", type=float, required=True)
+    line = kinds.add_parser("line")
+    line.add_argument("path")
+    line.add_argument("--window", type=float, nargs=2, action="append", required=True, metavar=("START", "STOP"))
+    line.add_argument("--band", type=float, required=True)
     options = parser.parse_args(arguments)
 
     try:
         if options.kind == "step":
             figures = step_figures(options.path, options.up, options.down, options.stop, options.band)
+        elif options.kind == "line":
+            figures = line_figures(options.path, options.window, options.band)
         else:
             figures = startup_figures(options.path, options.stop, options.band, options.level)
     except MeasureError as error:
