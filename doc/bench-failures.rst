@@ -19,7 +19,7 @@ Once snel.toml simulated the extracted core, every start-up run stopped with "no
 Operating point of the extracted core
 -------------------------------------
 
-At tt, -40 C and 2.2 V every run on the extracted core, the nominal one too, fails Newton iteration, gmin stepping and source stepping, and reaches its operating point only through ngspice's transient fallback. The schematic at the same condition converges by dynamic gmin stepping. In the last make mc run, 3 of 200 loop runs and 3 of 200 PSRR runs at this condition found no operating point at all, because the transient fallback, which starts from the state that the failed source stepping left, stopped with a step too small and a matrix full of nan. In two of the three lost loop runs the loaded analysis had converged and printed its phase margin, and the second analysis, with the load sink off, is the one that failed. The 200 dc runs all converged.
+At tt, -40 C and 2.2 V every run on the extracted core, the nominal one too, failed Newton iteration, gmin stepping and source stepping, and reached its operating point only through ngspice's transient fallback. The schematic at the same condition converged by dynamic gmin stepping. In the last make mc run, 3 of 200 loop runs and 3 of 200 PSRR runs at this condition found no operating point at all, because the transient fallback, which starts from the state that the failed source stepping left, stopped with a step too small and a matrix full of nan. In two of the three lost loop runs the loaded analysis had converged and printed its phase margin, and the second analysis, with the load sink off, is the one that failed. The 200 dc runs all converged.
 
 Each of these solver settings mended the failing decks that were kept and then lost other samples of the next 200-sample run, so none was kept:
 
@@ -36,7 +36,12 @@ None of these later attempts holds either:
 
 The floating nets of the extraction, which are the rppd bodies (net_*_26 in the divider, four more in the bias, each with about 16 fF to the substrate and a 1e15 Ohm tie), are not the cause: with a 1 GOhm tie in place of 1e15 Ohm the nominal deck failed in the same way. They also show that the body capacitance is not counted twice, because the kit's rppd subcircuit (postsim=0, as extracted) holds it from the resistor's ends to its bulk, and the extraction hangs its own copy on a net that touches neither terminal.
 
-Both configurations keep the first cut's solver options. make mc lists every lost run in doc/mismatch.md, takes the figure of a lost run from its log where the bench printed it before the failure, and counts the samples that each statistic covers. The lost runs stand in signoff/pending as an open item. Note that the extracted core also reaches its operating point through ngspice's transient fallback in some runs at 2.2 V of make crossings and make corners, and signoff notes that for each bench. The figures of those runs (output error, loop gain, bias current) show the regulator running, and their neighbours at other loads and corners agree with them.
+Cause and fix
+~~~~~~~~~~~~~
+
+A bisect over what the extraction changes at DC found the cause in the bias pair. The extraction turns each finger into a device of its own, so the wide side of the 1:4 pair, four 80/4 um devices of eight 10 um fingers each, became 32 single-finger devices in parallel between vbp and vres. In the failing deck at ss_cold, 5 mA, the extracted devices were replaced group by group with their schematic counterparts. Removing the ten dummies, giving the junction areas their computed values, removing the wire capacitors and setting pre_layout=1 each left the fallback in place. Merging the parallel fingers of the extraction removed it, and of all groups only the wide side of the pair mattered. With the wide side regrouped into K equal single-finger devices of 320/K um, K = 8 and 16 converged by dynamic gmin stepping and K = 24 and 32 did not. The 32 fingers each carry about 0.16 uA in deep weak inversion at -40 C, and gmin stepping does not bring that many parallel devices to the operating point.
+
+The pair is now drawn in one row, W W U W W with a dummy at each end, and every device has four fingers of 20 um (schematic and layout alike), so the wide side extracts as 16 devices. W, L and the 1:4 ratio are unchanged, and so is the area of the pair. After the change, with the earlier buffer, the loop, psrr, step, noise and dc benches at ss_cold converged without the fallback in every run (18 runs), and ``signoff sim signoff/snel.toml loop psrr --corner tt --samples 200 --at vdd=2.2 --at temp=-40`` found every operating point without the fallback (404 runs). The solver options are unchanged.
 
 Mirror fit of the loop model
 ----------------------------

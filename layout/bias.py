@@ -9,7 +9,7 @@ import parts  # noqa: E402
 from parts import db  # noqa: E402
 
 # Device sizes, as in cells/snel_bias.sp
-PAIR_W, PAIR_L, PAIR_FINGERS = 80.0, 4.0, 8
+PAIR_W, PAIR_L, PAIR_FINGERS = 80.0, 4.0, 4
 MIRROR_W, MIRROR_L = 8.0, 2.0
 RES_W, RES_L, RES_COUNT = 2.0, 20.5, 4
 PULL_W, PULL_L, PULL_COUNT = 0.3, 10.0, 12
@@ -109,81 +109,53 @@ def draw(sheet):
     def box(layer, x1, y1, x2, y2):
         sheet.box(cell, layer, x1, y1, x2, y2)
 
-    # Place the 1:4 pair as half devices in two rows of W W U W W, dummies at the ends
+    # Place the 1:4 pair in one row of W W U W W, dummies at the ends
     finger = PAIR_W / PAIR_FINGERS
-    row_y = [0.0, finger + 2.0]
     order = ["dummy", "wide", "wide", "unit", "wide", "wide", "dummy"]
-    rows = []
-    for y in row_y:
-        x = 0.0
-        row = []
-        for role in order:
-            if role == "dummy":
-                mos = parts.Mos(sheet, cell, "nmos", finger, PAIR_L, 1, x, y)
-            else:
-                mos = parts.Mos(sheet, cell, "nmos", PAIR_W / 2, PAIR_L, PAIR_FINGERS // 2, x, y)
-            mos.gate_strap("top")
-            row.append((role, mos))
-            x = mos.right + DEVICE_GAP
-        rows.append(row)
+    row = []
+    x = 0.0
+    for role in order:
+        mos = parts.Mos(sheet, cell, "nmos", finger if role == "dummy" else PAIR_W, PAIR_L,
+                        1 if role == "dummy" else PAIR_FINGERS, x, 0.0)
+        mos.gate_strap("top")
+        row.append((role, mos))
+        x = mos.right + DEVICE_GAP
     pair_right = x - DEVICE_GAP
-    bottom_row, top_row = rows
 
     # Ring the pair and set its bus heights
-    ring_low = (-2.5, -2.0, pair_right + 2.5, row_y[1] + finger + 2.8)
+    ring_low = (-2.5, -2.0, pair_right + 2.5, finger + 4.8)
     ring(sheet, cell, "p", *ring_low)
-    a_vbp, a_vres = 0.15 * finger, 0.85 * finger
-    b_vres, b_gnd, b_vbp = row_y[1] + 0.15 * finger, row_y[1] + 0.5 * finger, row_y[1] + 0.85 * finger
+    b_vres, b_vbp = 0.15 * finger, 0.85 * finger
 
-    # Tie dummies to the ring, gates and both rows together
+    # Tie the dummies to the ring, gates too
     for index in (0, -1):
-        low, high = bottom_row[index][1], top_row[index][1]
+        dummy = row[index][1]
         for j in range(2):
-            box("Metal1", *strip_box(low, j, ring_low[1] + BAR, low.top))
-        box("Metal1", low.strips[0] - 0.08, low.top, low.strips[1] + 0.08, high.bottom)
-        box("Metal1", high.strips[0] - 0.08, high.top, high.strips[1] + 0.08, high.top + 0.78)
+            box("Metal1", *strip_box(dummy, j, ring_low[1] + BAR, dummy.top))
+        box("Metal1", dummy.strips[0] - 0.08, dummy.top, dummy.strips[1] + 0.08, dummy.top + 0.78)
 
-    # Join the pair gates into the vbn bars
-    first, last = bottom_row[1][1], bottom_row[-2][1]
-    for y in row_y:
-        box("Metal1", first.gates[0][0], y + finger + 0.28, last.gates[-1][1], y + finger + 0.78)
+    # Join the pair gates into the vbn bar
+    first, last = row[1][1], row[-2][1]
+    box("Metal1", first.gates[0][0], finger + 0.28, last.gates[-1][1], finger + 0.78)
 
-    # Wire the unit and wide halves
-    pair_vres_x = []
-    for (role, low), (_, high) in zip(bottom_row, top_row):
+    # Wire the unit to gnd and its gate, the wide devices to vbp and vres
+    for role, mos in row:
         if role == "unit":
-            for j in range(len(low.strips)):
+            for j in range(len(mos.strips)):
                 if j % 2:
-                    box("Metal1", *strip_box(low, j, low.top, low.top + 0.78))
-                    box("Metal1", *strip_box(high, j, low.top + 0.28, high.top + 0.78))
+                    box("Metal1", *strip_box(mos, j, mos.top, mos.top + 0.78))
                 else:
-                    box("Metal1", *strip_box(low, j, ring_low[1] + BAR, low.bottom))
-                    via(sheet, cell, high.strips[j], b_gnd, 2)
+                    box("Metal1", *strip_box(mos, j, ring_low[1] + BAR, mos.bottom))
         elif role == "wide":
-            for j, x in enumerate(low.strips):
-                if j % 2:
-                    via(sheet, cell, x, a_vbp, 2)
-                    via(sheet, cell, x, b_vbp, 2)
-                else:
-                    via(sheet, cell, x, a_vres, 2)
-                    via(sheet, cell, x, b_vres, 2)
-            pair_vres_x.append(low.strips[2])
+            for j, x in enumerate(mos.strips):
+                via(sheet, cell, x, b_vbp if j % 2 else b_vres, 2)
 
-    # Run the pair buses on Metal2, vbp joined at the right end
+    # Run the pair buses on Metal2
     left_edge = ring_low[0] - 1.5
-    wide_first, wide_last = bottom_row[1][1], bottom_row[-2][1]
-    unit = bottom_row[3][1]
-    join_x = (wide_last.right + bottom_row[-1][1].x) / 2
-    horizontal(sheet, cell, "Metal2", a_vbp, wide_first.strips[1] - 0.1, join_x + 0.25, BUS)
-    horizontal(sheet, cell, "Metal2", b_vbp, wide_first.strips[1] - 0.1, join_x + 0.25, BUS)
-    vertical(sheet, cell, "Metal2", join_x, a_vbp - BUS / 2, b_vbp + BUS / 2, 0.5)
-    horizontal(sheet, cell, "Metal2", a_vres, wide_first.strips[0] - 0.1, wide_last.strips[-1] + 0.1, BUS)
+    wide_first, wide_last = row[1][1], row[-2][1]
+    unit = row[3][1]
+    horizontal(sheet, cell, "Metal2", b_vbp, wide_first.strips[1] - 0.1, wide_last.strips[-2] + 0.1, BUS)
     horizontal(sheet, cell, "Metal2", b_vres, left_edge, wide_last.strips[-1] + 0.1, BUS)
-    for x in pair_vres_x:
-        vertical(sheet, cell, "Metal2", x, a_vres, b_vres)
-    dummy = top_row[0][1]
-    via(sheet, cell, dummy.strips[0], b_gnd, 2)
-    horizontal(sheet, cell, "Metal2", b_gnd, dummy.strips[0] - 0.1, unit.strips[-1] + 0.1, BUS)
 
     # Reserve a channel of Metal2 tracks above the pair
     channel_low = ring_low[3] + 0.5
@@ -193,12 +165,12 @@ def draw(sheet):
     drops = []
 
     # Bring vbp and vbn up from the pair
-    second = top_row[2][1]
+    second = row[2][1]
     vbp_riser = (second.strips[1] + second.strips[2]) / 2
     vbn_riser = (second.strips[2] + second.strips[3]) / 2
     vertical(sheet, cell, "Metal2", vbp_riser, b_vbp, channel_low)
-    via(sheet, cell, vbn_riser, row_y[1] + finger + 0.53)
-    vertical(sheet, cell, "Metal2", vbn_riser, row_y[1] + finger + 0.53, channel_low)
+    via(sheet, cell, vbn_riser, finger + 0.53)
+    vertical(sheet, cell, "Metal2", vbn_riser, finger + 0.53, channel_low)
     drops += [("vbp", vbp_riser, channel_low), ("vbn", vbn_riser, channel_low)]
 
     # Chain the reference resistors, xr1 bottom on vres and xr4 bottom on gnd
