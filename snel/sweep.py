@@ -58,20 +58,52 @@ def limit_text(low, high):
     return f"at least {low:g}" if low is not None else f"at most {high:g}"
 
 
-def worst(records, low, high):
-    """The record furthest toward failing its bound: lowest for a lone min, highest for a lone max,
-    and furthest from the middle of a band."""
-    if not records:
-        raise SweepError("no values to judge")
-    if low is not None and high is None:
-        return min(records, key=lambda record: record["value"])
-    if low is not None and high is not None:
-        middle = (low + high) / 2
-        return max(records, key=lambda record: abs(record["value"] - middle))
-    return max(records, key=lambda record: record["value"])
+ROW_LINE = re.compile(r"^row ([\w.-]+), ([^:]+): (.*)$")
+ROW_FIGURE = re.compile(r"^(\S+) [^(]*\(([^)]*)\) at ([^;]+?)(?:; (\d+) values from \S+ to \S+)?$")
+
+
+def row_lines(lines):
+    """Read signoff's row lines into the status, worst figure and place of each row.
+
+    A row line is 'row NAME, STATUS: WORST UNIT (LIMIT) at WHERE[; N values from A to B]', or
+    'row NAME, not measured: WHY'. signoff judges the row; the sweep only copies its verdict.
+    """
+    found = {}
+    for line in lines:
+        if not line.startswith("row "):
+            continue
+        match = ROW_LINE.match(line)
+        if not match:
+            raise SweepError(f"unparsed row line: {line}")
+        name, status, rest = match.groups()
+        entry = {"status": status, "worst": None, "where": "", "count": None, "detail": rest.split("; see ")[0]}
+        figure = ROW_FIGURE.match(rest)
+        if figure:
+            try:
+                entry["worst"] = float(figure.group(1))
+            except ValueError:
+                raise SweepError(f"unparsed figure in row line: {line}") from None
+            entry["where"] = figure.group(3)
+            entry["count"] = int(figure.group(4)) if figure.group(4) else 1
+        elif status in ("met", "missed"):
+            raise SweepError(f"unparsed row line: {line}")
+        found[name] = entry
+    return found
+
+
+def row_verdict(statuses, name):
+    """The verdict that signoff printed for one row; a row without one cannot be recorded."""
+    if name not in statuses:
+        raise SweepError(f"signoff printed no row line for {name}")
+    return statuses[name]
+
+
+def worst_text(entry):
+    return f"{entry['worst']:.4g}" if entry["worst"] is not None else "none"
 
 
 def judge(value, low, high):
+    """Hold a block bench figure to its plan budget, which no row of signoff covers."""
     if not math.isfinite(value):
         return "failed"
     if (low is not None and value < low) or (high is not None and value > high):
@@ -199,7 +231,6 @@ def run_netlist(records, out):
 
 def crossings(args):
     corners, rows = load_config(args.config)
-    judged = {row["figure"]: row for row in rows.values() if not row.get("stretch")}
     cases = [corner for corner in corners if corner["name"] in args.cases]
     if len(cases) != len(args.cases):
         raise SweepError(f"cases not in {args.config}: {set(args.cases) - {c['name'] for c in cases}}")
@@ -211,36 +242,43 @@ def crossings(args):
         command, lines = run_signoff(args.config, args.benches, out, case["name"], at, 0, args.jobs)
         commands.append(command)
         lost += unmeasured(lines)
-        label = netlist_label(read_values(out))
-        for record in bench_figures(lines):
-            row = judged.get(record["figure"])
-            if row:
-                low, high, unit, source = row.get("min"), row.get("max"), row.get("unit", ""), f"row {row['name']}"
-            elif record["figure"] in BUDGETS:
-                low, high, unit = BUDGETS[record["figure"]]
-                source = "plan budget"
-            else:
+        values = read_values(out)
+        label = netlist_label(values)
+
+        # Copy each row's verdict from signoff
+        statuses = row_lines(lines)
+        for name in dict.fromkeys(record["row"] for record in values):
+            row, entry = rows[name], row_verdict(statuses, name)
+            if row.get("stretch"):
                 continue
-            netlist = label if record["bench"] in {"loop", "psrr", "step", "startup", "dc", "iq", "noise"} else "schematic"
+            table.append([case["name"], entry["where"], row["figure"], f"{worst_text(entry)} {row.get('unit', '')}",
+                          f"{limit_text(row.get('min'), row.get('max'))} (row {name})", label, entry["status"]])
+
+        # Hold the block benches to the plan budgets
+        for record in bench_figures(lines):
+            if record["figure"] not in BUDGETS:
+                continue
+            low, high, unit = BUDGETS[record["figure"]]
             table.append([case["name"], record["where"], record["figure"], f"{record['value']:.4g} {unit}",
-                          f"{limit_text(low, high)} ({source})", netlist, judge(record["value"], low, high)])
+                          f"{limit_text(low, high)} (plan budget)", "schematic", judge(record["value"], low, high)])
 
     with open(args.doc, "w") as doc:
         doc.write("Crossings\n=========\n\n")
         doc.write("Generated by ``python3 -m snel.sweep crossings`` (make crossings); do not edit by hand.\n")
         doc.write("Each case is one supply, temperature and mix of process and passives that the sign-off corners "
-                  "leave out. Block figures are held to the plan's budgets and regulator figures to their rows.\n\n")
+                  "leave out. A row's worst figure and status are signoff's own. Block figures, which no row "
+                  "covers, are held to the plan's budgets.\n\n")
         doc.write("The cases are defined in sweeps/crossings.toml. These commands made the table:\n\n")
         for command in commands:
             doc.write(f"- ``{command}``\n")
         doc.write("\n")
-        write_rst_table(doc, ["Case", "Condition", "Figure", "Value", "Limit", "Netlist", "Status"], table)
+        write_rst_table(doc, ["Case", "Where", "Figure", "Worst", "Limit", "Netlist", "Status"], table)
         misses = [line for line in table if line[-1] != "met"]
-        doc.write(f"\n{len(table) - len(misses)} of {len(table)} figures met.")
-        doc.write(" Every figure met its limit.\n" if not misses else
-                  " Not met: " + "; ".join(f"{m[0]} {m[2]} {m[3]}" for m in misses) + ".\n")
+        doc.write(f"\n{len(table) - len(misses)} of {len(table)} entries met.")
+        doc.write(" Every entry met its limit.\n" if not misses else
+                  " Not met: " + "; ".join(f"{m[0]} {m[2]} {m[3]} ({m[-1]})" for m in misses) + ".\n")
         write_unmeasured(doc, lost, "\nRuns that gave no value\n-----------------------\n\n")
-    print(f"wrote {args.doc}: {len(table)} figures, {sum(line[-1] != 'met' for line in table)} not met, "
+    print(f"wrote {args.doc}: {len(table)} entries, {sum(line[-1] != 'met' for line in table)} not met, "
           f"{len(lost)} rows with lost runs")
     return len(lost)
 
@@ -256,6 +294,7 @@ def corners(args):
     at = [f"vdd={args.vdd}", f"temp={args.temp}"]
     command, lines = run_signoff(args.config, args.benches, args.out, args.corners, at, 0, args.jobs)
     values = read_values(args.out)
+    statuses = row_lines(lines)
     lost = unmeasured(lines)
 
     with open(args.doc, "w") as doc:
@@ -265,58 +304,47 @@ def corners(args):
                   "with each row's loads and no mismatch, by this command:\n\n")
         doc.write(f"```\n{command}\n```\n\n")
         doc.write("The ss corner uses slow passives and the ff corner fast ones. "
-                  f"Every figure is from the {netlist_label(values)} netlist of snel_core.\n\n")
-        doc.write("| Row | Limit | Worst | Where | Met | Netlist |\n|---|---|---|---|---|---|\n")
-        failures, outside = [], []
+                  f"Every figure is from the {netlist_label(values)} netlist of snel_core. "
+                  "Each row's worst figure, its place and its status are as signoff printed them.\n\n")
+        doc.write("| Row | Limit | Worst | Where | Figures | Status | Netlist |\n|---|---|---|---|---|---|---|\n")
+        missed = []
         for name, row in rows.items():
             mine = [record for record in values if record["row"] == name]
             if not mine:
                 continue
-            low, high = row.get("min"), row.get("max")
-
-            # Judge a row that names its corners only there, and show the rest as information
-            judged = [r for r in mine if "corners" not in row or r["where"].split()[0] in row["corners"]]
-            beyond = [r for r in mine if r not in judged and judge(r["value"], low, high) != "met"]
-            outside += [(name, record) for record in beyond]
-            least = worst(judged, low, high)
-            statuses = [judge(record["value"], low, high) for record in judged]
-            failures += [(name, record, status) for record, status in zip(judged, statuses) if status != "met"]
+            entry = row_verdict(statuses, name)
+            if entry["status"] != "met":
+                missed.append((name, entry))
             kind = " (stretch)" if row.get("stretch") else ""
             labels = ", ".join(sorted({"extracted" if r["netlist"] in ("configured", "layout") else r["netlist"]
                                        for r in mine}))
-            met = f"{statuses.count('met')} of {len(judged)}"
-            if len(judged) < len(mine):
-                met += f" at {', '.join(row['corners'])}"
-            doc.write(f"| {name}{kind} | {limit_text(low, high)} {row.get('unit', '')} | {least['value']:.4g} | "
-                      f"{least['where']} | {met} | {labels} |\n")
+            place = f" at {', '.join(row['corners'])}" if "corners" in row else ""
+            doc.write(f"| {name}{kind} | {limit_text(row.get('min'), row.get('max'))} {row.get('unit', '')} | "
+                      f"{worst_text(entry)} | {entry['where']} | {len(mine)}{place} | {entry['status']} | {labels} |\n")
         doc.write("\n## Not met\n\n")
-        if not failures:
-            doc.write("Every figure met its limit.\n")
+        if not missed:
+            doc.write("signoff found every row met.\n")
         else:
-            doc.write("| Row | Where | Value | Status |\n|---|---|---|---|\n")
-            for name, record, status in failures:
-                doc.write(f"| {name} | {record['where']} | {record['value']:.4g} | {status} |\n")
-        if outside:
-            doc.write("\nThese figures lie past the limit of a row that the specification states at fewer corners, "
-                      "so they are not judged:\n\n| Row | Where | Value |\n|---|---|---|\n")
-            for name, record in outside:
-                doc.write(f"| {name} | {record['where']} | {record['value']:.4g} |\n")
+            doc.write("| Row | Status | Worst | Where |\n|---|---|---|---|\n")
+            for name, entry in missed:
+                doc.write(f"| {name} | {entry['status']} | {worst_text(entry)} | {entry['where']} |\n")
         write_unmeasured(doc, lost, "\n## Runs that gave no value\n\n")
         doc.write("\n## Every figure\n\n| Row | Where | Value |\n|---|---|---|\n")
         for record in values:
             doc.write(f"| {record['row']} | {record['where']} | {record['value']:.4g} |\n")
-    print(f"wrote {args.doc}: {len(values)} figures, {len(failures)} not met, {len(lost)} rows with lost runs")
+    print(f"wrote {args.doc}: {len(values)} figures, {len(missed)} rows not met, {len(lost)} rows with lost runs")
     return len(lost)
 
 
 def mismatch(args):
     _, rows = load_config(args.config)
-    groups, commands, lost = {}, [], []
+    groups, verdicts, commands, lost = {}, {}, [], []
     for index, (vdd, temp) in enumerate(args.conditions):
         out = os.path.join(args.out, f"run{index}")
         command, lines = run_signoff(args.config, args.benches, out, "tt", [f"vdd={vdd}", f"temp={temp}"],
                                      args.samples, args.jobs)
         commands.append(command)
+        statuses = row_lines(lines)
         lost_here = unmeasured(lines)
         lost += lost_here
         records = read_values(out)
@@ -329,23 +357,23 @@ def mismatch(args):
                 continue
             condition = record["where"].rsplit(" sample", 1)[0]
             groups.setdefault((record["row"], condition), []).append(record)
+            verdicts[(record["row"], condition)] = row_verdict(statuses, record["row"])
 
     with open(args.doc, "w") as doc:
         doc.write("# Mismatch\n\nGenerated by `python3 -m snel.sweep mismatch` (make mc); do not edit by hand. "
                   f"Each condition ran {args.samples} mismatch samples with signoff's fixed seeds at the tt corner "
                   "by these commands:\n\n```\n" + "\n".join(commands) + "\n```\n\n")
-        doc.write("| Row | Condition | Samples | Mean | Sigma | Worst | Limit | Met | Netlist |\n"
+        doc.write("Each row's worst sample and status are as signoff printed them.\n\n")
+        doc.write("| Row | Condition | Samples | Mean | Sigma | Worst | Limit | Status | Netlist |\n"
                   "|---|---|---|---|---|---|---|---|---|\n")
         for (name, condition), records in sorted(groups.items()):
-            row = rows[name]
-            low, high = row.get("min"), row.get("max")
+            row, entry = rows[name], verdicts[(name, condition)]
             numbers = [record["value"] for record in records]
-            least = worst(records, low, high)["value"]
-            met = sum(judge(value, low, high) == "met" for value in numbers)
             counted = f"{len(numbers)} of {args.samples}" if len(numbers) < args.samples else f"{len(numbers)}"
             doc.write(f"| {name} | {condition} | {counted} | {statistics.fmean(numbers):.4g} | "
-                      f"{statistics.stdev(numbers):.3g} | {least:.4g} | {limit_text(low, high)} {row.get('unit', '')} | "
-                      f"{met} of {len(numbers)} | {netlist_label(records)} |\n")
+                      f"{statistics.stdev(numbers):.3g} | {worst_text(entry)} | "
+                      f"{limit_text(row.get('min'), row.get('max'))} {row.get('unit', '')} | {entry['status']} | "
+                      f"{netlist_label(records)} |\n")
         doc.write("\nThe output error is the worst over 0.1 to 5 mA, so its mean and sigma are of a magnitude. "
                   "vout_shift_mismatch gives the signed error at 2.5 mA, whose sigma is the output's own.\n")
         write_unmeasured(doc, lost, "\n## Runs that gave no value\n\n")

@@ -5,28 +5,40 @@ import pytest
 from snel import sweep
 
 
-def records(*values):
-    return [{"value": value, "where": f"case {index}"} for index, value in enumerate(values)]
+def test_row_line_gives_signoff_verdict():
+    line = "row phase_margin, met: 71.48851 deg (at least 45) at ss_cold iload=0.0001; 3 values from 71.489 to 84.896"
+    entry = sweep.row_lines([line, "loop tt iload=0.001: pm_deg=80"])["phase_margin"]
+    assert entry["status"] == "met"
+    assert entry["worst"] == 71.48851
+    assert entry["where"] == "ss_cold iload=0.0001"
+    assert entry["count"] == 3
 
 
-@pytest.mark.parametrize("values", [(66.4, 58.6, 80.5), (80.5, 58.6, 66.4), (58.6, 80.5, 66.4)])
-def test_worst_of_a_lone_min_is_the_lowest(values):
-    assert sweep.worst(records(*values), 45, None)["value"] == 58.6
+def test_row_line_of_one_value_and_a_miss():
+    line = "row psrr_1m, missed: 8.547477 dB (at least 20) at tt iload=0.005 temp=-40.0 vdd=2.2"
+    entry = sweep.row_lines([line])["psrr_1m"]
+    assert (entry["status"], entry["worst"], entry["count"]) == ("missed", 8.547477, 1)
+    assert entry["where"] == "tt iload=0.005 temp=-40.0 vdd=2.2"
 
 
-@pytest.mark.parametrize("values", [(0.1, 0.6, 0.3), (0.6, 0.3, 0.1)])
-def test_worst_of_a_max_is_the_highest(values):
-    assert sweep.worst(records(*values), None, 2.0)["value"] == 0.6
+def test_row_line_without_figure_keeps_its_status():
+    line = "row psrr_10k, not measured: 3 of 200 runs gave no value: at tt sample 94, ngspice: Error; see x/run.log"
+    entry = sweep.row_lines([line])["psrr_10k"]
+    assert entry["status"] == "not measured"
+    assert entry["worst"] is None
+    assert sweep.worst_text(entry) == "none"
 
 
-@pytest.mark.parametrize("values", [(7.9, -9.2, 0.3), (-9.2, 0.3, 7.9)])
-def test_worst_of_a_band_is_furthest_from_its_middle(values):
-    assert sweep.worst(records(*values), -24, 24)["value"] == -9.2
+@pytest.mark.parametrize("line", ["row phase_margin met 71 deg", "row vout, met: fast % (at most 2) at tt",
+                                  "row vout, met: 0.1 %"])
+def test_garbled_row_line_fails(line):
+    with pytest.raises(sweep.SweepError, match="unparsed"):
+        sweep.row_lines([line])
 
 
-def test_worst_of_nothing_fails():
-    with pytest.raises(sweep.SweepError):
-        sweep.worst([], None, 1.0)
+def test_row_without_verdict_fails():
+    with pytest.raises(sweep.SweepError, match="no row line"):
+        sweep.row_verdict({}, "phase_margin")
 
 
 def test_judge_bounds_and_nan():
