@@ -90,3 +90,46 @@ def test_window_outside_waveform_fails(tmp_path):
     path = write_wave(tmp_path / "short.txt", time, np.full_like(time, 1.2))
     with pytest.raises(measure.MeasureError):
         measure.step_figures(path, 2e-6, 6e-6, 100e-6, 0.012)
+
+
+LINE_WINDOWS = [(20e-6, 60e-6), (60e-6, 100e-6), (140e-6, 180e-6), (180e-6, 220e-6)]
+
+
+def line_wave(sizes, shift=0.0):
+    """A rise or dip at each supply edge, with the settled level moved by shift from the first edge on."""
+    time = np.linspace(0, 220e-6, 220001)
+    value = 1.2 + shift * (time >= 20e-6)
+    for (start, _), size in zip(LINE_WINDOWS, sizes):
+        value = value + dip(time, start, size, 1e-6)
+    return time, value
+
+
+def test_line_figures_known_answer(tmp_path):
+    time, value = line_wave([0.120, -0.080, 0.030, -0.150])
+    figures = measure.line_figures(write_wave(tmp_path / "line.txt", time, value), LINE_WINDOWS, 0.012)
+    assert figures["dev_mv"] == pytest.approx(150, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(0.1 + math.log(0.150 / 0.012), rel=1e-2)
+
+
+@pytest.mark.parametrize("sizes", [[0.150, 0.020, 0.020, 0.020], [0.020, 0.020, 0.020, -0.150]])
+def test_line_takes_the_worst_edge(tmp_path, sizes):
+    time, value = line_wave(sizes)
+    figures = measure.line_figures(write_wave(tmp_path / "line.txt", time, value), LINE_WINDOWS, 0.012)
+    assert figures["dev_mv"] == pytest.approx(150, rel=1e-3)
+
+
+def test_line_deviation_is_from_the_settled_level(tmp_path):
+    time, value = line_wave([0.050, 0.0, 0.0, 0.0], shift=0.005)
+    figures = measure.line_figures(write_wave(tmp_path / "line.txt", time, value), LINE_WINDOWS, 0.012)
+    assert figures["dev_mv"] == pytest.approx(50, rel=1e-3)
+
+
+def test_line_without_window_fails(tmp_path):
+    time, value = line_wave([0.1, 0.1, 0.1, 0.1])
+    with pytest.raises(measure.MeasureError):
+        measure.line_figures(write_wave(tmp_path / "line.txt", time, value), [], 0.012)
+
+
+@pytest.mark.parametrize("name", ["garbled_wave.txt", "headless_wave.txt", "absent_wave.txt"])
+def test_line_bad_input_fails(name):
+    assert measure.main(["line", f"{CASES}/{name}", "--window", "0", "1e-6", "--band", "0.012"]) == 1
