@@ -18,6 +18,12 @@ NETLIST_CELLS = ("snel_core", "snel_pass")
 LOW_HZ, MID_HZ = 10.0, 1e6
 MIRROR_FIT_HZ = (1e3, 50e6)
 MIRROR_FIT_TOLERANCE = 0.03
+FILTER_FIT_HZ = (10.0, 50e6)
+PSRR_HZ = {"psrr_10k": 10e3, "psrr_1m": 1e6}
+
+# Hold the gate filter fit to 0.1 %, since the pass gate's supply cancellation
+# leaves a residual under a percent of its terms and magnifies any miss
+FILTER_FIT_TOLERANCE = 1e-3
 
 # Regulator nodes read at the operating point
 OPERATING_POINT = {
@@ -82,7 +88,7 @@ def fixture_lines():
 
 
 def regulator(run, iload):
-    """Operating point and loop gain of the whole regulator, as the loop bench breaks it."""
+    """Operating point, loop gain as the loop bench breaks it, and vout per volt of supply with the loop closed."""
     saves = "\n".join(f"let op_{name} = v({node})\necho \"op.{name} = $&op_{name}\"" for name, node in OPERATING_POINT.items())
     text = f"""* SNEL loop at its operating point
 .include {run['header']}
@@ -99,6 +105,13 @@ let loop_gain = -v(sense_tap)/v(vsense)
 set wr_singlescale
 set wr_vecnames
 wrdata loop.txt loop_gain
+
+* close the loop and drive the supply, as the psrr bench does
+alter vbreak acmag = 0
+alter vsupply acmag = 1
+ac dec 40 1 1g
+let supply_gain = v(vout)
+wrdata supply.txt supply_gain
 .endc
 .end
 """
@@ -107,7 +120,10 @@ wrdata loop.txt loop_gain
     if len(point) != len(OPERATING_POINT):
         raise BlockError("the regulator deck printed no full operating point; see regulator.log")
     frequency, vectors = read_ac(os.path.join(run["dir"], "loop.txt"), ["loop_gain"])
-    return point, frequency, vectors["loop_gain"]
+    supply_frequency, supply = read_ac(os.path.join(run["dir"], "supply.txt"), ["supply_gain"])
+    if supply_frequency.shape != frequency.shape or not np.allclose(supply_frequency, frequency, rtol=1e-6):
+        raise BlockError("the regulator's supply sweep does not match its loop sweep; see regulator.log")
+    return point, frequency, vectors["loop_gain"], supply["supply_gain"]
 
 
 def block_deck(run, title, subckt, ports, bias, drives, extra=()):
@@ -184,6 +200,42 @@ def fit_mirror(frequency, transconductance, feedthrough):
     return poles
 
 
+def fit_filter(frequency, curves):
+    """Fit the buffer's filtered entries to y = g + g_feed (s/w_f) / (1 + s/w_f) + sC, with one filter corner."""
+    band = (frequency >= FILTER_FIT_HZ[0]) & (frequency <= FILTER_FIT_HZ[1])
+    s = 2j * math.pi * frequency[band]
+    measured = {entry: curves[entry][band] for entry in model.FILTERED}
+
+    def predicted(x):
+        terms = {"buffer.filter_hz": 10 ** x[0]}
+        for k, (row, drive) in enumerate(model.FILTERED):
+            conductance, feed, capacitance = x[1 + 3 * k:4 + 3 * k]
+            terms[f"buffer.g.{row}.{drive}"] = conductance * 1e-3
+            terms[f"buffer.feed.{row}.{drive}"] = feed * 1e-3
+            terms[f"buffer.c.{row}.{drive}"] = capacitance * 1e-15
+        return {entry: model.admittance(terms, "buffer", *entry, s) for entry in model.FILTERED}, terms
+
+    # Weigh each point by its own size, since the supply entry spans two decades across the corner
+    def residual(x):
+        fitted = predicted(x)[0]
+        error = np.concatenate([(fitted[entry] - measured[entry]) / np.abs(measured[entry]) for entry in model.FILTERED])
+        return np.concatenate([error.real, error.imag])
+
+    start = [4.6]
+    for entry in model.FILTERED:
+        low, high = measured[entry][0].real, measured[entry][-1].real
+        start += [1e3 * low, 1e3 * (high - low), 0.0]
+    lower = [0] + [-1e3, -1e3, -1e4] * len(model.FILTERED)
+    upper = [9] + [1e3, 1e3, 1e4] * len(model.FILTERED)
+    result = least_squares(residual, start, bounds=(lower, upper))
+    rms = math.sqrt(np.mean(residual(result.x) ** 2))
+    if not result.success or rms > FILTER_FIT_TOLERANCE:
+        raise BlockError(f"the gate filter fit missed the buffer's out row by {100 * rms:.2f} % rms")
+    _, terms = predicted(result.x)
+    terms["buffer.fit_rms"] = rms
+    return terms
+
+
 def ota(run, point):
     """OTA at the regulator's operating point: admittances, mirror poles, offset and noise."""
     ports = ["vin", "inp", "inn", "out", "vbp", "ready", "gnd"]
@@ -235,7 +287,9 @@ def buffer(run, point):
             "vbp": point["op.vbp"], "ready": point["op.ready"]}
     drives = {"in": ["in"], "out": ["out"], "supply": ["vin", "vbp", "ready"]}
     lines, currents = block_deck(run, "SNEL buffer at the loop's operating point", "snel_buffer", ports, bias, drives)
-    return admittances(run, "buffer", lines, currents, ["in", "out"])[0]
+    params, frequency, curves, _ = admittances(run, "buffer", lines, currents, ["in", "out"])
+    params.update(fit_filter(frequency, curves))
+    return params
 
 
 def pass_device(run, point):
@@ -341,7 +395,7 @@ def bench():
         iload, temperature = float(os.environ["SIGNOFF_ILOAD"]), float(os.environ["SIGNOFF_TEMP"])
     except KeyError as error:
         raise BlockError(f"the run sets no {error.args[0]}") from None
-    point, frequency, transistors = regulator(run, iload)
+    point, frequency, transistors, transistor_supply = regulator(run, iload)
     _, source = reference_source(os.path.join(ROOT, "benches", "fixture.sp"))
     params = dict(point, temp=temperature, iload=iload)
     params["reference.r"] = source
@@ -352,7 +406,8 @@ def bench():
     write_params(path, params)
 
     # Predict from the file, as make model does
-    figures, gain = model.predict(model.read_params(path), frequency)
+    params = model.read_params(path)
+    figures, gain = model.predict(params, frequency)
     transistor_ugf, transistor_pm = model.crossing(frequency, transistors)
     np.savetxt(os.path.join(run["dir"], "bode.txt"),
                np.column_stack([frequency, 20 * np.log10(np.abs(gain)), np.degrees(np.unwrap(np.angle(gain))),
@@ -362,6 +417,15 @@ def bench():
     figures["ugf_transistor_hz"] = transistor_ugf
     figures["pm_error_deg"] = abs(figures["pm_deg"] - transistor_pm)
     figures["vout_transistor_err_pct"] = 100 * abs(point["op.vout"] - model.TARGET) / model.TARGET
+
+    # Compare the supply rejection
+    model_rejection = -20 * np.log10(np.abs(model.supply_gain(params, frequency)))
+    transistor_rejection = -20 * np.log10(np.abs(transistor_supply))
+    np.savetxt(os.path.join(run["dir"], "psrr.txt"), np.column_stack([frequency, model_rejection, transistor_rejection]),
+               header="frequency model_db transistor_db")
+    for name, hz in PSRR_HZ.items():
+        figures[f"{name}_transistor_db"] = float(np.interp(math.log10(hz), np.log10(frequency), transistor_rejection))
+    figures["psrr_1m_error_db"] = abs(figures["psrr_1m_db"] - figures["psrr_1m_transistor_db"])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -25,6 +25,9 @@ BLOCKS = {
 }
 SUPPLIED = ["ota", "buffer", "pass"]
 
+# Buffer entries, row and drive, that reach the twin's gate through the gate filter
+FILTERED = [("out", "out"), ("out", "supply")]
+
 
 class ModelError(Exception):
     """Parameters that the model cannot use."""
@@ -61,6 +64,7 @@ def required_names():
     """Every parameter that the model reads."""
     names = ["cc", "ota.i0", "ota.noise_vrms", "op.vref", "op.vout", "reference.r", "temp"]
     names += [f"ota.mirror_{name}_hz" for name in ("sink", "feed", "source")]
+    names += ["buffer.filter_hz"] + [f"buffer.feed.{row}.{drive}" for row, drive in FILTERED]
     for block, terminals in BLOCKS.items():
         drives = list(terminals) + (["supply"] if block in SUPPLIED else [])
         names += [f"{block}.{kind}.{row}.{drive}" for kind in "gc" for row in terminals for drive in drives]
@@ -73,11 +77,20 @@ def mirror(params, s):
     return 0.5 / (1 + s / sink) + 0.5 / ((1 + s / feed) * (1 + s / source))
 
 
+def gate_filter(params, s):
+    """Share of a drive that the buffer's twin sees on its gate: (s/w_f) / (1 + s/w_f)."""
+    corner = 2 * math.pi * params["buffer.filter_hz"]
+    return (s / corner) / (1 + s / corner)
+
+
 def admittance(params, block, row, drive, s):
-    """One entry y = g + sC of a block, with the mirror term on the OTA's transconductance."""
+    """One entry y = g + sC of a block, with the mirror term on the OTA's transconductance
+    and y = g + g_feed (s/w_f) / (1 + s/w_f) + sC on the buffer's filtered entries."""
     conductance = params[f"{block}.g.{row}.{drive}"]
     if (block, row, drive) == ("ota", "out", "inp"):
         conductance = conductance * mirror(params, s)
+    if block == "buffer" and (row, drive) in FILTERED:
+        conductance = conductance + params[f"buffer.feed.{row}.{drive}"] * gate_filter(params, s)
     return conductance + s * params[f"{block}.c.{row}.{drive}"]
 
 

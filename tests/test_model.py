@@ -7,11 +7,14 @@ import tomllib
 import numpy as np
 import pytest
 
-from snel import model, report
-from snel.sweep import SweepError
+from snel import blocks, model, report
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 FREQUENCY = np.logspace(0, 10, 4001)
+
+
+def two_stage():
+    return model.read_params(os.path.join(CASES, "model_two_stage.txt"))
 
 
 def poles_case(name):
@@ -72,7 +75,7 @@ def test_no_crossing_fails():
 
 
 def test_nodal_loop_matches_two_stages():
-    params = model.read_params(os.path.join(CASES, "model_two_stage.txt"))
+    params = two_stage()
 
     # beta gm_a Ro_a / (1 + s Ro_a C_a) times gm_p Ro_p / (1 + s Ro_p C_out)
     gain = 0.5 * 1e-4 * 1e7 * 1e-2 * 1e3
@@ -90,7 +93,7 @@ def test_nodal_loop_matches_two_stages():
 
 
 def test_supply_gain_matches_two_stages():
-    params = model.read_params(os.path.join(CASES, "model_two_stage.txt"))
+    params = two_stage()
     frequency = np.array([1e2, 1e4, 1e6])
     s = 2j * math.pi * frequency
 
@@ -101,8 +104,79 @@ def test_supply_gain_matches_two_stages():
     assert np.allclose(model.supply_gain(params, frequency), expected, rtol=2e-3)
 
 
+def test_matched_injection_cancels_supply_path():
+    params = two_stage()
+    plain = model.supply_gain(params, [1e6])[0]
+
+    # Inject 1.01 S into the 1 S gate above 10 kHz, so the 10 mS pass gate cancels its 10.1 mS supply term
+    params["buffer.filter_hz"] = 1e4
+    params["buffer.feed.out.supply"] = -1.01
+    cancelled = model.supply_gain(params, [1e6])[0]
+
+    # 0.0101 / (Y_out (1 + L)) is 1.269 at 1 MHz; the share under the corner, 1 / (1 + j 100), is left
+    s = 2j * math.pi * 1e6
+    output = 1e-3 + s * 1e-11
+    loop = 0.5 * 1e-4 * 1e-2 / ((1e-7 + s * 1e-11) * output)
+    expected = 0.0101 / (output * (1 + loop)) / (1 + 1j * 100)
+    print(f"matched injection: {abs(plain):.4g} V/V without, {abs(cancelled):.4g} V/V with, expected {abs(expected):.4g}")
+    assert abs(plain) == pytest.approx(1.269, rel=2e-3)
+    assert cancelled == pytest.approx(expected, rel=2e-3)
+    assert cancelled / plain == pytest.approx(1 / (1 + 1j * 100), rel=1e-6)
+    assert 20 * math.log10(abs(plain / cancelled)) == pytest.approx(40.0, abs=0.01)
+
+
+def test_filter_corner_appears_where_set():
+    params = two_stage()
+    params["buffer.filter_hz"] = 40e3
+    params["buffer.feed.out.supply"] = -1e-3
+
+    # At the corner the injection is half in phase and half in quadrature
+    entry = model.admittance(params, "buffer", "out", "supply", 2j * math.pi * 40e3)
+    assert entry == pytest.approx(-1e-3 * (1 + 1j) / 2, rel=1e-9)
+
+    # Find where the injection reaches 1/sqrt(2) of its full size
+    frequency = np.logspace(2, 8, 601)
+    magnitude = np.abs(model.admittance(params, "buffer", "out", "supply", 2j * math.pi * frequency)) / 1e-3
+    k = int(np.nonzero(magnitude >= 1 / math.sqrt(2))[0][0])
+    fraction = (1 / math.sqrt(2) - magnitude[k - 1]) / (magnitude[k] - magnitude[k - 1])
+    corner = 10 ** (math.log10(frequency[k - 1]) + fraction * (math.log10(frequency[k]) - math.log10(frequency[k - 1])))
+    print(f"filter corner: {corner:.5g} Hz, set 40 kHz")
+    assert corner == pytest.approx(40e3, rel=2e-3)
+    assert magnitude[0] == pytest.approx(100 / 40e3, rel=1e-3)
+    assert magnitude[-1] == pytest.approx(1, rel=1e-3)
+
+
+def buffer_terms():
+    return {"buffer.filter_hz": 33e3,
+            "buffer.g.out.out": 1.27e-3, "buffer.feed.out.out": 9.7e-6, "buffer.c.out.out": 3.1e-13,
+            "buffer.g.out.supply": -7.1e-6, "buffer.feed.out.supply": -1.17e-3, "buffer.c.out.supply": 3.9e-14}
+
+
+def test_filter_fit_recovers_its_terms():
+    frequency = np.logspace(0, 9, 91)
+    terms = buffer_terms()
+    curves = {entry: model.admittance(terms, "buffer", *entry, 2j * math.pi * frequency) for entry in model.FILTERED}
+    fitted = blocks.fit_filter(frequency, curves)
+    print(f"filter fit: {fitted['buffer.filter_hz']:.5g} Hz, {100 * fitted['buffer.fit_rms']:.2g} % rms")
+    for name, value in terms.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-3), name
+
+
+def test_filter_fit_of_two_poles_fails():
+    frequency = np.logspace(0, 9, 91)
+    terms = buffer_terms()
+    curves = {entry: model.admittance(terms, "buffer", *entry, 2j * math.pi * frequency) for entry in model.FILTERED}
+
+    # Pass the supply's injection through the filter twice, which one corner cannot follow
+    s = 2j * math.pi * frequency
+    curves[("out", "supply")] = curves[("out", "supply")] + terms["buffer.feed.out.supply"] * (
+        model.gate_filter(terms, s) ** 2 - model.gate_filter(terms, s))
+    with pytest.raises(blocks.BlockError, match="gate filter fit missed"):
+        blocks.fit_filter(frequency, curves)
+
+
 def test_singularities_follow_their_formulas():
-    params = model.read_params(os.path.join(CASES, "model_two_stage.txt"))
+    params = two_stage()
     poles = model.singularities(params)
     gm_p, ro_p, ro_a, cc, cout = 1e-2, 1e3, 1e7, 1e-18, 1e-11
     assert poles["p1_hz"] == pytest.approx(1 / (2 * math.pi * gm_p * ro_p * ro_a * cc))
@@ -112,7 +186,7 @@ def test_singularities_follow_their_formulas():
 
 
 def test_static_output_follows_divider_and_offset():
-    params = model.read_params(os.path.join(CASES, "model_two_stage.txt"))
+    params = two_stage()
     assert model.static_output(params) == pytest.approx(1.2)
 
     # 1 nA out of balance over 100 uS is 10 uV at fb, 20 uV at the output
@@ -121,17 +195,17 @@ def test_static_output_follows_divider_and_offset():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_run_in_both_orders(order):
+def test_extreme_run_in_both_orders(order):
     runs = [{"corner": "tt", "figures": {"pm_deg": 65.9, "pm_error_deg": 0.34}},
             {"corner": "ff_hot", "figures": {"pm_deg": 58.2, "pm_error_deg": 0.20}},
             {"corner": "fs_hot", "figures": {"pm_deg": 62.8, "pm_error_deg": 0.36}}][::order]
-    assert report.worst_run(runs, "pm_deg", low=45)["corner"] == "ff_hot"
-    assert report.worst_run(runs, "pm_error_deg", high=5)["corner"] == "fs_hot"
+    assert report.extreme_run(runs, "pm_deg", largest=False)["corner"] == "ff_hot"
+    assert report.extreme_run(runs, "pm_error_deg", largest=True)["corner"] == "fs_hot"
 
 
-def test_worst_run_of_nothing_fails():
-    with pytest.raises(SweepError):
-        report.worst_run([], "pm_deg", low=45)
+def test_extreme_run_of_nothing_fails():
+    with pytest.raises(model.ModelError):
+        report.extreme_run([], "pm_deg", largest=False)
 
 
 def test_missing_file_fails():
@@ -147,6 +221,15 @@ def test_empty_file_fails():
 def test_garbled_file_fails():
     with pytest.raises(model.ModelError, match="line 3: expected 'name = number'"):
         model.read_params(os.path.join(CASES, "op_garbled.txt"))
+
+
+def test_file_without_filter_terms_fails(tmp_path):
+    with open(os.path.join(CASES, "model_two_stage.txt")) as handle:
+        lines = [line for line in handle if not line.startswith(("buffer.feed.", "buffer.filter_hz"))]
+    path = tmp_path / "params.txt"
+    path.write_text("".join(lines))
+    with pytest.raises(model.ModelError, match=r"lacks buffer\.filter_hz, buffer\.feed\.out\.out, buffer\.feed\.out\.supply$"):
+        model.read_params(str(path))
 
 
 def test_incomplete_file_fails(tmp_path):
