@@ -32,10 +32,13 @@ xfilter_c filter gnd cap_cmim w=51.6u l=51.6u ; 4.0 pF, ten times the twin's Cgs
 * A fast fall of vin leaves the filter high, which would turn the twin and
 * the follower off and drop the gate pole under the crossover. Once a 1:50
 * sense copy of the twin falls under a third of its current, starve falls
-* and the switch pulls the filter down to the diode.
+* and the switch sinks 40 uA from the filter until the twin recovers. The
+* diode cannot serve as the sink, since its own 5 uA slews the filter more
+* slowly than a 1.4 V fall in 1 us.
 xstarve_sense starve filter vin vin sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1:50 copy of the twin, 2 uA at tt
 xstarve_sink starve feed gnd gnd sg13_hv_nmos w=0.5u l=3.8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.67 uA, trips at a third of the twin current
-xstarve_switch diode starve filter vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; off while starve sits at vin
+xstarve_switch pull starve filter vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; off while starve sits at vin
+xstarve_pull pull feed gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=3.92p ad=3.04p ps=24.68u pd=16.38u ; eight feed units, 40 uA slews 4 pF at 10 V/us
 
 * surplus keeper
 * A fast rise of vin, and the input ramp, leave the filter low and the twin
