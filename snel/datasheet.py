@@ -11,7 +11,7 @@ import sys
 import tomllib
 
 from snel.netlist import NetlistError, reference_source, spice_number
-from snel.sweep import SweepError, folder_where, limit_text, load_config, worst
+from snel.sweep import ROW_FIGURE, SweepError, folder_where, limit_text, load_config
 
 PORTS = {
     "vin": ("supply", "input supply, which also feeds the pass device"),
@@ -193,20 +193,54 @@ def netlist_label(record, figure):
     return NETLISTS[record["netlist"]]
 
 
-def row_summary(name, row, records, reason):
-    """Judge one row over its records: the worst value, its place, its netlists and its status."""
+# signoff's item statuses, as the datasheet words them
+STATUSES = {"pass": "met", "fail": "missed", "error": "not measured"}
+STRETCH_NOTE = re.compile(r"^stretch row ([\w.-]+), ([^:]+): (.*)$")
+
+
+def verdict(status, text, what):
+    """A row's status with its worst figure and place, read from signoff's text for it."""
+    match = ROW_FIGURE.match(text)
+    if not match:
+        if status in ("met", "missed"):
+            raise DatasheetError(f"{what}: cannot read the figure in '{text[:80]}'")
+        return {"status": status, "worst": None, "where": ""}
+    return {"status": status, "worst": finite(what, match.group(1)), "where": match.group(3)}
+
+
+def row_verdicts(report, what):
+    """Each row as signoff judged it: items of the spec check, and the notes on stretch rows."""
+    spec = report.get("checks", {}).get("spec")
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise DatasheetError(f"the report of {what} has no spec check with items")
+    verdicts = {}
+    for item in spec["items"]:
+        try:
+            name, status, text = item["name"], item["status"], item["text"]
+        except (KeyError, TypeError):
+            raise DatasheetError(f"the report of {what} has a spec item without name, status or text") from None
+        verdicts[name] = verdict(STATUSES.get(status, status), text, f"{what}, row {name}")
+    for note in spec.get("notes", []):
+        match = STRETCH_NOTE.match(note)
+        if match:
+            verdicts[match.group(1)] = verdict(match.group(2), match.group(3), f"{what}, row {match.group(1)}")
+    return verdicts
+
+
+def row_summary(name, row, records, reason, judged=None):
+    """One row as signoff judged it, with the netlists that its records came from."""
     low, high = row.get("min"), row.get("max")
     summary = {"name": name, "about": row.get("about", DESCRIPTIONS.get(name, row["figure"])), "stretch": bool(row.get("stretch")),
                "limit": f"{limit_text(low, high)} {row.get('unit', '')}", "reason": reason}
-    if not records:
+    if judged is None:
+        if records:
+            raise DatasheetError(f"row {name} has values but no verdict of signoff in the report")
         if not reason:
             raise DatasheetError(f"row {name} has no value in the values table and no entry in signoff/pending")
         return summary | {"worst": None, "where": "", "netlist": "", "status": "pending"}
-    least = worst(records, low, high)
-    missed = any((low is not None and r["value"] < low) or (high is not None and r["value"] > high) for r in records)
-    status = ("missed" if missed else "met") + ", stretch" * summary["stretch"]
     labels = sorted({netlist_label(record, row["figure"]) for record in records})
-    return summary | {"worst": least["value"], "unit": row.get("unit", ""), "where": least["where"],
+    status = judged["status"] + ", stretch" * summary["stretch"]
+    return summary | {"worst": judged["worst"], "unit": row.get("unit", ""), "where": judged["where"],
                       "netlist": " and ".join(labels), "status": status}
 
 
@@ -405,11 +439,12 @@ def results_section(summaries, command, verdict, drawn):
     text += (f"Every figure in this table is from `{command}`, which ended SIGNOFF {verdict}. "
              "The netlist column says which netlist gave the figure. An extracted figure simulates "
              f"{' and '.join(cell for cell, _ in drawn)} from the extraction of its drawn layout, with the pass "
-             "device and the output capacitor from their hand-written netlists. The worst value is the one nearest "
-             "to its limit or furthest past it, and the where column gives its corner and condition.\n\n")
+             "device and the output capacitor from their hand-written netlists. The worst value, its place and the "
+             "status are signoff's own, and the where column gives the corner and condition.\n\n")
     lines = []
     for summary in summaries:
-        shown = "pending" if summary["worst"] is None else format_value(summary["worst"], summary["unit"])
+        shown = format_value(summary["worst"], summary["unit"]) if summary["worst"] is not None else \
+            "pending" if summary["status"] == "pending" else "none"
         where = describe_where(summary["where"]) if summary["where"] else ""
         lines.append([summary["name"], summary["about"], summary["limit"], shown, where, summary["netlist"],
                       summary["status"]])
@@ -522,9 +557,11 @@ def write(options):
     model = read_model(options.model)
     pending = read_pending(options.pending)
 
-    # judge every row
+    # take every row's verdict from signoff
+    verdicts = row_verdicts(report, command)
     summaries = [row_summary(row_name, row, [r for r in values if r["row"] == row_name],
-                             pending_reason(pending, name, row_name)) for row_name, row in rows.items()]
+                             pending_reason(pending, name, row_name), verdicts.get(row_name))
+                 for row_name, row in rows.items()]
 
     # describe the macro
     ports = subcircuit_ports(options.top, name)

@@ -59,13 +59,13 @@ def limit_text(low, high):
 
 
 ROW_LINE = re.compile(r"^row ([\w.-]+), ([^:]+): (.*)$")
-ROW_FIGURE = re.compile(r"^(\S+) [^(]*\(([^)]*)\) at ([^;]+?)(?:; (\d+) values from \S+ to \S+)?$")
+ROW_FIGURE = re.compile(r"^(\S+) [^(]*\(([^)]*)\) at ([^;]+?)(?:; (\d+) values from \S+ to \S+(?:, \d+ outside)?)?$")
 
 
 def row_lines(lines):
     """Read signoff's row lines into the status, worst figure and place of each row.
 
-    A row line is 'row NAME, STATUS: WORST UNIT (LIMIT) at WHERE[; N values from A to B]', or
+    A row line is 'row NAME, STATUS: WORST UNIT (LIMIT) at WHERE[; N values from A to B[, M outside]]', or
     'row NAME, not measured: WHY'. signoff judges the row; the sweep only copies its verdict.
     """
     found = {}

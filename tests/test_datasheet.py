@@ -69,47 +69,67 @@ psrr_1m                     stretch row missed
 LOOP_LOG = "pm_deg              =  6.592508e+01\npm_noload_deg       =  {value}\n"
 
 
+SPEC_CHECK = {"status": "fail", "items": [
+    {"name": "phase_margin", "status": "pass",
+     "text": "58.2 deg (at least 45) at ff_hot iload=0.0001; 6 values from 58.2 to 83.163"},
+    {"name": "vout", "status": "pass", "text": "0.144095 % (at most 2) at ff_hot temp=-40 vdd=2.2; 3 values from 0.0696 to 0.1441"},
+], "notes": ["stretch row psrr_1m, missed: 7.2 dB (at least 20) at ff_hot iload=0.005; 2 values from 7.2 to 8.4, 2 outside",
+             "run with the configured netlist: snel_pass"]}
+
+
 def record(value, where="tt", netlist="configured"):
     return {"row": "row", "where": where, "value": value, "unit": "", "netlist": netlist}
 
 
-def summary(values, low=None, high=None, netlist="configured", figure="loop.pm_deg"):
-    row = {"figure": figure, "min": low, "max": high, "unit": "deg"}
-    records = [record(value, f"tt iload={index}", netlist) for index, value in enumerate(values)]
-    return datasheet.row_summary("row", row, records, "")
+def summary(judged, netlist="configured", figure="loop.pm_deg", stretch=False):
+    row = {"figure": figure, "min": 45, "unit": "deg", "stretch": stretch}
+    return datasheet.row_summary("row", row, [record(60.0, "tt iload=0.0001", netlist)], "", judged)
 
 
-@pytest.mark.parametrize("values", [(65.9, 58.2, 80.8), (80.8, 58.2, 65.9)])
-def test_worst_of_a_min_row_is_the_lowest(values):
-    found = summary(values, low=45)
-    assert found["worst"] == 58.2
-    assert found["status"] == "met"
+def test_verdicts_are_signoff_own():
+    verdicts = datasheet.row_verdicts({"checks": {"spec": SPEC_CHECK}}, "run")
+    assert verdicts["phase_margin"] == {"status": "met", "worst": 58.2, "where": "ff_hot iload=0.0001"}
+    assert verdicts["psrr_1m"] == {"status": "missed", "worst": 7.2, "where": "ff_hot iload=0.005"}
+    assert set(verdicts) == {"phase_margin", "vout", "psrr_1m"}
 
 
-@pytest.mark.parametrize("values", [(0.11, 0.14, 0.07), (0.07, 0.14, 0.11)])
-def test_worst_of_a_max_row_is_the_highest(values):
-    assert summary(values, high=2.0)["worst"] == 0.14
+def test_failed_and_lost_rows_keep_their_status():
+    check = {"items": [{"name": "psrr_10k", "status": "fail", "text": "38.1 dB (at least 40) at ss_cold iload=0.005"},
+                       {"name": "model_pm", "status": "error", "text": "10 of 10 runs gave no value: at tt"}]}
+    verdicts = datasheet.row_verdicts({"checks": {"spec": check}}, "run")
+    assert verdicts["psrr_10k"]["status"] == "missed"
+    assert verdicts["model_pm"] == {"status": "not measured", "worst": None, "where": ""}
 
 
-@pytest.mark.parametrize("values", [(7.9, -9.2, 0.3), (-9.2, 0.3, 7.9)])
-def test_worst_of_a_band_is_furthest_from_its_middle(values):
-    assert summary(values, low=-24, high=24)["worst"] == -9.2
+@pytest.mark.parametrize("report", [{}, {"checks": {}}, {"checks": {"spec": {"status": "pass"}}},
+                                    {"checks": {"spec": {"items": [{"name": "vout"}]}}},
+                                    {"checks": {"spec": {"items": [{"name": "vout", "status": "pass",
+                                                                    "text": "fast % (at most 2) at tt"}]}}}])
+def test_garbled_report_fails(report):
+    with pytest.raises(DatasheetError):
+        datasheet.row_verdicts(report, "run")
 
 
-@pytest.mark.parametrize("values", [(44.0, 46.0), (46.0, 44.0)])
-def test_one_value_past_its_limit_misses_the_row(values):
-    found = summary(values, low=45)
-    assert (found["worst"], found["status"]) == (44.0, "missed")
+def test_summary_takes_status_and_worst_from_the_verdict():
+    found = summary({"status": "met", "worst": 58.2, "where": "ff_hot iload=0.0001"})
+    assert (found["worst"], found["where"], found["status"]) == (58.2, "ff_hot iload=0.0001", "met")
+    assert summary({"status": "missed", "worst": 7.2, "where": "tt"}, stretch=True)["status"] == "missed, stretch"
+
+
+def test_values_without_verdict_fail():
+    with pytest.raises(DatasheetError, match="no verdict"):
+        summary(None)
 
 
 @pytest.mark.parametrize("netlist, label", [("configured", "extracted"), ("layout", "extracted"),
                                             ("schematic", "schematic")])
 def test_netlist_labels(netlist, label):
-    assert summary((60.0,), low=45, netlist=netlist)["netlist"] == label
+    assert summary({"status": "met", "worst": 60.0, "where": "tt"}, netlist=netlist)["netlist"] == label
 
 
 def test_model_bench_is_labelled_model():
-    assert summary((2.8,), high=5, figure="model.pm_error_deg")["netlist"] == "model"
+    found = summary({"status": "met", "worst": 2.8, "where": "tt"}, figure="model.pm_error_deg")
+    assert found["netlist"] == "model"
 
 
 def test_row_without_value_needs_a_pending_reason():
@@ -181,7 +201,8 @@ def project(tmp_path, noload=("2.272734e+01", "1.43e+01")):
     (run / "spec").mkdir(parents=True)
     shutil.copy(CASES / "values.csv", run / "spec" / "values.csv")
     gds = {"build/gds/snel_core.gds": "0123"}
-    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": {}, "inputs": gds}))
+    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": {}, "inputs": gds,
+                                                 "checks": {"spec": SPEC_CHECK}}))
     for corner, value in zip(("tt", "ff_hot"), noload):
         folder = run / "spec" / "loop" / f"{corner}_iload_0.0001"
         folder.mkdir(parents=True)
