@@ -13,12 +13,13 @@ import parts  # noqa: E402
 NAME = "snel_core"
 
 # Group origins (um): divider at the left, OTA beside it with fb level,
-# buffer over the OTA, bias at the right with Cc above it
+# buffer over the OTA, bias at the right with Cc and Cf above it
 DIVIDER = (0.0, 0.0)
 OTA_X = 39.6
-BUFFER = (39.6, 36.0)
+BUFFER = (38.6, 36.0)
 BIAS = (104.0, 0.0)
 MILLER = (104.0, 58.5)
+FILTER = (151.5, 56.0)
 
 SIGNAL = 0.5
 LANDING = 0.6
@@ -26,16 +27,17 @@ POWER = 2.0
 
 # Routing tracks: Metal3 runs along x, Metal4 along y
 GND_BUS_Y = 1.2
-VIN_RAIL_Y = 65.0
-VBP_TRACK_Y = 67.5
-READY_TRACK_Y = 69.5
-EA_TRACK_Y = 71.5
+VIN_RAIL_Y = 85.0
+VBP_TRACK_Y = 87.5
+READY_TRACK_Y = 89.5
+EA_TRACK_Y = 91.5
 EA_MILLER_Y = 57.0
 BIAS_VIN_Y = 54.6
 READY_TRUNK_X = 89.0
 VBP_TRUNK_X = 92.0
 VIN_TRUNK_X = 97.0
 GND_DROP_X = 38.1
+FILTER_JOG_X = 94.5
 
 
 class Router:
@@ -98,6 +100,7 @@ def draw(sheet):
     follower, _ = place(sheet, buffer.draw_buffer(sheet), BUFFER)
     reference, reference_outline = place(sheet, bias.draw(sheet), BIAS)
     miller, miller_outline = place(sheet, buffer.draw_miller(sheet), MILLER)
+    filter_cap, filter_cap_outline = place(sheet, buffer.draw_filter(sheet), FILTER)
 
     # Join fb on Metal2 across the gap, the shortest net of the core
     fb_left, fb_right = divider["fb"][1], amplifier["inp"][1]
@@ -115,7 +118,8 @@ def draw(sheet):
 
     # Collect gnd on a Metal3 bus along the bottom edge
     core_right = reference_outline.right
-    route.horizontal("Metal3", 30.0, centre(reference["gnd"])[0], GND_BUS_Y, POWER)
+    cf_gnd_x, cf_gnd_y = centre(filter_cap["gnd"])
+    route.horizontal("Metal3", 30.0, max(centre(reference["gnd"])[0], cf_gnd_x), GND_BUS_Y, POWER)
     x, y = centre(divider["gnd"])
     sheet.box(sheet.top, "Metal2", x, y - 0.5, GND_DROP_X + 0.5, y + 0.5)
     route.via("Metal2", "Metal4", GND_DROP_X, y)
@@ -127,8 +131,23 @@ def draw(sheet):
     route.via("Metal2", "Metal3", x, y, 2, 1)
     gnd_pin = ("Metal3", (30.0 - POWER / 2, GND_BUS_Y - POWER / 2, 31.0, GND_BUS_Y + POWER / 2))
 
+    # Drop Cf's bottom plate to the bus over the bias
+    route.via("Metal3", "Metal4", cf_gnd_x, GND_BUS_Y, 2, 2)
+    route.vertical("Metal4", cf_gnd_x, GND_BUS_Y, cf_gnd_y, 1.0)
+
+    # Run the filter node under Cc to Cf's top plate
+    # The buffer's filter pin sits level with the ea and vout taps of Cc, so the
+    # route steps up on Metal4 before it turns east.
+    x, y = centre(follower["filter"])
+    filter_x, filter_y = centre(filter_cap["filter"])
+    route.horizontal("Metal3", x, FILTER_JOG_X, y)
+    route.via("Metal3", "Metal4", FILTER_JOG_X, y)
+    route.vertical("Metal4", FILTER_JOG_X, y, filter_y)
+    route.via("Metal3", "Metal4", FILTER_JOG_X, filter_y)
+    route.horizontal("Metal3", FILTER_JOG_X, filter_x, filter_y)
+
     # Feed vin from a rail above the buffer, with its pin at the top edge
-    top = miller_outline.top
+    top = max(miller_outline.top, filter_cap_outline.top)
     route.horizontal("Metal3", centre(follower["vin"])[0], VIN_TRUNK_X, VIN_RAIL_Y, POWER)
     route.riser(follower["vin"], "Metal3", VIN_RAIL_Y, 1.0)
     route.riser(amplifier["vin"], "Metal4", VIN_RAIL_Y, 1.0, (2, 2))

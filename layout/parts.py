@@ -25,6 +25,7 @@ LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
     "Cont": (6, 0),
+    "nSD": (7, 0),
     "Metal1": (8, 0),
     "pSD": (14, 0),
     "Via1": (19, 0),
@@ -40,6 +41,7 @@ LAYERS = {
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
     "EXTBlock": (111, 0),
+    "SalBlock": (28, 0),
 }
 LABELS = {
     "Metal1": (8, 25),

@@ -92,13 +92,13 @@ The plots come from `make plots`, which reruns the loop bench at tt and ff_hot, 
 
 ## Drawn core
 
-snel_core is drawn by `layout/core.py` with klayout.db and the kit's PCells, 217.2 x 108.7 um (23,601 um2, from `signoff run signoff/core.toml`). The pass device and the 50 pF Cout, about 33,300 um2 of cap_cmim, stay outside it. Each group is a module of its own, placed and joined on Metal3 and Metal4 by core.py.
+snel_core is drawn by `layout/core.py` with klayout.db and the kit's PCells, 217.2 x 110.7 um (24,035 um2, from `signoff run signoff/core.toml`). The pass device and the 50 pF Cout, about 33,300 um2 of cap_cmim, stay outside it. Each group is a module of its own, placed and joined on Metal3 and Metal4 by core.py.
 
 | Group | Module | Arrangement |
 |---|---|---|
 | OTA | layout/ota.py | input pair interdigitated ABBA ABBA with end dummies in its own n-well on the common source; NMOS mirrors common-centroid ABCD DCBA with end dummies in one p-tap ring; PMOS output mirror AB BA, with the skew of xsource read from cells/snel_ota.sp |
 | bias | layout/bias.py | 1:4 pair as W W U W W in two rows, each device split between them, end dummies, p-tap ring; start-up and hold stacks in 0.3/10 um segments |
-| buffer, Cc, divider | layout/buffer.py | follower in its own n-well on its source; divider units in the order D T B T B B B T T T B T B D, so both halves share one centroid, with Cff under the fb tap; Cc with its Metal5 plate on vout |
+| buffer, Cf, Cc, divider | layout/buffer.py | twin and follower side by side in one orientation, each in its own n-well on its source, the diode beside the twin in the vin well; feed mirror and keeper sinks in a p-tap ring below; the eight rhigh filter segments along the buffer's bottom edge, and Cf beside Cc; divider units in the order D T B T B B B T T T B T B D, so both halves share one centroid, with Cff under the fb tap; Cc with its Metal5 plate on vout |
 
 `signoff run signoff/core.toml` checks DRC, LVS and extraction of the core and holds three rows of its own: the output error with the extracted core in the regulator, and two kit rules that `layout/rules.py` measures on the GDS (the largest distance from N+ Activ outside an n-well to a substrate tie, 11.8 um against 20 um, and the least slack beside wide lines of Metal1 to Metal5 and TopMetal2, 0.10 um). Its layout fault packs two Metal3 tracks 0.22 um apart and is caught by the wide-line row. The last CI run ended SIGNOFF PASS on this configuration.
 
