@@ -17,6 +17,7 @@ SENSE = {"width": 4.0, "length": 0.5, "fingers": 1}
 SWITCH = {"width": 2.0, "length": 0.5, "fingers": 1}
 STARVE_SINK = {"width": 0.5, "length": 3.8, "fingers": 1}
 SURPLUS_SINK = {"width": 6.4, "length": 4.0, "fingers": 1}
+STARVE_PULL = {"width": 16.0, "length": 2.0, "fingers": 4}
 HOLD = {"width": 2.0, "length": 1.0, "fingers": 1}
 
 # Gate filter: rhigh segments in series and Cf
@@ -192,15 +193,17 @@ def draw_buffer(sheet):
     nmos_top = sub_bottom + TAP + 0.6 + SURPLUS_SINK["width"]
     nmos = []
     x = sub_left + TAP + 0.6
-    for size in (FEED_MIRROR, SURPLUS_SINK, STARVE_SINK, FEED_MIRROR, SWITCH):
-        mos = parts.Mos(sheet, cell, "nmos", x=x, y=nmos_top - size["width"], **size)
+    for size in (STARVE_PULL, FEED_MIRROR, SURPLUS_SINK, STARVE_SINK, FEED_MIRROR, SWITCH):
+        finger = size["width"] / size["fingers"]
+        mos = parts.Mos(sheet, cell, "nmos", x=x, y=nmos_top - finger, **size)
         nmos.append(mos)
         x = mos.right + DEVICE_GAP
-    feed_diode, surplus_sink, starve_sink, feed_sink, surplus_switch = nmos
+    starve_pull, feed_diode, surplus_sink, starve_sink, feed_sink, surplus_switch = nmos
     sub_top = nmos_top + 0.28 + 0.5 + 0.5 + TAP
 
     # Reserve Metal3 tracks for the keeper nets between the ring and the wells
-    tracks = {net: sub_top + 0.55 + k * TRACK_PITCH for k, net in enumerate(("surplus", "starve", "diode", "filter"))}
+    tracks = {net: sub_top + 0.55 + k * TRACK_PITCH
+              for k, net in enumerate(("pull", "surplus", "starve", "diode", "filter"))}
     well_bottom = tracks["filter"] + 0.55
     ring_bottom = well_bottom + WELL_MARGIN
     device_y = ring_bottom + TAP + 0.6
@@ -254,8 +257,10 @@ def draw_buffer(sheet):
         x = mos.strips[j]
         box("Metal1", x - 0.08, ring_inner - 0.1, x + 0.08, mos.bottom + 0.1)
     sub_inner = sub_bottom + TAP
-    for mos in (feed_diode, surplus_sink, starve_sink, feed_sink):
-        x = mos.strips[0]
+    sinks = [(mos, 0) for mos in (feed_diode, surplus_sink, starve_sink, feed_sink)]
+    sinks += [(starve_pull, j) for j in range(0, len(starve_pull.strips), 2)]
+    for mos, j in sinks:
+        x = mos.strips[j]
         box("Metal1", x - 0.08, sub_inner - 0.1, x + 0.08, mos.bottom + 0.1)
 
     # Run twin and hold drains to the out ring
@@ -275,8 +280,9 @@ def draw_buffer(sheet):
 
     # Join the mirror gates into one feed bar, the feed diode's drain into it
     mirror_bars = [mos.gate_strap("top") for mos in (feed_diode, surplus_sink, starve_sink, feed_sink)]
+    pull_bar = starve_pull.gate_strap("top")
     feed_y = (mirror_bars[0][1] + mirror_bars[0][3]) / 2
-    box("Metal1", mirror_bars[0][0], mirror_bars[0][1], mirror_bars[-1][2], mirror_bars[0][3])
+    box("Metal1", pull_bar[0], mirror_bars[0][1], mirror_bars[-1][2], mirror_bars[0][3])
     strip_to_bar(sheet, cell, feed_diode, 1, mirror_bars[0])
 
     # Feed the bar straight down from the feed source's drain
@@ -291,12 +297,16 @@ def draw_buffer(sheet):
     box("Metal1", surplus_x - 0.15, surplus_bar[1], surplus_bar[0], surplus_bar[3])
     via(surplus_x, feed_y)
 
-    # Bridge the drains on the diode net: feed sink to surplus switch, starve switch to diode
+    # Bridge the feed sink's drain to the surplus switch on the diode net
     bridge_y = surplus_switch.bottom + 0.4
     box("Metal1", feed_sink.strips[1] - 0.08, bridge_y - 0.2, surplus_switch.strips[0] + 0.08, bridge_y + 0.2)
-    bridge_y = device_y + 1.4
-    box("Metal1", starve_switch.strips[1] - 0.08, bridge_y - 0.2, diode.strips[0] + 0.08, bridge_y + 0.2)
     strip_to_bar(sheet, cell, diode, 0, diode_bar)
+
+    # Join the starve pull's drains on Metal2
+    pull_y = starve_pull.bottom + 1.0
+    for x in starve_pull.strips[1::2]:
+        strip_via(sheet, cell, x, pull_y)
+    horizontal(sheet, cell, "Metal2", pull_y, starve_pull.strips[1], starve_pull.strips[-2])
 
     # Join starve from the sense drain to the switch gate
     starve_y = (switch_bar[1] + switch_bar[3]) / 2
@@ -316,13 +326,15 @@ def draw_buffer(sheet):
 
     # Drop the keeper nets onto their tracks
     drops = [("surplus", surplus_sense.strips[1], bar_y), ("filter", starve_switch.strips[0], bar_y),
+             ("pull", starve_switch.strips[1], bar_y),
              ("diode", diode.strips[0], bar_y), ("surplus", surplus_sink.strips[1], surplus_sink.top - 0.5),
              ("starve", starve_sink.strips[1], starve_sink.top - 0.25),
              ("diode", feed_sink.strips[1], feed_sink.bottom + 1.0),
              ("filter", surplus_switch.strips[1], surplus_switch.bottom + 1.0)]
     for _, x, y in drops:
         strip_via(sheet, cell, x, y)
-    drops += [("starve", starve_x, starve_y), ("filter", sense_x, sense_y), ("surplus", surplus_x, feed_y),
+    drops += [("pull", starve_pull.strips[1], pull_y), ("starve", starve_x, starve_y), ("filter", sense_x, sense_y),
+              ("surplus", surplus_x, feed_y),
               ("diode", *diode_end), ("filter", *filter_end)]
     for net, x, y in drops:
         vertical(sheet, cell, "Metal2", x, y, tracks[net])
