@@ -7,11 +7,11 @@ xmp_diode vbp vbp vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68
 xmp_mirror vbn vbp vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 1:1 copy of the diode into the narrow side
 
 * Compare the 1:4 pair in weak inversion
-xmn_unit vbn vbn gnd gnd sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u ; 0.25 uA per square, gm/Id 17, L 4 um for line
-xmn_wide1 vbp vbn vres gnd sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u ; wide side unit 1 of 4, one row W W U W W, 20 um fingers (32 of 10 um failed the -40 C operating point)
-xmn_wide2 vbp vbn vres gnd sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u ; wide side unit 2 of 4
-xmn_wide3 vbp vbn vres gnd sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u ; wide side unit 3 of 4
-xmn_wide4 vbp vbn vres gnd sg13_hv_nmos w=80u l=4u ng=4 as=21.2p ad=15.2p ps=122.12u pd=81.52u ; wide side unit 4 of 4
+xmn_unit vbn vbn gnd gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; 0.25 uA per square, gm/Id 17, L 4 um for line
+xmn_wide1 vbp vbn vres gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; wide side unit 1 of 4, one row W W U W W, 20 um fingers (32 of 10 um failed the -40 C operating point)
+xmn_wide2 vbp vbn vres gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; wide side unit 2 of 4
+xmn_wide3 vbp vbn vres gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; wide side unit 3 of 4
+xmn_wide4 vbp vbn vres gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; wide side unit 4 of 4
 
 * Set the branch current
 xr1 vres tap1 gnd rppd w=2u l=20.5u ; R_drawn 4 x (260 x 20.5/2.012 + 35) = 10736 Ohm, 5 uA at tt

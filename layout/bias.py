@@ -9,7 +9,7 @@ import parts  # noqa: E402
 from parts import db  # noqa: E402
 
 # Device sizes, as in cells/snel_bias.sp
-PAIR_W, PAIR_L, PAIR_FINGERS = 80.0, 4.0, 4
+PAIR_W, PAIR_L, PAIR_FINGERS = 40.0, 2.0, 2
 MIRROR_W, MIRROR_L = 8.0, 2.0
 RES_W, RES_L, RES_COUNT = 2.0, 20.5, 4
 PULL_W, PULL_L, PULL_COUNT = 0.3, 10.0, 12
@@ -18,6 +18,7 @@ START_W, START_L = 0.5, 2.0
 HOLD_W, HOLD_L, HOLD_COUNT = 0.3, 10.0, 12
 
 # Layout pitches
+PAIR_SPAN = 104.5
 STACK_ROWS = 3
 STACK_PITCH = 2.0
 DEVICE_GAP = 1.0
@@ -122,6 +123,9 @@ def draw(sheet):
         x = mos.right + DEVICE_GAP
     pair_right = x - DEVICE_GAP
 
+    # Keep the ring as wide as the stacks and the mirror above it, which tie into its top
+    pair_right = max(pair_right, PAIR_SPAN)
+
     # Ring the pair and set its bus heights
     ring_low = (-2.5, -2.0, pair_right + 2.5, finger + 4.8)
     ring(sheet, cell, "p", *ring_low)
@@ -167,7 +171,7 @@ def draw(sheet):
     # Bring vbp and vbn up from the pair
     second = row[2][1]
     vbp_riser = (second.strips[1] + second.strips[2]) / 2
-    vbn_riser = (second.strips[2] + second.strips[3]) / 2
+    vbn_riser = (second.strips[-1] + row[3][1].strips[0]) / 2
     vertical(sheet, cell, "Metal2", vbp_riser, b_vbp, channel_low)
     via(sheet, cell, vbn_riser, finger + 0.53)
     vertical(sheet, cell, "Metal2", vbn_riser, finger + 0.53, channel_low)
