@@ -17,15 +17,15 @@ xfeed_source feed vbp vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=1
 xfeed_diode feed feed gnd gnd sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 5 uA, long L for the keeper sinks' ratios
 xfeed_sink diode feed gnd gnd sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; pulls 5 uA through the diode
 
-* gate filter, 1 MOhm and 4 pF
-xfilter_r1 diode filter1 gnd rhigh w=0.5u l=42.3u ; 125 kOhm segment, eight make a 40 kHz corner with the capacitor
-xfilter_r2 filter1 filter2 gnd rhigh w=0.5u l=42.3u ; 125 kOhm segment
-xfilter_r3 filter2 filter3 gnd rhigh w=0.5u l=42.3u ; 125 kOhm segment
-xfilter_r4 filter3 filter4 gnd rhigh w=0.5u l=42.3u ; 125 kOhm segment
-xfilter_r5 filter4 filter5 gnd rhigh w=0.5u l=42.3u ; 125 kOhm segment
-xfilter_r6 filter5 filter6 gnd rhigh w=0.5u l=42.3u ; 125 kOhm segment
-xfilter_r7 filter6 filter7 gnd rhigh w=0.5u l=42.3u ; 125 kOhm segment
-xfilter_r8 filter7 filter gnd rhigh w=0.5u l=42.3u ; 125 kOhm segment
+* gate filter, 1.1 MOhm and 4 pF
+xfilter_r1 diode filter1 gnd rhigh w=0.5u l=42.3u ; 137 kOhm segment at tt, eight make a 35 kHz corner with the capacitor
+xfilter_r2 filter1 filter2 gnd rhigh w=0.5u l=42.3u ; 137 kOhm segment
+xfilter_r3 filter2 filter3 gnd rhigh w=0.5u l=42.3u ; 137 kOhm segment
+xfilter_r4 filter3 filter4 gnd rhigh w=0.5u l=42.3u ; 137 kOhm segment
+xfilter_r5 filter4 filter5 gnd rhigh w=0.5u l=42.3u ; 137 kOhm segment
+xfilter_r6 filter5 filter6 gnd rhigh w=0.5u l=42.3u ; 137 kOhm segment
+xfilter_r7 filter6 filter7 gnd rhigh w=0.5u l=42.3u ; 137 kOhm segment
+xfilter_r8 filter7 filter gnd rhigh w=0.5u l=42.3u ; 137 kOhm segment
 xfilter_c filter gnd cap_cmim w=51.6u l=51.6u ; 4.0 pF, ten times the twin's Cgs so vin couples little into the filter
 
 * starvation keeper
