@@ -27,6 +27,7 @@ plots: $(GDS)
 	$(SIM) loop --corner tt,ff_hot --samples 0 --out $(PLOTS)/loop
 	$(SIM) psrr --corner tt,ss_cold --samples 0 --out $(PLOTS)/psrr
 	$(SIM) step --corner tt --samples 0 --out $(PLOTS)/step
+	$(SIM) line --corner ss_cold --samples 0 --at iload=5e-3 --out $(PLOTS)/line
 	$(SIM) startup --corner tt --samples 0 --at vdd=2.2,3.6 --at iload=1e-4,5e-3 --at temp=27 --out $(PLOTS)/startup
 	$(SIM) dc --corner tt --samples 0 --at vdd=3.3 --at temp=-40,27,125 --out $(PLOTS)/dc
 	$(PYTHON) -m snel.plots $(PLOTS) doc/plots

@@ -45,8 +45,9 @@ DESCRIPTIONS = {
 MODEL_GROUPS = [
     ("Loop", ["pm_deg", "pm_transistor_deg", "pm_error_deg", "ugf_hz", "ugf_transistor_hz", "gain_db"]),
     ("Poles and zero", ["p1_hz", "p2_hz", "p3_hz", "z_hz", "pm_four_deg"]),
-    ("Rejection, error and noise", ["psrr_10k_db", "psrr_1m_db", "vout_v", "vout_err_pct", "vout_transistor_err_pct",
-                                    "noise_uvrms"]),
+    ("Supply rejection", ["psrr_10k_db", "psrr_10k_transistor_db", "psrr_1m_db", "psrr_1m_transistor_db",
+                          "psrr_1m_error_db"]),
+    ("Error and noise", ["vout_v", "vout_err_pct", "vout_transistor_err_pct", "noise_uvrms"]),
 ]
 
 MODEL_NAMES = {
@@ -62,7 +63,10 @@ MODEL_NAMES = {
     "z_hz": "right-half-plane zero",
     "pm_four_deg": "phase margin of these four alone",
     "psrr_10k_db": "PSRR at 10 kHz",
+    "psrr_10k_transistor_db": "PSRR at 10 kHz",
     "psrr_1m_db": "PSRR at 1 MHz",
+    "psrr_1m_transistor_db": "PSRR at 1 MHz",
+    "psrr_1m_error_db": "PSRR at 1 MHz difference",
     "vout_v": "static output",
     "vout_err_pct": "static error",
     "vout_transistor_err_pct": "static error",
@@ -573,8 +577,10 @@ def write(options):
     text += ("SNEL is a low-dropout regulator hard macro on IHP SG13G2 that supplies 1.2 V to the analog front end "
              "of a sensor or imaging chip. It needs no capacitor outside the macro, because a PMOS source follower "
              "drives the gate of the PMOS pass device and a Miller capacitor from the output to the error-amplifier "
-             "output keeps the loop stable with only the cap_cmim array inside the macro at the output. You supply "
-             "the reference and tie vsense to vout at the load.\n\n")
+             "output keeps the loop stable with only the cap_cmim array inside the macro at the output. The "
+             "follower's pull-up is a twin of the follower whose gate is filtered to a quiet copy of its bias, so "
+             "above the filter's corner near 35 kHz the twin feeds the supply ripple forward into the pass gate, "
+             "which then follows vin. You supply the reference and tie vsense to vout at the load.\n\n")
     text += "## Ports\n\n"
     text += table([[port, *PORTS[port]] for port in ports], ["Port", "Direction", "Description"])
     text += "\n## Operating conditions\n\n"
@@ -596,6 +602,10 @@ def write(options):
     text += results_section(summaries, command, report["verdict"], drawn)
     text += area_section(drawn, core_command, core_report, options.pass_device, options.top, options.kit_rules)
     text += light_load_section(margins, values, rows, load[0], command, corner_order(corners))
+    text += "\n## Supply rejection\n\n"
+    text += ("The curve is vout per volt of ripple on vin at 5 mA, from the psrr bench at tt and ss_cold on the "
+             "extracted core (`make plots`). The loop sets the rejection up to its crossover near 2 MHz, and the "
+             "twin's feed-forward holds it above the filter's corner.\n\n![PSRR at 5 mA](plots/psrr_5ma.png)\n")
     text += "\n## Loop model\n\n"
     text += (f"These figures are from {options.model}, which `make model` writes. The model figures are "
              "predictions of the loop model from operating points at each corner and load, and the extracted "

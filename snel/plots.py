@@ -149,6 +149,23 @@ def step_plot(root, corner, corners, target):
     save(figure, target)
 
 
+def line_plot(root, corner, load, corners, target):
+    runs = bench_runs(root, "line")
+    folders = [folder for conditions, folder in run_folders(runs, "line", corner)
+               if np.isclose(conditions.get("iload", np.nan), load)]
+    if len(folders) != 1:
+        raise MeasureError(f"expected one line run at {corner} and {1e3 * load:g} mA, found {len(folders)}")
+    time, value = read_waveform(f"{folders[0]}/line.txt")
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.plot(1e6 * time, value)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("vout (V)")
+    axis.set_title(f"Line steps at {corner_words(corners, corner)}, {1e3 * load:g} mA, {netlist_kind(runs)}",
+                   fontsize="medium")
+    axis.set_xlim(10, 220)
+    save(figure, target)
+
+
 def startup_plot(root, corner, corners, target):
     runs = bench_runs(root, "startup")
     folders = sorted(run_folders(runs, "startup", corner),
@@ -214,6 +231,7 @@ def main(arguments=None):
         loop_plot(options.root, options.loop_corner, corners, f"{options.target}/loop_gain_{options.loop_corner}.png")
         psrr_plot(options.root, options.psrr_corners.split(","), 5e-3, corners, f"{options.target}/psrr_5ma.png")
         step_plot(options.root, "tt", corners, f"{options.target}/load_step_tt.png")
+        line_plot(options.root, "ss_cold", 5e-3, corners, f"{options.target}/line_step_ss_cold.png")
         startup_plot(options.root, "tt", corners, f"{options.target}/startup_tt.png")
         error_plot(options.root, "tt", f"{options.target}/vout_error_tt.png")
     except (MeasureError, SweepError) as error:
