@@ -603,9 +603,10 @@ def write(options):
     text += area_section(drawn, core_command, core_report, options.pass_device, options.top, options.kit_rules)
     text += light_load_section(margins, values, rows, load[0], command, corner_order(corners))
     text += "\n## Supply rejection\n\n"
-    text += ("The curve is vout per volt of ripple on vin at 5 mA, from the psrr bench at tt and ss_cold on the "
-             "extracted core (`make plots`). The loop sets the rejection up to its crossover near 2 MHz, and the "
-             "twin's feed-forward holds it above the filter's corner.\n\n![PSRR at 5 mA](plots/psrr_5ma.png)\n")
+    text += ("The curve is the rejection of ripple on vin at 5 mA, from the psrr bench at tt and ss_cold on the "
+             "extracted core (`make plots`). Below the filter's corner the loop gain sets the rejection, and above "
+             "it the twin's feed-forward holds it through the crossover of 2 to 3 MHz.\n\n"
+             "![PSRR at 5 mA](plots/psrr_5ma.png)\n")
     text += "\n## Loop model\n\n"
     text += (f"These figures are from {options.model}, which `make model` writes. The model figures are "
              "predictions of the loop model from operating points at each corner and load, and the extracted "
