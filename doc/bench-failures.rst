@@ -19,7 +19,7 @@ Once snel.toml simulated the extracted core, every start-up run stopped with "no
 Operating point of the extracted core
 -------------------------------------
 
-At tt, -40 C and 2.2 V every run on the extracted core, the nominal one too, failed Newton iteration, gmin stepping and source stepping, and reached its operating point only through ngspice's transient fallback. The schematic at the same condition converged by dynamic gmin stepping. In the last make mc run, 3 of 200 loop runs and 3 of 200 PSRR runs at this condition found no operating point at all, because the transient fallback, which starts from the state that the failed source stepping left, stopped with a step too small and a matrix full of nan. In two of the three lost loop runs the loaded analysis had converged and printed its phase margin, and the second analysis, with the load sink off, is the one that failed. The 200 dc runs all converged.
+At tt, -40 C and 2.2 V every run on the extracted core, the nominal one too, failed Newton iteration, gmin stepping and source stepping, and reached its operating point only through ngspice's transient fallback. The schematic at the same condition converged by dynamic gmin stepping. In the make mc run of that time, 3 of 200 loop runs and 3 of 200 PSRR runs at this condition found no operating point at all, because the transient fallback, which starts from the state that the failed source stepping left, stopped with a step too small and a matrix full of nan. In two of the three lost loop runs the loaded analysis had converged and printed its phase margin, and the second analysis, with the load sink off, is the one that failed. The 200 dc runs all converged.
 
 Each of these solver settings mended the failing decks that were kept and then lost other samples of the next 200-sample run, so none was kept:
 
@@ -39,9 +39,16 @@ The floating nets of the extraction, which are the rppd bodies (net_*_26 in the 
 Cause and fix
 ~~~~~~~~~~~~~
 
-A bisect over what the extraction changes at DC found the cause in the bias pair. The extraction turns each finger into a device of its own, so the wide side of the 1:4 pair, four 80/4 um devices of eight 10 um fingers each, became 32 single-finger devices in parallel between vbp and vres. In the failing deck at ss_cold, 5 mA, the extracted devices were replaced group by group with their schematic counterparts. Removing the ten dummies, giving the junction areas their computed values, removing the wire capacitors and setting pre_layout=1 each left the fallback in place. Merging the parallel fingers of the extraction removed it, and of all groups only the wide side of the pair mattered. With the wide side regrouped into K equal single-finger devices of 320/K um, K = 8 and 16 converged by dynamic gmin stepping and K = 24 and 32 did not. The 32 fingers each carry about 0.16 uA in deep weak inversion at -40 C, and gmin stepping does not bring that many parallel devices to the operating point.
+A bisect over what the extraction changes at DC pointed at the bias pair first. The extraction turns each finger into a device of its own, so the wide side of the 1:4 pair, four 80/4 um devices of eight 10 um fingers each, became 32 single-finger devices in parallel between vbp and vres. In the failing deck at ss_cold, 5 mA, the extracted devices were replaced group by group with their schematic counterparts. Removing the ten dummies, giving the junction areas their computed values, removing the wire capacitors and setting pre_layout=1 each left the fallback in place. Merging the parallel fingers of the extraction removed it, and of all groups only the wide side of the pair mattered. With the wide side regrouped into K equal single-finger devices of 320/K um, K = 8 and 16 converged by dynamic gmin stepping and K = 24 and 32 did not.
 
-The pair is now drawn in one row, W W U W W with a dummy at each end, and every device has four fingers of 20 um (schematic and layout alike), so the wide side extracts as 16 devices. W, L and the 1:4 ratio are unchanged, and so is the area of the pair. After the change, with the earlier buffer, the loop, psrr, step, noise and dc benches at ss_cold converged without the fallback in every run (18 runs), and ``signoff sim signoff/snel.toml loop psrr --corner tt --samples 200 --at vdd=2.2 --at temp=-40`` found every operating point without the fallback (404 runs). The solver options are unchanged.
+These attempts followed, each judged on the extracted core:
+
+1. The pair was drawn in one row, W W U W W with a dummy at each end, with four 20 um fingers a device, so the wide side extracted as 16 devices. With the buffer of that time every bench at ss_cold and 404 loop and PSRR runs at tt, -40 C, 2.2 V of 200 mismatch samples converged without the fallback. Once the feed-forward buffer was drawn, every loop, PSRR and dc run at ss_cold needed the fallback again, and K = 12 and 16 failed where K = 8 passed.
+2. The pair's W and L were halved (40/2 um, two 20 um fingers a device, the same W/L, so the bias current moved by 3 %), and the wide side extracts as eight devices. Every bench at ss_cold then converged without the fallback, but 9 of 201 dc runs of 200 mismatch samples at tt, -40 C, 2.2 V still needed it, and one dc run of ``signoff run signoff/snel.toml`` (sf_hot, 27 C, 3.6 V) found no operating point at all.
+3. Sparse's absolute pivot threshold was lowered from 1e-13 to 1e-18 (``pivtol=1e-18``). The failing sf_hot deck printed "singular matrix" for series nodes of the divider before it fell back, so Sparse was refusing pivots that are small but real. The ten failing decks of attempt 2 all converged with it, to the same output error as their fallback runs, and the next ``signoff run`` of both configurations needed the fallback in none of its 250 runs. make mc still needed it in 7 of 3030 runs, and 4 of them found no operating point (one PSRR run at 27 C, 3.3 V, and three loop runs at -40 C, 3.6 V). Those decks printed "singular matrix" at a series node of the rhigh filter.
+4. Sparse's relative pivot threshold was raised from 1e-3 to 1e-2 (``pivrel=1e-2``) beside the lower absolute one, so each pivot is at least a hundredth of the largest entry of its column. All 17 failing decks of attempts 2 and 3 converged without the fallback. KLU converged the same 17 decks too, but the kit's set-up turns KLU off and the noise benches need Sparse. gminsteps=100 mended none of them and gmin=1e-11 two.
+
+The result depends on the matrix and its ordering: in one failing deck, removing the wire capacitors on the resistor body nets, which carry nothing at DC but change the sparse pattern, also removed the fallback. That is why a finger count alone did not hold, and why the pair's eight wide fingers and both pivot thresholds are kept together, in the [spice] options of both configurations. With them, ``signoff run`` of both configurations needed the fallback in none of its 250 runs and make corners in none of its 351. make mc still needed it in 4 of 3030 runs, and one of them, a loop run at tt, -40 C, 3.6 V (sample 160), found no operating point. Those decks again print "singular matrix" at series nodes of the divider and the filter, so the resistor chains are where Newton iteration loses its way. The count stands open in signoff/pending.
 
 Mirror fit of the loop model
 ----------------------------

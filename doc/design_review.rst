@@ -1,7 +1,7 @@
 SNEL design review
 ==================
 
-The plan was reviewed before circuit work by reviewers who had only the specification and the plan. Finding 19 comes from a second reading of the plan, and findings 20 to 28 from a second review of the first cut, its start-up hold and the drawn core. This table keeps each fault that held for the plan, how it was fixed, and the run that covers it. The figures of findings 1 to 18 are schematic figures of the first cut, from its ``signoff run signoff/snel.toml`` (three corners, 20 mismatch samples at tt), from the block benches run as ``signoff sim signoff/snel.toml ota bias buffer --corner tt,ss_cold,ff_hot``, or from the ``signoff sim`` call named in the row. The same runs now simulate the extracted core, and the README gives their figures. Findings 19 to 28 give figures of the extracted core unless the row says schematic.
+The plan was reviewed before circuit work by reviewers who had only the specification and the plan. Finding 19 comes from a second reading of the plan, findings 20 to 28 from a second review of the first cut, its start-up hold and the drawn core, and findings 30 and 33 from a third review of the supply feed-forward and the operating point. Findings 29, 31, 32 and 34 of that review concern the programmable output, which is not built yet. This table keeps each fault that held for the plan, how it was fixed, and the run that covers it. The figures of findings 1 to 18 are schematic figures of the first cut, from its ``signoff run signoff/snel.toml`` (three corners, 20 mismatch samples at tt), from the block benches run as ``signoff sim signoff/snel.toml ota bias buffer --corner tt,ss_cold,ff_hot``, or from the ``signoff sim`` call named in the row. The same runs now simulate the extracted core, and the README gives their figures. Findings 19 to 33 give figures of the extracted core unless the row says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,13 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - none
      - No lock file for the core. signoff/core.toml gives its extreme corners res, cap and hbt, as in the lock.
      - ``signoff run signoff/core.toml``: the lock check passes with the note that its limits are its own.
+   * - 30
+     - The feed-forward filter lags any fast supply change, and the twin in weak inversion follows vin - v(filter) exponentially, so a fast droop could starve the buffer and pull the gate pole under the crossover. In the 10 us input ramp the filter lags by up to 1.4 V.
+     - serious
+     - A starvation keeper sinks 40 uA from the filter once a 1:50 sense copy of the twin falls under a third of its current, and a surplus keeper pulls the filter to the diode above four times its current. The surplus keeper also precharges the filter during start-up, because its sink is off until the bias runs. The transmission-gate precharge of the plan did not conduct at ss_cold and low vin and was removed (doc/feedforward-lag.rst).
+     - ``signoff run signoff/snel.toml``: line_step_dev at most 151.9 mV (ss_cold, 5 mA) and line_step_settle at most 1.43 us (sf_hot, 5 mA) for 0.3 V and 1.4 V steps in 1 us; startup_time at most 9.60 us; psrr_1m_feedforward at least 36.4 dB (ff_hot, 5 mA).
+   * - 33
+     - The operating-point section claimed that the schematic converges directly at tt, -40 C, 2.2 V. It converges there only by dynamic gmin stepping, and every extracted run there needed ngspice's transient fallback.
+     - moderate
+     - The bisect found the bias pair's 32 parallel fingers, and then a sensitivity to Sparse's pivot thresholds. The pair now has eight wide fingers (40/2 um devices of two 20 um fingers), and both configurations set pivtol=1e-18 and pivrel=1e-2 (doc/bench-failures.rst). Four attempts in all; the rest stands open in signoff/pending.
+     - ``signoff run`` of both configurations: no run needs the fallback (250 runs); make corners: none of 351 runs; make mc: 4 of 3030 runs need it and one loop run at tt, -40 C, 3.6 V finds no operating point (doc/mismatch.md).

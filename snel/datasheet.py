@@ -30,6 +30,9 @@ NETLISTS = {"configured": "extracted", "layout": "extracted", "schematic": "sche
 MODEL_NETLISTS = {"model", "extracted", "schematic"}
 MODEL_BENCHES = {"model"}
 
+# Benches of a lone kit device, which simulate no cell of the project
+DEVICE_BENCHES = {"rhigh": "kit device"}
+
 PASSIVES = {None: "typical", "wcs": "slow (wcs)", "bcs": "fast (bcs)"}
 
 # Words for the locked rows that carry no about of their own
@@ -192,8 +195,11 @@ def glob_match(pattern, text):
 
 
 def netlist_label(record, figure):
-    if figure.split(".", 1)[0] in MODEL_BENCHES:
+    bench = figure.split(".", 1)[0]
+    if bench in MODEL_BENCHES:
         return "model"
+    if bench in DEVICE_BENCHES:
+        return DEVICE_BENCHES[bench]
     return NETLISTS[record["netlist"]]
 
 

@@ -318,7 +318,7 @@ def corners(args):
             kind = " (stretch)" if row.get("stretch") else ""
             labels = ", ".join(sorted({"extracted" if r["netlist"] in ("configured", "layout") else r["netlist"]
                                        for r in mine}))
-            place = f" at {', '.join(row['corners'])}" if "corners" in row else ""
+            place = f" (row states {', '.join(row['corners'])})" if "corners" in row else ""
             doc.write(f"| {name}{kind} | {limit_text(row.get('min'), row.get('max'))} {row.get('unit', '')} | "
                       f"{worst_text(entry)} | {entry['where']} | {len(mine)}{place} | {entry['status']} | {labels} |\n")
         doc.write("\n## Not met\n\n")
@@ -328,6 +328,11 @@ def corners(args):
             doc.write("| Row | Status | Worst | Where |\n|---|---|---|---|\n")
             for name, entry in missed:
                 doc.write(f"| {name} | {entry['status']} | {worst_text(entry)} | {entry['where']} |\n")
+        stated = [name for name, row in rows.items() if "corners" in row]
+        if stated:
+            doc.write(f"\nThe specification states {', '.join(stated)} at fewer corners than this sweep runs, and "
+                      "signoff judged them at every corner of the sweep, so their status covers more than the "
+                      "specification asks.\n")
         write_unmeasured(doc, lost, "\n## Runs that gave no value\n\n")
         doc.write("\n## Every figure\n\n| Row | Where | Value |\n|---|---|---|\n")
         for record in values:

@@ -127,6 +127,11 @@ def test_netlist_labels(netlist, label):
     assert summary({"status": "met", "worst": 60.0, "where": "tt"}, netlist=netlist)["netlist"] == label
 
 
+def test_device_bench_is_labelled_kit_device():
+    found = summary({"status": "met", "worst": 1.0, "where": "tt"}, figure="rhigh.thermal_ratio")
+    assert found["netlist"] == "kit device"
+
+
 def test_model_bench_is_labelled_model():
     found = summary({"status": "met", "worst": 2.8, "where": "tt"}, figure="model.pm_error_deg")
     assert found["netlist"] == "model"

@@ -10,28 +10,35 @@ signoff sim sweeps/mc.toml dc loop psrr --samples 200 --out build/mc/run3 -j 8 -
 signoff sim sweeps/mc.toml dc loop psrr --samples 200 --out build/mc/run4 -j 8 --corner tt --at vdd=3.6 --at temp=125
 ```
 
-| Row | Condition | Samples | Mean | Sigma | Worst | Limit | Met | Netlist |
+Each row's worst sample and status are as signoff printed them.
+
+| Row | Condition | Samples | Mean | Sigma | Worst | Limit | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| phase_margin_mismatch | tt iload=0.0001 temp=-40.0 vdd=2.2 | 199 of 200 | 68.22 | 0.339 | 67.36 | at least 45 deg | 199 of 199 | extracted |
-| phase_margin_mismatch | tt iload=0.0001 temp=-40.0 vdd=3.6 | 200 | 67.31 | 0.341 | 66.44 | at least 45 deg | 200 of 200 | extracted |
-| phase_margin_mismatch | tt iload=0.0001 temp=125.0 vdd=2.2 | 200 | 63.25 | 0.257 | 62.61 | at least 45 deg | 200 of 200 | extracted |
-| phase_margin_mismatch | tt iload=0.0001 temp=125.0 vdd=3.6 | 200 | 62.56 | 0.252 | 61.92 | at least 45 deg | 200 of 200 | extracted |
-| phase_margin_mismatch | tt iload=0.0001 temp=27.0 vdd=3.3 | 200 | 65.96 | 0.3 | 65.2 | at least 45 deg | 200 of 200 | extracted |
-| psrr_10k_mismatch | tt iload=0.005 temp=-40.0 vdd=2.2 | 197 of 200 | 47.06 | 0.146 | 46.67 | at least 40 dB | 197 of 197 | extracted |
-| psrr_10k_mismatch | tt iload=0.005 temp=-40.0 vdd=3.6 | 200 | 48.25 | 0.174 | 47.75 | at least 40 dB | 200 of 200 | extracted |
-| psrr_10k_mismatch | tt iload=0.005 temp=125.0 vdd=2.2 | 200 | 46.54 | 0.105 | 46.25 | at least 40 dB | 200 of 200 | extracted |
-| psrr_10k_mismatch | tt iload=0.005 temp=125.0 vdd=3.6 | 200 | 46.91 | 0.109 | 46.6 | at least 40 dB | 200 of 200 | extracted |
-| psrr_10k_mismatch | tt iload=0.005 temp=27.0 vdd=3.3 | 200 | 47.65 | 0.144 | 47.25 | at least 40 dB | 200 of 200 | extracted |
-| vout_mismatch | tt temp=-40.0 vdd=2.2 | 200 | 0.2254 | 0.144 | 0.9194 | at most 2 % | 200 of 200 | extracted |
-| vout_mismatch | tt temp=-40.0 vdd=3.6 | 200 | 0.2034 | 0.138 | 0.86 | at most 2 % | 200 of 200 | extracted |
-| vout_mismatch | tt temp=125.0 vdd=2.2 | 200 | 0.2368 | 0.148 | 0.8957 | at most 2 % | 200 of 200 | extracted |
-| vout_mismatch | tt temp=125.0 vdd=3.6 | 200 | 0.226 | 0.15 | 0.871 | at most 2 % | 200 of 200 | extracted |
-| vout_mismatch | tt temp=27.0 vdd=3.3 | 200 | 0.2117 | 0.143 | 0.8705 | at most 2 % | 200 of 200 | extracted |
-| vout_shift_mismatch | tt temp=-40.0 vdd=2.2 | 200 | -0.8774 | 2.78 | -10.77 | -24 to 24 mV | 200 of 200 | extracted |
-| vout_shift_mismatch | tt temp=-40.0 vdd=3.6 | 200 | -0.3601 | 2.77 | -10.2 | -24 to 24 mV | 200 of 200 | extracted |
-| vout_shift_mismatch | tt temp=125.0 vdd=2.2 | 200 | 0.03927 | 2.91 | -10.43 | -24 to 24 mV | 200 of 200 | extracted |
-| vout_shift_mismatch | tt temp=125.0 vdd=3.6 | 200 | 0.183 | 2.9 | -10.24 | -24 to 24 mV | 200 of 200 | extracted |
-| vout_shift_mismatch | tt temp=27.0 vdd=3.3 | 200 | -0.08805 | 2.85 | -10.29 | -24 to 24 mV | 200 of 200 | extracted |
+| phase_margin_mismatch | tt iload=0.0001 temp=-40.0 vdd=2.2 | 200 | 68.21 | 0.379 | 67.35 | at least 45 deg | met | extracted |
+| phase_margin_mismatch | tt iload=0.0001 temp=-40.0 vdd=3.6 | 199 of 200 | 66.8 | 0.374 | none | at least 45 deg | not measured | extracted |
+| phase_margin_mismatch | tt iload=0.0001 temp=125.0 vdd=2.2 | 200 | 63.16 | 0.284 | 62.5 | at least 45 deg | met | extracted |
+| phase_margin_mismatch | tt iload=0.0001 temp=125.0 vdd=3.6 | 200 | 62.12 | 0.278 | 61.46 | at least 45 deg | met | extracted |
+| phase_margin_mismatch | tt iload=0.0001 temp=27.0 vdd=3.3 | 200 | 65.56 | 0.33 | 64.78 | at least 45 deg | met | extracted |
+| psrr_10k_mismatch | tt iload=0.005 temp=-40.0 vdd=2.2 | 200 | 48.75 | 0.18 | 48.21 | at least 40 dB | met | extracted |
+| psrr_10k_mismatch | tt iload=0.005 temp=-40.0 vdd=3.6 | 200 | 50.88 | 0.221 | 50.24 | at least 40 dB | met | extracted |
+| psrr_10k_mismatch | tt iload=0.005 temp=125.0 vdd=2.2 | 200 | 47.8 | 0.131 | 47.45 | at least 40 dB | met | extracted |
+| psrr_10k_mismatch | tt iload=0.005 temp=125.0 vdd=3.6 | 200 | 48.82 | 0.132 | 48.47 | at least 40 dB | met | extracted |
+| psrr_10k_mismatch | tt iload=0.005 temp=27.0 vdd=3.3 | 200 | 49.51 | 0.177 | 49.02 | at least 40 dB | met | extracted |
+| psrr_1m_mismatch | tt iload=0.005 temp=-40.0 vdd=2.2 | 200 | 42.89 | 0.278 | 42.12 | at least 30 dB | met | extracted |
+| psrr_1m_mismatch | tt iload=0.005 temp=-40.0 vdd=3.6 | 200 | 44.23 | 0.257 | 43.51 | at least 30 dB | met | extracted |
+| psrr_1m_mismatch | tt iload=0.005 temp=125.0 vdd=2.2 | 200 | 38.13 | 0.137 | 37.73 | at least 30 dB | met | extracted |
+| psrr_1m_mismatch | tt iload=0.005 temp=125.0 vdd=3.6 | 200 | 39.06 | 0.13 | 38.68 | at least 30 dB | met | extracted |
+| psrr_1m_mismatch | tt iload=0.005 temp=27.0 vdd=3.3 | 200 | 41.41 | 0.187 | 40.87 | at least 30 dB | met | extracted |
+| vout_mismatch | tt temp=-40.0 vdd=2.2 | 200 | 0.229 | 0.167 | 0.8142 | at most 2 % | met | extracted |
+| vout_mismatch | tt temp=-40.0 vdd=3.6 | 200 | 0.2042 | 0.157 | 0.777 | at most 2 % | met | extracted |
+| vout_mismatch | tt temp=125.0 vdd=2.2 | 200 | 0.2384 | 0.157 | 0.8919 | at most 2 % | met | extracted |
+| vout_mismatch | tt temp=125.0 vdd=3.6 | 200 | 0.2281 | 0.154 | 0.8892 | at most 2 % | met | extracted |
+| vout_mismatch | tt temp=27.0 vdd=3.3 | 200 | 0.2131 | 0.156 | 0.8297 | at most 2 % | met | extracted |
+| vout_shift_mismatch | tt temp=-40.0 vdd=2.2 | 200 | -1.232 | 2.89 | -9.509 | -24 to 24 mV | met | extracted |
+| vout_shift_mismatch | tt temp=-40.0 vdd=3.6 | 200 | -0.7096 | 2.86 | 9.022 | -24 to 24 mV | met | extracted |
+| vout_shift_mismatch | tt temp=125.0 vdd=2.2 | 200 | -0.3096 | 2.99 | 9.945 | -24 to 24 mV | met | extracted |
+| vout_shift_mismatch | tt temp=125.0 vdd=3.6 | 200 | -0.1598 | 2.97 | 10.04 | -24 to 24 mV | met | extracted |
+| vout_shift_mismatch | tt temp=27.0 vdd=3.3 | 200 | -0.4408 | 2.94 | 9.563 | -24 to 24 mV | met | extracted |
 
 The output error is the worst over 0.1 to 5 mA, so its mean and sigma are of a magnitude. vout_shift_mismatch gives the signed error at 2.5 mA, whose sigma is the output's own.
 
@@ -39,5 +46,4 @@ The output error is the worst over 0.1 to 5 mA, so its mean and sigma are of a m
 
 These rows lost runs, which count as failures:
 
-- phase_margin_mismatch, not measured: 3 of 200 runs gave no value: at tt iload=0.0001 temp=-40.0 vdd=2.2 sample 95, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
-- psrr_10k_mismatch, not measured: 3 of 200 runs gave no value: at tt iload=0.005 temp=-40.0 vdd=2.2 sample 61, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
+- phase_margin_mismatch, not measured: 1 of 200 runs gave no value: at tt iload=0.0001 temp=-40.0 vdd=3.6 sample 160, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
