@@ -38,7 +38,7 @@ xfilter_c filter gnd cap_cmim w=51.6u l=51.6u ; 4.0 pF, ten times the twin's Cgs
 xstarve_sense starve filter vin vin sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; 1:50 copy of the twin, 2 uA at tt
 xstarve_sink starve feed gnd gnd sg13_hv_nmos w=0.5u l=3.8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 0.67 uA, trips at a third of the twin current
 xstarve_switch pull starve filter vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; off while starve sits at vin
-xstarve_pull pull feed gnd gnd sg13_hv_nmos w=16u l=2u ng=2 as=3.92p ad=3.04p ps=24.68u pd=16.38u ; eight feed units, 40 uA slews 4 pF at 10 V/us
+xstarve_pull pull feed gnd gnd sg13_hv_nmos w=16u l=2u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; eight feed units, 40 uA slews 4 pF at 10 V/us
 
 * surplus keeper
 * A fast rise of vin, and the input ramp, leave the filter low and the twin
