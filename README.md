@@ -25,7 +25,7 @@ Until the bias carries current, ea and the pass gate are held at vin, so the out
 
 ## Results
 
-The table below is the results table of the datasheet, [doc/datasheet.md](doc/datasheet.md), which also gives the ports, the operating conditions, the area and the loop model's figures at every corner. `make test` (or `make signoff`), then `make model` and `make datasheet`, remake both from fresh runs. The model_pm row compares the loop model with the extracted transistors, and signoff's own values table labels it schematic, because the model's block simulations use the schematic OTA, buffer and divider.
+The table below is the results table of the datasheet, [doc/datasheet.md](doc/datasheet.md), which also gives the ports, the operating conditions, the area and the loop model's figures at every corner. `make test` (or `make signoff`), then `make model` and `make datasheet`, remake both from fresh runs. The model_pm and model_psrr rows compare the loop model with the extracted transistors, and signoff's own values table labels them schematic, because the model's block simulations use the schematic OTA, buffer and divider.
 
 <!-- results: written by make datasheet from doc/datasheet.md -->
 Every figure in this table is from `signoff run signoff/snel.toml`, which ended SIGNOFF PASS. The netlist column says which netlist gave the figure. An extracted figure simulates snel_core from the extraction of its drawn layout, with the pass device and the output capacitor from their hand-written netlists. The worst value, its place and the status are signoff's own, and the where column gives the corner and condition.
