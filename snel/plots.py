@@ -72,6 +72,15 @@ def run_folders(runs, bench, corner):
     return found
 
 
+def loaded_run(runs, bench, corner, load):
+    """The one run folder of a bench at a corner and load."""
+    folders = [folder for conditions, folder in run_folders(runs, bench, corner)
+               if np.isclose(conditions.get("iload", np.nan), load)]
+    if len(folders) != 1:
+        raise MeasureError(f"expected one {bench} run at {corner} and {1e3 * load:g} mA, found {len(folders)}")
+    return folders[0]
+
+
 def corner_words(corners, name):
     """Describe a corner of the configuration, as ff_hot (ff, 3.6 V, 125 C)."""
     for corner in corners:
@@ -117,11 +126,7 @@ def psrr_plot(root, names, load, corners, target):
 
     # draw each corner at the load
     for corner in names:
-        folders = [folder for conditions, folder in run_folders(runs, "psrr", corner)
-                   if np.isclose(conditions.get("iload", np.nan), load)]
-        if len(folders) != 1:
-            raise MeasureError(f"expected one psrr run at {corner} and {1e3 * load:g} mA, found {len(folders)}")
-        table = read_table(f"{folders[0]}/psrr.txt", 2)
+        table = read_table(f"{loaded_run(runs, 'psrr', corner, load)}/psrr.txt", 2)
         axis.semilogx(table[:, 0], table[:, 1], label=corner_words(corners, corner))
 
     axis.set_xlabel("frequency (Hz)")
@@ -151,11 +156,7 @@ def step_plot(root, corner, corners, target):
 
 def line_plot(root, corner, load, corners, target):
     runs = bench_runs(root, "line")
-    folders = [folder for conditions, folder in run_folders(runs, "line", corner)
-               if np.isclose(conditions.get("iload", np.nan), load)]
-    if len(folders) != 1:
-        raise MeasureError(f"expected one line run at {corner} and {1e3 * load:g} mA, found {len(folders)}")
-    time, value = read_waveform(f"{folders[0]}/line.txt")
+    time, value = read_waveform(f"{loaded_run(runs, 'line', corner, load)}/line.txt")
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(1e6 * time, value)
     axis.set_xlabel("time (us)")

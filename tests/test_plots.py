@@ -60,3 +60,11 @@ def test_garbled_table_fails(tmp_path):
     (tmp_path / "psrr.txt").write_text("frequency rejection\n100 60.1\n1000 nan\n")
     with pytest.raises(MeasureError, match="finite"):
         plots.read_table(str(tmp_path / "psrr.txt"), 2)
+
+
+def test_loaded_run_picks_the_load(tmp_path):
+    for name in ("tt_iload_0.0001", "tt_iload_0.005", "ss_cold_iload_0.005"):
+        (tmp_path / "line" / name).mkdir(parents=True)
+    assert plots.loaded_run(str(tmp_path), "line", "tt", 5e-3).endswith("tt_iload_0.005")
+    with pytest.raises(MeasureError, match="expected one line run at tt and 1 mA, found 0"):
+        plots.loaded_run(str(tmp_path), "line", "tt", 1e-3)
