@@ -11,7 +11,7 @@ import sys
 import tomllib
 
 from snel.netlist import NetlistError, reference_source, spice_number
-from snel.sweep import ROW_FIGURE, SweepError, folder_where, limit_text, load_config
+from snel.sweep import SweepError, folder_where, limit_text, load_config, parse_verdict
 
 PORTS = {
     "vin": ("supply", "input supply, which also feeds the pass device"),
@@ -208,16 +208,6 @@ STATUSES = {"pass": "met", "fail": "missed", "error": "not measured"}
 STRETCH_NOTE = re.compile(r"^stretch row ([\w.-]+), ([^:]+): (.*)$")
 
 
-def verdict(status, text, what):
-    """A row's status with its worst figure and place, read from signoff's text for it."""
-    match = ROW_FIGURE.match(text)
-    if not match:
-        if status in ("met", "missed"):
-            raise DatasheetError(f"{what}: cannot read the figure in '{text[:80]}'")
-        return {"status": status, "worst": None, "where": ""}
-    return {"status": status, "worst": finite(what, match.group(1)), "where": match.group(3)}
-
-
 def row_verdicts(report, what):
     """Each row as signoff judged it: items of the spec check, and the notes on stretch rows."""
     spec = report.get("checks", {}).get("spec")
@@ -229,12 +219,15 @@ def row_verdicts(report, what):
             name, status, text = item["name"], item["status"], item["text"]
         except (KeyError, TypeError):
             raise DatasheetError(f"the report of {what} has a spec item without name, status or text") from None
-        verdicts[name] = verdict(STATUSES.get(status, status), text, f"{what}, row {name}")
+        verdicts[name] = (STATUSES.get(status, status), text)
     for note in spec.get("notes", []):
         match = STRETCH_NOTE.match(note)
         if match:
-            verdicts[match.group(1)] = verdict(match.group(2), match.group(3), f"{what}, row {match.group(1)}")
-    return verdicts
+            verdicts[match.group(1)] = match.group(2), match.group(3)
+    try:
+        return {name: parse_verdict(status, text) for name, (status, text) in verdicts.items()}
+    except SweepError as error:
+        raise DatasheetError(f"the report of {what}: {error}") from None
 
 
 def row_summary(name, row, records, reason, judged=None):

@@ -62,12 +62,26 @@ ROW_LINE = re.compile(r"^row ([\w.-]+), ([^:]+): (.*)$")
 ROW_FIGURE = re.compile(r"^(\S+) [^(]*\(([^)]*)\) at ([^;]+?)(?:; (\d+) values from \S+ to \S+(?:, \d+ outside)?)?$")
 
 
-def row_lines(lines):
-    """Read signoff's row lines into the status, worst figure and place of each row.
+def parse_verdict(status, text):
+    """A row's status with the worst figure and place that signoff's text for it gives.
 
-    A row line is 'row NAME, STATUS: WORST UNIT (LIMIT) at WHERE[; N values from A to B[, M outside]]', or
-    'row NAME, not measured: WHY'. signoff judges the row; the sweep only copies its verdict.
+    The text is 'WORST UNIT (LIMIT) at WHERE[; N values from A to B[, M outside]]', or a reason
+    alone for a row that was not measured. signoff judges the row; the caller only copies its verdict.
     """
+    figure = ROW_FIGURE.match(text)
+    if not figure:
+        if status in ("met", "missed"):
+            raise SweepError(f"unparsed verdict: {status}: {text[:80]}")
+        return {"status": status, "worst": None, "where": ""}
+    try:
+        worst = float(figure.group(1))
+    except ValueError:
+        raise SweepError(f"unparsed figure in verdict: {status}: {text[:80]}") from None
+    return {"status": status, "worst": worst, "where": figure.group(3)}
+
+
+def row_lines(lines):
+    """Read signoff's row lines ('row NAME, STATUS: TEXT') into the verdict of each row."""
     found = {}
     for line in lines:
         if not line.startswith("row "):
@@ -75,19 +89,8 @@ def row_lines(lines):
         match = ROW_LINE.match(line)
         if not match:
             raise SweepError(f"unparsed row line: {line}")
-        name, status, rest = match.groups()
-        entry = {"status": status, "worst": None, "where": "", "count": None, "detail": rest.split("; see ")[0]}
-        figure = ROW_FIGURE.match(rest)
-        if figure:
-            try:
-                entry["worst"] = float(figure.group(1))
-            except ValueError:
-                raise SweepError(f"unparsed figure in row line: {line}") from None
-            entry["where"] = figure.group(3)
-            entry["count"] = int(figure.group(4)) if figure.group(4) else 1
-        elif status in ("met", "missed"):
-            raise SweepError(f"unparsed row line: {line}")
-        found[name] = entry
+        name, status, text = match.groups()
+        found[name] = parse_verdict(status, text)
     return found
 
 
@@ -316,11 +319,10 @@ def corners(args):
             if entry["status"] != "met":
                 missed.append((name, entry))
             kind = " (stretch)" if row.get("stretch") else ""
-            labels = ", ".join(sorted({"extracted" if r["netlist"] in ("configured", "layout") else r["netlist"]
-                                       for r in mine}))
             place = f" (row states {', '.join(row['corners'])})" if "corners" in row else ""
             doc.write(f"| {name}{kind} | {limit_text(row.get('min'), row.get('max'))} {row.get('unit', '')} | "
-                      f"{worst_text(entry)} | {entry['where']} | {len(mine)}{place} | {entry['status']} | {labels} |\n")
+                      f"{worst_text(entry)} | {entry['where']} | {len(mine)}{place} | {entry['status']} | "
+                      f"{netlist_label(mine)} |\n")
         doc.write("\n## Not met\n\n")
         if not missed:
             doc.write("signoff found every row met.\n")

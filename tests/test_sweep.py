@@ -11,18 +11,17 @@ def test_row_line_gives_signoff_verdict():
     assert entry["status"] == "met"
     assert entry["worst"] == 71.48851
     assert entry["where"] == "ss_cold iload=0.0001"
-    assert entry["count"] == 3
 
 
 def test_row_line_of_one_value_and_a_miss():
     line = "row psrr_1m, missed: 8.547477 dB (at least 20) at tt iload=0.005 temp=-40.0 vdd=2.2"
     entry = sweep.row_lines([line])["psrr_1m"]
-    assert (entry["status"], entry["worst"], entry["count"]) == ("missed", 8.547477, 1)
+    assert (entry["status"], entry["worst"]) == ("missed", 8.547477)
     assert entry["where"] == "tt iload=0.005 temp=-40.0 vdd=2.2"
 
     line = "row psrr_1m_feedforward, missed: 6.751301 dB (at least 30) at ss_cold iload=0.0001; 10 values from 6.7513 to 9.522, 10 outside"
     entry = sweep.row_lines([line])["psrr_1m_feedforward"]
-    assert (entry["status"], entry["worst"], entry["count"], entry["where"]) == ("missed", 6.751301, 10, "ss_cold iload=0.0001")
+    assert (entry["status"], entry["worst"], entry["where"]) == ("missed", 6.751301, "ss_cold iload=0.0001")
 
 
 def test_row_line_without_figure_keeps_its_status():
