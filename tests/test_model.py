@@ -237,3 +237,10 @@ def test_incomplete_file_fails(tmp_path):
     path.write_text("cc = 3e-12\nota.i0 = 5e-9\n")
     with pytest.raises(model.ModelError, match="lacks"):
         model.read_params(str(path))
+
+
+def test_record_quotes_the_rows_limits():
+    assert report.row_limit("signoff/snel.toml", "model_pm")[1] == "deg"
+    assert report.row_limit("signoff/snel.toml", "model_psrr") == (3, "dB")
+    with pytest.raises(model.ModelError, match="no row absent_row"):
+        report.row_limit("signoff/snel.toml", "absent_row")
