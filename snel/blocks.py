@@ -426,6 +426,7 @@ def bench():
     for name, hz in PSRR_HZ.items():
         figures[f"{name}_transistor_db"] = float(np.interp(math.log10(hz), np.log10(frequency), transistor_rejection))
     figures["psrr_1m_error_db"] = abs(figures["psrr_1m_db"] - figures["psrr_1m_transistor_db"])
+    figures["filter_hz"] = params["buffer.filter_hz"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -48,7 +48,7 @@ DESCRIPTIONS = {
 MODEL_GROUPS = [
     ("Loop", ["pm_deg", "pm_transistor_deg", "pm_error_deg", "ugf_hz", "ugf_transistor_hz", "gain_db"]),
     ("Poles and zero", ["p1_hz", "p2_hz", "p3_hz", "z_hz", "pm_four_deg"]),
-    ("Supply rejection", ["psrr_10k_db", "psrr_10k_transistor_db", "psrr_1m_db", "psrr_1m_transistor_db",
+    ("Supply rejection", ["filter_hz", "psrr_10k_db", "psrr_10k_transistor_db", "psrr_1m_db", "psrr_1m_transistor_db",
                           "psrr_1m_error_db"]),
     ("Error and noise", ["vout_v", "vout_err_pct", "vout_transistor_err_pct", "noise_uvrms"]),
 ]
@@ -65,6 +65,7 @@ MODEL_NAMES = {
     "p3_hz": "gate pole",
     "z_hz": "right-half-plane zero",
     "pm_four_deg": "phase margin of these four alone",
+    "filter_hz": "gate filter corner",
     "psrr_10k_db": "PSRR at 10 kHz",
     "psrr_10k_transistor_db": "PSRR at 10 kHz",
     "psrr_1m_db": "PSRR at 1 MHz",
@@ -405,6 +406,14 @@ def table(lines, header):
                           for line in lines)
 
 
+def model_range(records, figure, scale, unit):
+    """The span of one model figure over its corners and loads, in words that name the run."""
+    values = [record["value"] * scale for record in records if record["figure"] == figure]
+    if not values:
+        raise DatasheetError(f"the model's figures give no {figure}: run make model")
+    return f"{min(values):.3g} to {max(values):.3g} {unit} over the corners in make model"
+
+
 def model_tables(records, order):
     figures = {}
     for record in records:
@@ -566,6 +575,10 @@ def write(options):
                              pending_reason(pending, name, row_name), verdicts.get(row_name))
                  for row_name, row in rows.items()]
 
+    # quote the filter corner and the crossover from the model's runs
+    corner_range = model_range(model, "filter_hz", 1e-3, "kHz")
+    crossover_range = model_range(model, "ugf_transistor_hz", 1e-6, "MHz")
+
     # describe the macro
     ports = subcircuit_ports(options.top, name)
     supply, temperature, load = operating_conditions(corners, rows)
@@ -578,8 +591,8 @@ def write(options):
              "drives the gate of the PMOS pass device and a Miller capacitor from the output to the error-amplifier "
              "output keeps the loop stable with only the cap_cmim array inside the macro at the output. The "
              "follower's pull-up is a twin of the follower whose gate is filtered to a quiet copy of its bias, so "
-             "above the filter's corner near 35 kHz the twin feeds the supply ripple forward into the pass gate, "
-             "which then follows vin. You supply the reference and tie vsense to vout at the load.\n\n")
+             f"above the filter's corner ({corner_range}) the twin feeds the supply ripple forward into the pass "
+             "gate, which then follows vin. You supply the reference and tie vsense to vout at the load.\n\n")
     text += "## Ports\n\n"
     text += table([[port, *PORTS[port]] for port in ports], ["Port", "Direction", "Description"])
     text += "\n## Operating conditions\n\n"
@@ -604,7 +617,7 @@ def write(options):
     text += "\n## Supply rejection\n\n"
     text += ("The curve is the rejection of ripple on vin at 5 mA, from the psrr bench at tt and ss_cold on the "
              "extracted core (`make plots`). Below the filter's corner the loop gain sets the rejection, and above "
-             "it the twin's feed-forward holds it through the crossover of 2 to 3 MHz.\n\n"
+             f"it the twin's feed-forward holds it through the crossover ({crossover_range}).\n\n"
              "![PSRR at 5 mA](plots/psrr_5ma.png)\n")
     text += "\n## Loop model\n\n"
     text += (f"These figures are from {options.model}, which `make model` writes. The model figures are "

@@ -27,6 +27,7 @@ COLUMNS = [
     ("p2_hz", "p2 (MHz)", "{:.2f}", 1e-6),
     ("p3_hz", "p3 (MHz)", "{:.1f}", 1e-6),
     ("z_hz", "z (MHz)", "{:.0f}", 1e-6),
+    ("filter_hz", "Filter (kHz)", "{:.1f}", 1e-3),
     ("psrr_10k_db", "PSRR 10 kHz (dB)", "{:.1f}"),
     ("psrr_1m_db", "PSRR 1 MHz model (dB)", "{:.1f}"),
     ("psrr_1m_transistor_db", "PSRR 1 MHz extracted (dB)", "{:.1f}"),

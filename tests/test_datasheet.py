@@ -244,6 +244,8 @@ def test_datasheet_from_cases(tmp_path):
     assert "It falls to 14.3 deg at ff_hot" in text
     assert "| ff_hot | 14.3 deg | 58.2 deg |" in text
     assert "phase margin, extracted" in text and "phase margin, model" in text
+    assert "above the filter's corner (32.8 to 47 kHz over the corners in make model)" in text
+    assert "through the crossover (2.47 to 2.76 MHz over the corners in make model)" in text
 
 
 def test_missing_model_stops_the_datasheet(tmp_path, capsys):
@@ -285,3 +287,10 @@ def test_readme_without_markers_fails(tmp_path):
     readme.write_text("# SNEL\n")
     with pytest.raises(DatasheetError, match="lacks the markers"):
         datasheet.copy_results(str(readme), "\n## Results\n\nNew text.\n", "datasheet.md")
+
+
+def test_model_range_needs_its_figure():
+    records = [{"figure": "ugf_transistor_hz", "value": 2.5e6}]
+    assert datasheet.model_range(records, "ugf_transistor_hz", 1e-6, "MHz") == "2.5 to 2.5 MHz over the corners in make model"
+    with pytest.raises(DatasheetError, match="no filter_hz"):
+        datasheet.model_range(records, "filter_hz", 1e-3, "kHz")

@@ -1,6 +1,6 @@
 # SNEL
 
-SNEL is an output-capacitor-less low-dropout regulator, a hard macro on IHP SG13G2 for the analog front end of a sensor or imaging chip. It delivers 1.2 V at 0.1 to 5 mA from a 2.2 to 3.6 V input, with 50 pF of cap_cmim as its only output capacitance. A PMOS pass device is driven through a PMOS source follower, which moves the pass gate pole to tens of megahertz. A Miller capacitor from the output back to the error-amplifier output sets the dominant pole and splits the output pole away from it, so the loop stays stable down to 0.1 mA. The follower's pull-up is a twin of the follower whose gate is filtered to a quiet copy of its bias. Above the filter's corner near 35 kHz the twin feeds the supply ripple forward into the pass gate, which then follows vin, so the rejection at 1 MHz no longer rests on the loop gain alone. Every device is an sg13_hv MOS or a kit passive. The 0.6 V reference comes from outside the macro.
+SNEL is an output-capacitor-less low-dropout regulator, a hard macro on IHP SG13G2 for the analog front end of a sensor or imaging chip. It delivers 1.2 V at 0.1 to 5 mA from a 2.2 to 3.6 V input, with 50 pF of cap_cmim as its only output capacitance. A PMOS pass device is driven through a PMOS source follower, which moves the pass gate pole to tens of megahertz. A Miller capacitor from the output back to the error-amplifier output sets the dominant pole and splits the output pole away from it, so the loop stays stable down to 0.1 mA. The follower's pull-up is a twin of the follower whose gate is filtered to a quiet copy of its bias. Above the filter's corner, 20.8 to 59.8 kHz over the corners in make model, the twin feeds the supply ripple forward into the pass gate, which then follows vin, so the rejection at 1 MHz no longer rests on the loop gain alone. Every device is an sg13_hv MOS or a kit passive. The 0.6 V reference comes from outside the macro.
 
 ```
  vin ──┬────────────────┬────────────────┬─────────────────┐
