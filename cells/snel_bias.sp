@@ -7,7 +7,7 @@ xmp_diode vbp vbp vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68
 xmp_mirror vbn vbp vin vin sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; 1:1 copy of the diode into the narrow side
 
 * Compare the 1:4 pair in weak inversion
-xmn_unit vbn vbn gnd gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; 0.25 uA per square, gm/Id 17, two 20 um fingers
+xmn_unit vbn vbn gnd gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; 0.25 uA per square in weak inversion, two 20 um fingers
 xmn_wide1 vbp vbn vres gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; wide side unit 1 of 4, one row W W U W W; eight wide fingers in all, since 12 or more extracted fingers lost the -40 C operating point
 xmn_wide2 vbp vbn vres gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; wide side unit 2 of 4
 xmn_wide3 vbp vbn vres gnd sg13_hv_nmos w=40u l=2u ng=2 as=13.6p ad=7.6p ps=81.36u pd=40.76u ; wide side unit 3 of 4
