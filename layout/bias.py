@@ -18,7 +18,6 @@ START_W, START_L = 0.5, 2.0
 HOLD_W, HOLD_L, HOLD_COUNT = 0.3, 10.0, 12
 
 # Layout pitches
-PAIR_SPAN = 104.5
 STACK_ROWS = 3
 STACK_PITCH = 2.0
 DEVICE_GAP = 1.0
@@ -123,12 +122,8 @@ def draw(sheet):
         x = mos.right + DEVICE_GAP
     pair_right = x - DEVICE_GAP
 
-    # Keep the ring as wide as the stacks and the mirror above it, which tie into its top
-    pair_right = max(pair_right, PAIR_SPAN)
-
-    # Ring the pair and set its bus heights
+    # Set the pair's ring and bus heights; the ring is drawn once the groups above it are placed
     ring_low = (-2.5, -2.0, pair_right + 2.5, finger + 4.8)
-    ring(sheet, cell, "p", *ring_low)
     b_vres, b_vbp = 0.15 * finger, 0.85 * finger
 
     # Tie the dummies to the ring, gates too
@@ -298,8 +293,10 @@ def draw(sheet):
     via(sheet, cell, nring[0] + BAR / 2, pull_gnd_y)
     horizontal(sheet, cell, "Metal2", pull_gnd_y, pull_x + 2 * PULL_L - 0.15, nring[0] + BAR / 2 + 0.15)
 
-    # Tie the upper ring to the lower one across the channel
-    for x in (nring[0], min(nring[2], ring_low[2]) - BAR):
+    # Ring the pair out to the upper ring's right side, and tie the two across the channel
+    ring_low = (*ring_low[:2], max(ring_low[2], nring[2]), ring_low[3])
+    ring(sheet, cell, "p", *ring_low)
+    for x in (nring[0], nring[2] - BAR):
         box("Metal1", x, ring_low[3] - BAR, x + BAR, nring[1] + BAR)
 
     # Route the channel, tracks on Metal2 and drops on Metal1
