@@ -59,3 +59,13 @@ Two drawings at once
 --------------------
 
 The first CI run with both circuit faults stopped with "the fault's build failed" for one of them. signoff builds the faults' GDS in parallel, and the kit's PCell library, on import, writes a preprocessed module under a fixed name in the temp folder and deletes it, so one build deleted the file of the other (FileNotFoundError on via_stack_code_pre.py). layout/parts.py now gives the library a temp folder of the process's own while it loads. The drawn core is unchanged (klayout's layout comparison), and six drawings started at once all finish.
+
+Gate filter in the loop model
+-----------------------------
+
+The first model of the feed-forward put the gate filter's high-pass on the buffer's supply entry alone, and the model's PSRR at 1 MHz missed the transistors' by 3.8 dB at ss_cold, 5 mA, and 4.9 dB at 0.1 mA, over the 3 dB of model_psrr. The pass gate's node couples into the filter through the twin's gate-drain capacitance too, so the buffer's out-to-out entry also steps up across the filter's corner, by about 0.75 %. Near the cancellation of the supply path that step is larger than what is left of the ripple. Both entries of the buffer's out row now share one fitted corner, held to 0.1 % rms, and model_psrr is at most 1.1 dB (doc/model.md).
+
+Bias ring narrower than the straps above it
+-------------------------------------------
+
+When the bias pair was halved, its row shrank from 104 to 37 um, and the p-tap ring around it shrank with it. ``signoff run signoff/core.toml`` then stopped with vin and gnd shorted, because one of the two Metal1 straps that tie the upper p-tap ring down across the channel follows the pair ring's right side. At x = 38 um it rose into the bottom bar of the vin n-well ring of the mirror and the pull stack, instead of the upper p-tap ring at 62 to 108 um. The pair's ring now reaches the upper ring's right side, which layout/bias.py takes from the upper ring once it is placed.

@@ -1,7 +1,7 @@
 Lag of the feed-forward filter
 ==============================
 
-The buffer's pull-up is a twin of the follower whose gate is taken from its diode through a 1 MOhm, 4 pF low-pass. Above the filter's 40 kHz corner the twin's gate stands still against gnd, so the twin injects its own gm times the ripple on vin into the pass gate and the gate follows vin. The same lag is a hazard for large and fast supply moves, because the twin runs in weak inversion and its current follows vin - v(filter) exponentially. The figures below come from ``signoff sim signoff/snel.toml line --schematic`` and ``startup --schematic`` at ss_cold, 5 mA, on trial cells of the buffer.
+The buffer's pull-up is a twin of the follower whose gate is taken from its diode through a 1 MOhm, 4 pF low-pass. Above the filter's 40 kHz corner the twin's gate stands still against gnd, so the twin injects its own gm times the ripple on vin into the pass gate and the gate follows vin. The same lag is a hazard for large and fast supply moves, because the twin runs in weak inversion and its current follows vin - v(filter) exponentially. The corner that make model fits to the buffer spans 20.8 kHz at ss_cold to 59.8 kHz at ff_hot, because rhigh moves by -2300 ppm/K and with its corner, so it passes the plan's 50 kHz at ff_hot. The PSRR rows at 10 kHz and 1 MHz are met at every corner regardless (doc/datasheet.md). The figures below come from ``signoff sim signoff/snel.toml line --schematic`` and ``startup --schematic`` at ss_cold, 5 mA, on trial cells of the buffer.
 
 Starved twin on a falling supply
 --------------------------------
