@@ -20,16 +20,17 @@ layout: $(GDS)
 
 # run the whole regulator at tt
 typ: $(GDS)
-	$(SIM) dc loop psrr step startup --corner tt --samples 0 --at vdd=3.3 --at temp=27
+	$(SIM) dc loop psrr step startup --corner tt --samples 0 --at vdd=3.3 --at temp=27 --at code=0
 
 # rerun the benches that the plots need, one output folder each, and redraw the plots and the core
 plots: $(GDS)
-	$(SIM) loop --corner tt,ff_hot --samples 0 --out $(PLOTS)/loop
-	$(SIM) psrr --corner tt,ss_cold --samples 0 --out $(PLOTS)/psrr
-	$(SIM) step --corner tt --samples 0 --out $(PLOTS)/step
-	$(SIM) line --corner ss_cold --samples 0 --at iload=5e-3 --out $(PLOTS)/line
-	$(SIM) startup --corner tt --samples 0 --at vdd=2.2,3.6 --at iload=1e-4,5e-3 --at temp=27 --out $(PLOTS)/startup
-	$(SIM) dc --corner tt --samples 0 --at vdd=3.3 --at temp=-40,27,125 --out $(PLOTS)/dc
+	$(SIM) loop --corner tt,ff_hot --samples 0 --at code=0 --out $(PLOTS)/loop
+	$(SIM) psrr --corner tt,ss_cold --samples 0 --at code=0 --out $(PLOTS)/psrr
+	$(SIM) step --corner tt --samples 0 --at code=0 --out $(PLOTS)/step
+	$(SIM) line --corner ss_cold --samples 0 --at iload=5e-3 --at code=0 --out $(PLOTS)/line
+	$(SIM) startup --corner tt --samples 0 --at vdd=2.2,3.6 --at iload=1e-4,5e-3 --at temp=27 --at code=0 --out $(PLOTS)/startup
+	$(SIM) dc --corner tt --samples 0 --at vdd=3.3 --at temp=-40,27,125 --at code=0 --out $(PLOTS)/dc
+	$(SIM) change --corner tt --samples 0 --at code=3 --at iload=1e-4,5e-3 --out $(PLOTS)/change
 	$(PYTHON) -m snel.plots $(PLOTS) doc/plots
 	$(PYTHON) layout/picture.py $(GDS) doc/plots/core_layout.png
 

@@ -7,19 +7,20 @@ ibench 0 sinkgate 1m
 
 .control
 dc ibench 0.1m 5m 0.1m
-let error_pct = 100*abs(v(vout)-1.2)/1.2
+let error_pct = 100*abs(v(vout)-v(level))/v(level)
 let worst = vecmax(error_pct)
 let ea_low = vecmin(v(xdut.xcore.ea))
 let ea_high = vecmax(v(xdut.xcore.ea))
-meas dc vout_mid find v(vout) at=2.5m
-let shift = 1000*(vout_mid-1.2)
+let offset = v(vout)-v(level)
+meas dc vout_mid_v find offset at=2.5m
+let shift = 1000*vout_mid_v
 echo "vout_err_pct = $&worst"
 echo "ea_min_v = $&ea_low"
 echo "ea_max_v = $&ea_high"
 echo "vout_mid_mv = $&shift"
 
 * write the signed error over load for the plots
-let shift_pct = 100*(v(vout)-1.2)/1.2
+let shift_pct = 100*(v(vout)-v(level))/v(level)
 set wr_singlescale
 set wr_vecnames
 wrdata dc.txt shift_pct

@@ -8,6 +8,8 @@ ibench 0 sinkgate {iload}
 .control
 tran 10n 100u 0 50n
 meas tran vout_peak_v max v(vout)
+let peak_over = vout_peak_v - v(level)[0]
+echo "peak_over_code_v = $&peak_over"
 
 * pass device Vsg early in the ramp, where the hold must already act
 let ramp = v(vin)
@@ -20,7 +22,7 @@ let branch_ua = v(xdut.xcore.vres)/10736*1e6
 meas tran ibias_ua find branch_ua at=100u
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt v(vout)
+wrdata startup.txt v(vout) v(level)
 wrdata startup_vin.txt v(vin)
 .endc
 .end

@@ -1,8 +1,8 @@
 * SNEL regulator
 
-.subckt snel vin vref vout vsense gnd
+.subckt snel vin vref vout vsense vsel0 vsel1 vsel2 gnd
 
-xcore vin vref vsense vout gate gnd snel_core
+xcore vin vref vsense vout gate vsel0 vsel1 vsel2 gnd snel_core
 xpass vin gate drain snel_pass
 
 * output capacitor, eight plates of 6.25 pF

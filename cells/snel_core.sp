@@ -1,13 +1,14 @@
 * SNEL regulator core
 
-.subckt snel_core vin vref vsense vout gate gnd
+.subckt snel_core vin vref vsense vout gate vsel0 vsel1 vsel2 gnd
 
 xbias vin vbp ready vres gnd snel_bias
 xota vin fb vref ea vbp ready gnd snel_ota
 xbuffer vin ea gate vbp ready gnd snel_buffer
-xdivider vsense fb gnd snel_divider
+xdivider vsense fb tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap20 gnd snel_divider
+xselect vin vsel0 vsel1 vsel2 vbp tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap20 fb gnd snel_select
 
 * Miller capacitor, Metal5 plate on vout
-xcc ea vout cap_cmim w=44.7u l=44.7u ; 3.0 pF, UGF 2 to 3 MHz with gm_a near 90 uS
+xcc ea vout cap_cmim w=49.0u l=49.0u ; 3.6 pF, the most that the line step at ss_cold allows, with Cff for the 0.9 V code
 
 .ends snel_core

@@ -69,3 +69,17 @@ Bias ring narrower than the straps above it
 -------------------------------------------
 
 When the bias pair was halved, its row shrank from 104 to 37 um, and the p-tap ring around it shrank with it. ``signoff run signoff/core.toml`` then stopped with vin and gnd shorted, because one of the two Metal1 straps that tie the upper p-tap ring down across the channel follows the pair ring's right side. At x = 38 um it rose into the bottom bar of the vin n-well ring of the mirror and the pull stack, instead of the upper p-tap ring at 62 to 108 um. The pair's ring now reaches the upper ring's right side, which layout/bias.py takes from the upper ring once it is placed.
+
+Stack nodes of the decoder
+--------------------------
+
+With the output select in the core, a DC sweep of one vsel pin through the whole regulator stopped at 0.603 V at tt ("trouble with node vin"), after Newton iteration, gmin stepping, source stepping and the transient fallback had all failed. The select block alone, with the bias block feeding its vbp, swept through the same point without trouble. Removing decoder slices one at a time showed that slices 17, 18 and 20 were needed for the failure. In each of them the pull-up gated by bit2_b is off, so the node above it sits between two off devices once the pull-up gated by bit1 turns off too. The 1e14 Ohm shunt that the configurations then had does not hold such a node, and 1e13 to 1e10 Ohm all converged, so both configurations now tie every node to ground through 1e12 Ohm (``rshunt=1e12``). An earlier trial of this shunt, before the output select, is recorded under "Operating point of the extracted core".
+
+Slow ramp on a vsel pin
+-----------------------
+
+The first detector bench ramped one vsel pin from 0 to 1.2 V and back over 1 ms each way in the whole regulator (schematic), and read the pin's level where vout crossed halfway between the two codes. In 9 of its 15 runs ngspice stopped with "timestep too small" as the detector's bit crossed. In the whole regulator no solver setting helped: the shunt (1e11 to 1e14 Ohm or none), trap, gear with maxord 2, reltol 1e-3, a larger abstol, itl4=100, gmin=1e-10, KLU, an ideal capacitor in place of each MOS capacitor and a softer input supply all stopped at the same point of the run at tt. That run converged once the detector loads and the decoder's current limits took their gate from an ideal copy of vbp, so the shared gate line was the path.
+
+The current limits now take their gate from a diode of their own (limit_bias), fed from one copy of vbp, and the detector loads stay on vbp. The same ramp then converged in 14 of 15 runs, and an extracted start-up run at fs_hot, 3.6 V, 0.1 mA, which had stopped in the same way at 4.2 us into the input ramp, converged too in a copy of its netlist with the same change. A second such line for the detector loads moved the failures to other runs (3 of 15) and was not kept.
+
+On the select block with its bias alone, the failure that is left follows Sparse's relative pivot threshold: the ramp converges with ngspice's default of 1e-3 and stops with the 1e-2 that the extracted core needs (see "Operating point of the extracted core"). With slices 14, 16, 17 and 18 all in place it stops, and with any one of them removed it converges, so it is the size of the decoder's matrix, not one device. Three attempts are recorded here: the ramp through the regulator, the same ramp with the local limit line, and a DC sweep through the regulator, which lost one run and read a rising threshold of 0.30 V where the falling one was 0.60 V, a wrong branch of the operating point. The detector bench therefore sweeps the pin at DC, up and then down, on the select block with its bias alone, and reads the pin's level where the detector's bit crosses half of vin. Those are schematic figures. The row stands open in signoff/pending until it runs in the extracted regulator.

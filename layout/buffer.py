@@ -27,22 +27,8 @@ SEGMENT_LENGTH = 42.3
 SEGMENT_PITCH = 1.0
 CF_SIDE = 51.6
 
-# Divider units, end dummies included
-UNIT_WIDTH = 2.0
-UNIT_LENGTH = 77.1
-UNIT_PITCH = 2.4
-CFF_SIDE = 18.2
-
 # Miller capacitor
-CC_SIDE = 44.7
-
-# Array order from left to right (T upper half, B lower half, D dummy).
-# The halves mirror into each other, so they share their centroid and
-# their second moment, and fb sits between the two middle units.
-DIVIDER_ORDER = "D T B T B B B T T T B T B D"
-# Series order of each half by array position, from vsense and from fb
-UPPER_CHAIN = [1, 3, 11, 9, 8, 7]
-LOWER_CHAIN = [6, 5, 4, 2, 10, 12]
+CC_SIDE = 49.0
 
 TAP = 0.6
 WELL_MARGIN = 0.62
@@ -397,129 +383,6 @@ def draw_cap(sheet, cell, side, x, y):
     sheet.place(cell, cap, x, y)
 
 
-def divider_links():
-    """Sort the series links of both halves into bridges and Metal2 track levels.
-
-    A unit's series link alternates between its top and bottom ends. Links
-    between neighbours are Metal1 bridges, and the others share a track
-    level only where they do not overlap.
-    """
-    bridges = {"top": [], "bottom": []}
-    levels = {"top": [], "bottom": []}
-    for chain in (UPPER_CHAIN, LOWER_CHAIN):
-        for index in range(len(chain) - 1):
-            side = "top" if index % 2 == 0 else "bottom"
-            a, b = sorted((chain[index], chain[index + 1]))
-            if b - a == 1:
-                bridges[side].append((a, b))
-                continue
-            level = 0
-            while level < len(levels[side]) and any(c <= b and a <= d for c, d in levels[side][level]):
-                level += 1
-            if level == len(levels[side]):
-                levels[side].append([])
-            levels[side][level].append((a, b))
-    return bridges, levels
-
-
-def track_offset(level):
-    return 0.92 + 0.8 * level
-
-
-def draw_divider(sheet):
-    cell = new_cell(sheet, "snel_divider")
-    kinds = DIVIDER_ORDER.split()
-    for kind, chain in (("T", UPPER_CHAIN), ("B", LOWER_CHAIN)):
-        if sorted(chain) != [k for k, name in enumerate(kinds) if name == kind]:
-            raise ValueError(f"the {kind} chain does not match the array order")
-    if abs(UPPER_CHAIN[-1] - LOWER_CHAIN[0]) != 1:
-        raise ValueError("fb must join two neighbouring units")
-    left = [1.7 + k * UNIT_PITCH for k in range(len(kinds))]
-    centre = [x + UNIT_WIDTH / 2 for x in left]
-    fb_x = (centre[UPPER_CHAIN[-1]] + centre[LOWER_CHAIN[0]]) / 2
-    bridges, levels = divider_links()
-
-    # Place Cff below the array, centred under the fb tap
-    margin = 0.6
-    mim_left = fb_x - CFF_SIDE / 2
-    mim_top = margin + CFF_SIDE
-    draw_cap(sheet, cell, CFF_SIDE, mim_left, margin)
-    stack_y = mim_top + 2.4
-    ring_bottom = stack_y + 0.8
-    drop_y = ring_bottom + TAP + 0.6
-    head_low = drop_y + track_offset(len(levels["bottom"]))
-    base = head_low + 0.28
-    head_high = base + UNIT_LENGTH + 0.28
-
-    # Place the resistor units
-    unit = sheet.device("rppd", {"w": f"{UNIT_WIDTH:.3f}u", "l": f"{UNIT_LENGTH:.3f}u", "b": "0"})
-    for x in left:
-        sheet.place(cell, unit, x, base)
-
-    # Fill the 40 nm slots between neighbouring implant and EXTBlock edges
-    sheet.box(cell, "pSD", left[0] - 0.18, base - 0.61, left[-1] + UNIT_WIDTH + 0.18, base + UNIT_LENGTH + 0.61)
-    sheet.box(cell, "EXTBlock", left[0] - 0.2, base - 0.61, left[-1] + UNIT_WIDTH + 0.2, base + UNIT_LENGTH + 0.61)
-
-    # Draw the substrate ring
-    ring_left = left[0] - 1.6
-    ring_right = left[-1] + UNIT_WIDTH + 1.6
-    ring_top = head_high + track_offset(len(levels["top"])) + 0.3 + TAP
-    width = ring_right + 0.1
-    tap_ring(sheet, cell, ring_left, ring_bottom, ring_right, ring_top, "p")
-
-    # Tie the dummy ends to the ring
-    for y in (head_low, head_high):
-        sheet.box(cell, "Metal1", ring_left + TAP / 2, y - 0.15, left[0] + 1.0, y + 0.15)
-        sheet.box(cell, "Metal1", centre[-1], y - 0.15, ring_right - TAP / 2, y + 0.15)
-
-    # Link the units in series
-    for side, head_y, sign in (("top", head_high, 1), ("bottom", head_low, -1)):
-        for a, b in bridges[side]:
-            sheet.box(cell, "Metal1", centre[a], head_y - 0.15, centre[b], head_y + 0.15)
-        for level, pairs in enumerate(levels[side]):
-            track_y = head_y + sign * track_offset(level)
-            for a, b in pairs:
-                for k in (a, b):
-                    sheet.box(cell, "Metal1", centre[k] - 0.15, min(head_y, track_y), centre[k] + 0.15,
-                              max(head_y, track_y))
-                    sheet.via(cell, "Metal1", "Metal2", centre[k], track_y)
-                sheet.box(cell, "Metal2", centre[a] - 0.25, track_y - 0.2, centre[b] + 0.25, track_y + 0.2)
-
-    # Take fb between the two middle units down to the Cff top plate
-    first, last = sorted((UPPER_CHAIN[-1], LOWER_CHAIN[0]))
-    sheet.box(cell, "Metal1", centre[first], head_low - 0.15, centre[last], head_low + 0.15)
-    sheet.box(cell, "Metal1", fb_x - 0.15, drop_y, fb_x + 0.15, head_low)
-    sheet.via(cell, "Metal1", "Metal2", fb_x, drop_y)
-    sheet.box(cell, "Metal2", fb_x - 0.2, stack_y, fb_x + 0.2, drop_y)
-    plate_stack(sheet, cell, fb_x, stack_y, "TopMetal1")
-    sheet.box(cell, "TopMetal1", fb_x - 1.05, mim_top - 0.5, fb_x + 1.05, stack_y)
-    sheet.box(cell, "Metal2", fb_x, stack_y - 0.3, width, stack_y + 0.3)
-    pins = {"fb": pad(sheet, cell, width, stack_y, "right")}
-
-    # Feed vsense to the first upper unit through the Cff bottom plate
-    plate_y = margin + CFF_SIDE / 2
-    plate_left = mim_left - margin
-    plate_right = mim_left + CFF_SIDE + margin
-    vsense_x = centre[UPPER_CHAIN[0]]
-    sheet.box(cell, "Metal1", vsense_x - 0.15, drop_y, vsense_x + 0.15, head_low)
-    sheet.via(cell, "Metal1", "Metal2", vsense_x, drop_y)
-    sheet.box(cell, "Metal2", vsense_x - 0.2, plate_y - 0.2, vsense_x + 0.2, drop_y)
-    sheet.box(cell, "Metal2", vsense_x - 0.2, plate_y - 0.3, plate_left - 0.9, plate_y + 0.3)
-    for x, edge in ((plate_left - 0.9, plate_left + 0.1), (plate_right + 0.9, plate_right - 0.1)):
-        plate_stack(sheet, cell, x, plate_y, "Metal5")
-        sheet.box(cell, "Metal5", x, plate_y - 0.5, edge, plate_y + 0.5)
-    sheet.box(cell, "Metal2", plate_right + 0.9, plate_y - 0.3, width, plate_y + 0.3)
-    pins["vsense"] = pad(sheet, cell, width, plate_y, "right")
-
-    # Tie the lower half to the ring and put the gnd pad on it
-    gnd_x = centre[LOWER_CHAIN[-1]]
-    sheet.box(cell, "Metal1", gnd_x - 0.15, ring_bottom + TAP / 2, gnd_x + 0.15, head_low)
-    gnd_y = base + 3.0
-    sheet.via(cell, "Metal1", "Metal2", ring_right - TAP / 2, gnd_y)
-    pins["gnd"] = pad(sheet, cell, width, gnd_y, "right")
-    return cell, pins
-
-
 def draw_miller(sheet):
     cell = new_cell(sheet, "snel_miller")
 
@@ -564,6 +427,5 @@ def write_alone(name, draw):
 
 if __name__ == "__main__":
     write_alone("snel_buffer", draw_buffer)
-    write_alone("snel_divider", draw_divider)
     write_alone("snel_miller", draw_miller)
     write_alone("snel_filter", draw_filter)

@@ -7,25 +7,35 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import bias  # noqa: E402
 import buffer  # noqa: E402
+import divider  # noqa: E402
 import ota  # noqa: E402
+import output_select  # noqa: E402
 import parts  # noqa: E402
 
 NAME = "snel_core"
 
-# Group origins (um): divider at the left, OTA beside it with fb level,
-# buffer over the OTA, bias at the right with Cc and Cf above it
-DIVIDER = (0.0, 0.0)
-OTA_X = 39.6
-BUFFER = (38.6, 36.0)
-BIAS = (104.0, 0.0)
-MILLER = (104.0, 58.5)
-FILTER = (151.5, 56.0)
+# Group origins (um): output select at the left, divider beside it, OTA
+# next, buffer over the OTA, bias at the right with Cc and Cf above it. The
+# divider sits clear of the gnd bus, because the via stack onto Cff's top
+# plate lies on its bottom edge.
+SELECT = (0.0, 0.0)
+DIVIDER = (50.0, 3.5)
+OTA = (99.2, 4.81)
+BUFFER = (98.2, 36.0)
+BIAS = (163.6, 0.0)
+MILLER = (163.6, 58.5)
+FILTER = (216.7, 56.0)
 
 SIGNAL = 0.5
 LANDING = 0.6
 POWER = 2.0
 
 # Routing tracks: Metal3 runs along x, Metal4 along y
+TAP_COLUMN_X = 38.8
+TAP_COLUMN_PITCH = 1.2
+FB_JOG_X = 98.5
+SELECT_VBP_Y = 104.0
+SELECT_VIN_Y = 106.5
 GND_BUS_Y = 1.2
 VIN_RAIL_Y = 85.0
 VBP_TRACK_Y = 87.5
@@ -33,11 +43,11 @@ READY_TRACK_Y = 89.5
 EA_TRACK_Y = 91.5
 EA_MILLER_Y = 57.0
 BIAS_VIN_Y = 54.6
-READY_TRUNK_X = 89.0
-VBP_TRUNK_X = 92.0
-VIN_TRUNK_X = 97.0
-GND_DROP_X = 38.1
-FILTER_JOG_X = 94.5
+READY_TRUNK_X = 148.6
+VBP_TRUNK_X = 151.6
+VIN_TRUNK_X = 156.6
+GND_DROP_X = 97.7
+FILTER_JOG_X = 154.1
 
 
 class Router:
@@ -84,6 +94,25 @@ def place(sheet, group, origin):
     return moved, outline
 
 
+def channel_order(nets, left_y, right_y):
+    """Order the channel's columns so that no left stub meets another net's right stub.
+
+    A net whose left pad lies within a stub's width and space of another
+    net's right pad takes the column west of it, where its stub ends first.
+    """
+    near = SIGNAL + 0.21
+    after = {net: {other for other in nets if other != net and abs(left_y[net] - right_y[other]) < near}
+             for net in nets}
+    order = []
+    while len(order) < len(nets):
+        ready = [net for net in nets if net not in order and not any(
+            net in after[other] for other in nets if other not in order)]
+        if not ready:
+            raise ValueError("the channel's stubs cannot be ordered")
+        order.append(ready[0])
+    return order
+
+
 def centre(pin):
     _, (x1, y1, x2, y2) = pin
     return (x1 + x2) / 2, (y1 + y2) / 2
@@ -92,26 +121,47 @@ def centre(pin):
 def draw(sheet):
     route = Router(sheet)
 
-    # Place the groups, with the OTA's inp pad level with the divider's fb pad
-    divider, _ = place(sheet, buffer.draw_divider(sheet), DIVIDER)
-    group = ota.draw(sheet)
-    ota_y = centre(divider["fb"])[1] - centre(group[1]["inp"])[1]
-    amplifier, _ = place(sheet, group, (OTA_X, ota_y))
+    # Place the groups
+    selector, _ = place(sheet, output_select.draw(sheet), SELECT)
+    string, _ = place(sheet, divider.draw(sheet), DIVIDER)
+    amplifier, _ = place(sheet, ota.draw(sheet), OTA)
     follower, _ = place(sheet, buffer.draw_buffer(sheet), BUFFER)
     reference, reference_outline = place(sheet, bias.draw(sheet), BIAS)
     miller, miller_outline = place(sheet, buffer.draw_miller(sheet), MILLER)
     filter_cap, filter_cap_outline = place(sheet, buffer.draw_filter(sheet), FILTER)
 
-    # Join fb on Metal2 across the gap, the shortest net of the core
-    fb_left, fb_right = divider["fb"][1], amplifier["inp"][1]
-    sheet.box(sheet.top, "Metal2", fb_left[0], max(fb_left[1], fb_right[1]), fb_right[2], min(fb_left[3], fb_right[3]))
+    # Join the taps across the channel: Metal2 out of each pad, a Metal3 column between
+    nets = ["tap12", "tap13", "tap14", "tap15", "tap16", "tap17", "tap18", "tap20", "fb"]
+    columns = channel_order(nets, {net: centre(selector[net])[1] for net in nets},
+                            {net: centre(string["fb_select" if net == "fb" else net])[1] for net in nets})
+    for index, net in enumerate(columns):
+        x = TAP_COLUMN_X + index * TAP_COLUMN_PITCH
+        start_x, start_y = centre(selector[net])
+        end_x, end_y = centre(string["fb_select" if net == "fb" else net])
+        route.horizontal("Metal2", start_x, x, start_y)
+        if net == "fb":
+            route.via("Metal2", "Metal4", x, start_y)
+            route.vertical("Metal4", x, end_y, start_y)
+            route.via("Metal2", "Metal4", x, end_y)
+        else:
+            route.via("Metal2", "Metal3", x, start_y)
+            route.vertical("Metal3", x, start_y, end_y)
+            route.via("Metal2", "Metal3", x, end_y)
+        route.horizontal("Metal2", x, end_x, end_y)
 
-    # Take vref and vsense to the core's edge
+    # Step fb up from the divider's bottom edge to the OTA's inp
+    fb_x, fb_y = centre(string["fb"])
+    inp_x, inp_y = centre(amplifier["inp"])
+    route.horizontal("Metal2", fb_x, FB_JOG_X, fb_y)
+    route.vertical("Metal2", FB_JOG_X, fb_y, inp_y)
+    route.horizontal("Metal2", FB_JOG_X, inp_x, inp_y)
+
+    # Take vref and vsense down to the bottom edge
     x, y = centre(amplifier["inn"])
-    route.via("Metal2", "Metal3", x, y)
-    route.horizontal("Metal3", 0.0, x, y)
-    vref_pin = ("Metal3", (0.0, y - SIGNAL / 2, 1.0, y + SIGNAL / 2))
-    x, y = centre(divider["vsense"])
+    route.via("Metal2", "Metal4", x, y)
+    route.vertical("Metal4", x, 0.0, y)
+    vref_pin = ("Metal4", (x - SIGNAL / 2, 0.0, x + SIGNAL / 2, 1.0))
+    x, y = centre(string["vsense"])
     route.via("Metal2", "Metal4", x, y)
     route.vertical("Metal4", x, 0.0, y)
     vsense_pin = ("Metal4", (x - SIGNAL / 2, 0.0, x + SIGNAL / 2, 1.0))
@@ -119,8 +169,10 @@ def draw(sheet):
     # Collect gnd on a Metal3 bus along the bottom edge
     core_right = reference_outline.right
     cf_gnd_x, cf_gnd_y = centre(filter_cap["gnd"])
-    route.horizontal("Metal3", 30.0, max(centre(reference["gnd"])[0], cf_gnd_x), GND_BUS_Y, POWER)
-    x, y = centre(divider["gnd"])
+    select_gnd_x, select_gnd_y = centre(selector["gnd"])
+    route.horizontal("Metal3", select_gnd_x, max(centre(reference["gnd"])[0], cf_gnd_x), GND_BUS_Y, POWER)
+    route.via("Metal2", "Metal3", select_gnd_x, select_gnd_y)
+    x, y = centre(string["gnd"])
     sheet.box(sheet.top, "Metal2", x, y - 0.5, GND_DROP_X + 0.5, y + 0.5)
     route.via("Metal2", "Metal4", GND_DROP_X, y)
     route.vertical("Metal4", GND_DROP_X, GND_BUS_Y, y, 1.0)
@@ -129,7 +181,8 @@ def draw(sheet):
     route.riser(follower["gnd"], "Metal4", GND_BUS_Y, 1.0, (2, 2))
     x, y = centre(reference["gnd"])
     route.via("Metal2", "Metal3", x, y, 2, 1)
-    gnd_pin = ("Metal3", (30.0 - POWER / 2, GND_BUS_Y - POWER / 2, 31.0, GND_BUS_Y + POWER / 2))
+    gnd_pin = ("Metal3", (select_gnd_x - POWER / 2, GND_BUS_Y - POWER / 2, select_gnd_x + POWER / 2,
+                          GND_BUS_Y + POWER / 2))
 
     # Drop Cf's bottom plate to the bus over the bias
     route.via("Metal3", "Metal4", cf_gnd_x, GND_BUS_Y, 2, 2)
@@ -175,6 +228,13 @@ def draw(sheet):
         for tap in (source_y, centre(amplifier[net])[1], track):
             route.via("Metal3", "Metal4", trunk, tap)
 
+    # Feed the select block from above the divider: vbp off its trunk, vin off the vin trunk
+    for net, trunk, track in (("vbp", VBP_TRUNK_X, SELECT_VBP_Y), ("vin", VIN_TRUNK_X, SELECT_VIN_Y)):
+        x = route.riser(selector[net], "Metal4", track, landing=(1, 1))
+        route.horizontal("Metal3", x, trunk, track)
+        route.via("Metal3", "Metal4", trunk, track)
+    route.vertical("Metal4", VBP_TRUNK_X, VBP_TRACK_Y, SELECT_VBP_Y)
+
     # ea: OTA output up to the buffer's input and across to Cc
     out_x = route.riser(amplifier["out"], "Metal4", EA_TRACK_Y, landing=(1, 1))
     x = route.riser(follower["in"], "Metal4", EA_TRACK_Y, landing=(1, 1))
@@ -196,7 +256,9 @@ def draw(sheet):
 
     ports = {"vin": vin_pin, "vref": vref_pin, "vsense": vsense_pin, "vout": vout_pin, "gate": gate_pin,
              "gnd": gnd_pin}
-    probes = {"ea": amplifier["out"], "fb": divider["fb"], "vbp": reference["vbp"], "vres": reference["vres"]}
+    for bit in range(3):
+        ports[f"vsel{bit}"] = selector[f"vsel{bit}"]
+    probes = {"ea": amplifier["out"], "fb": string["fb"], "vbp": reference["vbp"], "vres": reference["vres"]}
     return ports, probes
 
 

@@ -301,11 +301,20 @@ def pass_device(run, point):
     return admittances(run, "pass", lines, currents, ["gate", "vout"])[0]
 
 
+# The divider with the output select at the default code, all vsel pins low,
+# which closes the tap 15 switch into fb
+FEEDBACK = """.subckt snel_feedback vsense fb vin vbp gnd
+xdivider vsense fb tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap20 gnd snel_divider
+xselect vin gnd gnd gnd vbp tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap20 fb gnd snel_select
+.ends snel_feedback"""
+
+
 def divider(run, point):
-    """Feedback divider with Cff at the regulator's operating point."""
-    bias = {"vsense": point["op.vsense"], "fb": point["op.fb"]}
-    lines, currents = block_deck(run, "SNEL divider at the loop's operating point", "snel_divider",
-                                 ["vsense", "fb", "gnd"], bias, {"vsense": ["vsense"], "fb": ["fb"]})
+    """Feedback divider with Cff and the closed tap switch at the regulator's operating point."""
+    bias = {"vsense": point["op.vsense"], "fb": point["op.fb"], "vin": point["op.vin"], "vbp": point["op.vbp"]}
+    lines, currents = block_deck(run, "SNEL divider at the loop's operating point", "snel_feedback",
+                                 ["vsense", "fb", "vin", "vbp", "gnd"], bias, {"vsense": ["vsense"], "fb": ["fb"]},
+                                 FEEDBACK.splitlines())
     return admittances(run, "divider", lines, currents, ["vsense", "fb"])[0]
 
 

@@ -18,6 +18,9 @@ PORTS = {
     "vref": ("input", "reference voltage, through its source resistance"),
     "vout": ("output", "regulated output, with the output capacitor inside the macro"),
     "vsense": ("input", "top of the feedback divider, which you tie to vout at the load"),
+    "vsel0": ("input", "output code, least significant bit, 1.2 V logic, reads low when open"),
+    "vsel1": ("input", "output code, middle bit, 1.2 V logic, reads low when open"),
+    "vsel2": ("input", "output code, most significant bit, 1.2 V logic, reads low when open"),
     "gnd": ("supply", "ground and substrate"),
 }
 
@@ -520,21 +523,84 @@ def light_load_section(margins, values, rows, load, command, order):
     return text + table(lines, ["Corner", "No load", f"At {load * 1e3:g} mA"])
 
 
-README_START = "<!-- results: written by make datasheet from doc/datasheet.md -->"
-README_END = "<!-- end of results -->"
+def code_level(code):
+    """Exact output of a code, 0.6 V x 30 units over the tap's units above gnd."""
+    tap = 20 if code == 4 else 23 - code if code > 4 else 15 - code
+    return tap, 0.6 * 30 / tap
 
 
-def copy_results(path, section, source):
-    """Put the datasheet's results table into the README between its two markers."""
+def code_section(folder, values, rows, command):
+    """One line per output code: its output over the runs, and its worst error, phase margin and PSRR."""
+    def worst(figure, pick):
+        found = {}
+        names = [name for name, row in rows.items() if row["figure"] == figure and "code" in row.get("at", {})]
+        for record in values:
+            if record["row"] in names:
+                conditions = parse_where(record["where"])[1]
+                code = int(conditions["code"])
+                found[code] = pick(record["value"], found.get(code, record["value"]))
+        return found
+
+    # read the output at 2.5 mA from each dc run of a code
+    outputs = {}
+    for log in sorted(glob.glob(os.path.join(folder, "spec", "dc", "*code_*", "run.log"))):
+        conditions = parse_where(folder_where(os.path.basename(os.path.dirname(log))))[1]
+        hits = re.findall(r"^vout_mid_mv\s*=\s*(\S+)\s*$", read_text(log, "the dc log"), re.M)
+        if not hits:
+            raise DatasheetError(f"{log}: the dc bench printed no vout_mid_mv")
+        code = int(conditions["code"])
+        outputs.setdefault(code, []).append(code_level(code)[1] + finite(log, hits[-1]) / 1e3)
+    errors, margins = worst("dc.vout_err_pct", max), worst("loop.pm_deg", min)
+    rejections = worst("psrr.psrr_10k_db", min)
+    settles = [record for record in values if rows[record["row"]]["figure"] == "change.settle_down_us"]
+    missing = [code for code in range(8) if code not in outputs or code not in errors or code not in margins
+               or code not in rejections]
+    if missing or not settles:
+        raise DatasheetError(f"the runs of {command} lack code figures (codes {missing or 'all'}, or the code change)")
+
+    text = "\n## Output codes\n\n"
+    text += (f"Every figure of this table is from `{command}`, on the extracted core. The output is read at "
+             "2.5 mA in every dc run of the code, over the corners, 2.2 and 3.6 V, and -40 and 125 C. The error "
+             "is the worst over 0.1 to 5 mA from the same runs (code_vout), the phase margin the least at 0.1, 1 "
+             "and 5 mA at every corner (code_phase_margin), and the rejection at 10 kHz the least at 5 mA at every "
+             "corner (code_psrr_10k).\n\n")
+    lines = []
+    for code in sorted(range(8), key=lambda code: code_level(code)[1]):
+        tap, level = code_level(code)
+        lines.append([f"{code:03b}", str(tap), f"{level:.3f}", f"{min(outputs[code]):.4f} to {max(outputs[code]):.4f}",
+                      f"{errors[code]:.3g} %", f"{margins[code]:.3g} deg", f"{rejections[code]:.3g} dB"])
+    text += table(lines, ["vsel2 vsel1 vsel0", "Tap", "Code (V)", "Output (V)", "Worst error", "Phase margin",
+                          "PSRR at 10 kHz"])
+    light = [record for record in settles if math.isclose(parse_where(record["where"])[1].get("iload", 0), 1e-4)
+             and int(parse_where(record["where"])[1]["code"]) == 3]
+    if not light:
+        raise DatasheetError(f"the runs of {command} lack the 1.5 to 0.9 V step at 0.1 mA")
+    slowest = max(light, key=lambda record: record["value"])
+    text += (f"\nA code change breaks the old tap's switch at once and makes the new one over a few "
+             f"microseconds, so the output walks to the new code. A step down from 1.5 to 0.9 V at 0.1 mA, "
+             f"where only the load discharges Cout, settles within 1 % in at most {slowest['value']:.3g} us "
+             f"({describe_where(slowest['where'])}, code_change_settle_down).\n")
+    return text
+
+
+README_MARKERS = {
+    "results": ("<!-- results: written by make datasheet from doc/datasheet.md -->", "<!-- end of results -->"),
+    "codes": ("<!-- codes: written by make datasheet from doc/datasheet.md -->", "<!-- end of codes -->"),
+}
+
+
+def copy_results(path, part, section, source):
+    """Put one section of the datasheet into the README between its two markers."""
+    start_marker, end_marker = README_MARKERS[part]
     text = read_text(path, "the README")
-    start, end = text.find(README_START), text.find(README_END)
+    start, end = text.find(start_marker), text.find(end_marker)
     if start < 0 or end < start:
-        raise DatasheetError(f"{path} lacks the markers {README_START} and {README_END}")
+        raise DatasheetError(f"{path} lacks the markers {start_marker} and {end_marker}")
     body = section.split("\n", 3)[3].strip()
-    text = text[:start + len(README_START)] + "\n" + body + "\n" + text[end:]
+    text = text[:start + len(start_marker)] + "\n" + body + "\n" + text[end:]
     with open(path, "w") as handle:
         handle.write(text)
-    print(f"copied the results of {source} into {path}", flush=True)
+    print(f"copied the {part} of {source} into {path}", flush=True)
 
 
 def write(options):
@@ -612,6 +678,8 @@ def write(options):
 
     # add the figures
     text += results_section(summaries, command, report["verdict"], drawn)
+    codes = code_section(run, values, rows, command)
+    text += codes
     text += area_section(drawn, core_command, core_report, options.pass_device, options.top, options.kit_rules)
     text += light_load_section(margins, values, rows, load[0], command, corner_order(corners))
     text += "\n## Supply rejection\n\n"
@@ -628,7 +696,9 @@ def write(options):
     with open(options.out, "w") as handle:
         handle.write(text)
     if options.readme:
-        copy_results(options.readme, results_section(summaries, command, report["verdict"], drawn), options.out)
+        copy_results(options.readme, "results", results_section(summaries, command, report["verdict"], drawn),
+                     options.out)
+        copy_results(options.readme, "codes", codes, options.out)
     open_rows = sum(summary["status"] == "pending" for summary in summaries)
     print(f"wrote {options.out}: {len(summaries)} rows, {open_rows} pending, {len(model)} model figures", flush=True)
 

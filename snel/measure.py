@@ -11,25 +11,40 @@ class MeasureError(Exception):
     """A waveform that cannot give the figure asked for."""
 
 
-def read_waveform(path):
-    """Read a two-column wrdata file with its header, as (time, value)."""
+def read_columns(path):
+    """Read a wrdata file with its header 'time v(vout)' or 'time v(vout) v(level)', as (header, table)."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from None
-    if len(header) != 2 or header[0] != "time":
-        raise MeasureError(f"{path}: expected a header 'time NAME', found {' '.join(header) or 'nothing'}")
+    if len(header) not in (2, 3) or header[0] != "time" or header[2:] not in ([], ["v(level)"]):
+        raise MeasureError(f"{path}: expected a header 'time NAME' or 'time NAME v(level)', "
+                           f"found {' '.join(header) or 'nothing'}")
     try:
         table = np.array(rows, dtype=float)
     except ValueError:
-        raise MeasureError(f"{path}: a row is not two numbers") from None
-    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 3:
-        raise MeasureError(f"{path}: expected at least three rows of two numbers")
+        raise MeasureError(f"{path}: a row is not {len(header)} numbers") from None
+    if table.ndim != 2 or table.shape[1] != len(header) or len(table) < 3:
+        raise MeasureError(f"{path}: expected at least three rows of {len(header)} numbers")
     if not np.all(np.isfinite(table)) or np.any(np.diff(table[:, 0]) <= 0):
         raise MeasureError(f"{path}: time must rise and every value must be finite")
+    return header, table
+
+
+def read_waveform(path):
+    """Read the first waveform of a wrdata file, as (time, value)."""
+    _, table = read_columns(path)
     return table[:, 0], table[:, 1]
+
+
+def read_level(path):
+    """Read the exact output level of the bench's code, which the deck writes beside vout, as (time, level)."""
+    header, table = read_columns(path)
+    if len(header) != 3:
+        raise MeasureError(f"{path}: holds no v(level) column")
+    return table[:, 0], table[:, 2]
 
 
 def value_at(time, value, moment):
@@ -73,9 +88,10 @@ def excursion(time, value, start, stop):
     return float(level - value[inside].min()), float(value[inside].max() - level)
 
 
-def step_figures(path, up, down, stop, band):
-    """Under- and overshoot over both edges, and each edge's settling time."""
+def step_figures(path, up, down, stop, fraction):
+    """Under- and overshoot over both edges, and each edge's settling time to fraction of the code's level."""
     time, value = read_waveform(path)
+    band = fraction * value_at(*read_level(path), stop)
     drops, rises = zip(excursion(time, value, up, down), excursion(time, value, down, stop))
     return {
         "undershoot_mv": 1e3 * max(drops),
@@ -104,10 +120,43 @@ def line_figures(path, windows, band):
     }
 
 
-def startup_figures(path, stop, band, level):
-    """Time from the start of the input ramp until the output stays within band of level."""
+def startup_figures(path, stop, fraction):
+    """Time from the start of the input ramp until the output stays within fraction of the code's level."""
     time, value = read_waveform(path)
-    return {"settle_us": 1e6 * settle_time(time, value, time[0], stop, band, level)}
+    level = value_at(*read_level(path), stop)
+    return {"settle_us": 1e6 * settle_time(time, value, time[0], stop, fraction * level, level)}
+
+
+def change_figures(path, windows, fraction):
+    """Excursions past the old and new settled levels after each code change, and the settling times.
+
+    A window runs from one change of code to the next. Its under- and
+    overshoot are how far vout leaves the range between the level at the
+    window's start and the level that it settles to, so a step down is
+    judged for undershoot against the new code and for a kick upwards
+    against the old one. Settling is to fraction of the new code's level,
+    and is given for the steps down and up apart.
+    """
+    time, value = read_waveform(path)
+    level_time, level = read_level(path)
+    if not windows:
+        raise MeasureError("no code change window given")
+    drops, rises, settles = [], [], {"down": [], "up": []}
+    for start, stop in windows:
+        old, new = value_at(level_time, level, start), value_at(level_time, level, stop)
+        if old == new:
+            raise MeasureError(f"the code does not change at {start:g} s")
+        first, last = value_at(time, value, start), value_at(time, value, stop)
+        inside = (time >= start) & (time <= stop)
+        drops.append(min(first, last) - value[inside].min())
+        rises.append(value[inside].max() - max(first, last))
+        band = fraction * new
+        settles["down" if new < old else "up"].append(settle_time(time, value, start, stop, band))
+    figures = {"undershoot_mv": 1e3 * max(drops), "overshoot_mv": 1e3 * max(rises)}
+    for direction, found in settles.items():
+        if found:
+            figures[f"settle_{direction}_us"] = 1e6 * max(found)
+    return figures
 
 
 def main(arguments=None):
@@ -118,25 +167,30 @@ def main(arguments=None):
     step.add_argument("--up", type=float, required=True)
     step.add_argument("--down", type=float, required=True)
     step.add_argument("--stop", type=float, required=True)
-    step.add_argument("--band", type=float, required=True)
+    step.add_argument("--fraction", type=float, required=True)
     startup = kinds.add_parser("startup")
     startup.add_argument("path")
     startup.add_argument("--stop", type=float, required=True)
-    startup.add_argument("--band", type=float, required=True)
-    startup.add_argument("--level", type=float, required=True)
+    startup.add_argument("--fraction", type=float, required=True)
     line = kinds.add_parser("line")
     line.add_argument("path")
     line.add_argument("--window", type=float, nargs=2, action="append", required=True, metavar=("START", "STOP"))
     line.add_argument("--band", type=float, required=True)
+    change = kinds.add_parser("change")
+    change.add_argument("path")
+    change.add_argument("--window", type=float, nargs=2, action="append", required=True, metavar=("START", "STOP"))
+    change.add_argument("--fraction", type=float, required=True)
     options = parser.parse_args(arguments)
 
     try:
         if options.kind == "step":
-            figures = step_figures(options.path, options.up, options.down, options.stop, options.band)
+            figures = step_figures(options.path, options.up, options.down, options.stop, options.fraction)
         elif options.kind == "line":
             figures = line_figures(options.path, options.window, options.band)
+        elif options.kind == "change":
+            figures = change_figures(options.path, options.window, options.fraction)
         else:
-            figures = startup_figures(options.path, options.stop, options.band, options.level)
+            figures = startup_figures(options.path, options.stop, options.fraction)
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
         return 1

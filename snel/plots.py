@@ -12,10 +12,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from snel.measure import MeasureError, read_waveform
+from snel.measure import MeasureError, read_level, read_waveform
 from snel.sweep import SweepError, load_config, netlist_label
 
-CONDITION = re.compile(r"_(iload|temp|vdd)_([-+]?[\d.]+(?:e[-+]?\d+)?)")
+CONDITION = re.compile(r"_(code|iload|pin|temp|vdd)_([-+]?[\d.]+(?:e[-+]?\d+)?)")
 
 
 def read_table(path, columns):
@@ -195,6 +195,29 @@ def startup_plot(root, corner, corners, target):
     save(figure, target)
 
 
+def change_plot(root, corner, code, corners, target):
+    runs = bench_runs(root, "change")
+    folders = sorted(((conditions, folder) for conditions, folder in run_folders(runs, "change", corner)
+                      if conditions.get("code") == code), key=lambda pair: pair[0].get("iload", 0))
+    if not folders:
+        raise MeasureError(f"no change runs at {corner} and code {code:g}: run make plots")
+    figure, axis = plt.subplots(figsize=(6, 3))
+
+    # draw each load over the exact level of the code
+    for conditions, folder in folders:
+        time, value = read_waveform(f"{folder}/change.txt")
+        axis.plot(1e6 * time, value, label=f"{1e3 * conditions['iload']:g} mA")
+    level_time, level = read_level(f"{folders[0][1]}/change.txt")
+    axis.plot(1e6 * level_time, level, color="grey", linestyle=":", label="code")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("vout (V)")
+    axis.set_xlim(10, 90)
+    axis.legend(loc="upper right", fontsize="small")
+    axis.set_title(f"Code {int(code):03b} to its partner and back at {corner_words(corners, corner)}, "
+                   f"{netlist_kind(runs)}", fontsize="medium")
+    save(figure, target)
+
+
 def error_plot(root, corner, target):
     runs = bench_runs(root, "dc")
     folders = sorted(run_folders(runs, "dc", corner), key=lambda pair: pair[0].get("temp", 27))
@@ -235,6 +258,7 @@ def main(arguments=None):
         line_plot(options.root, "ss_cold", 5e-3, corners, f"{options.target}/line_step_ss_cold.png")
         startup_plot(options.root, "tt", corners, f"{options.target}/startup_tt.png")
         error_plot(options.root, "tt", f"{options.target}/vout_error_tt.png")
+        change_plot(options.root, "tt", 3, corners, f"{options.target}/code_change_tt.png")
     except (MeasureError, SweepError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

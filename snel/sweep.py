@@ -150,7 +150,7 @@ def write_unmeasured(doc, lines, heading):
 
 def folder_where(name):
     """The place of a run, as values.csv gives it, from its folder (tt_iload_0.0001_sample_3)."""
-    return re.sub(r"_(iload|temp|vdd)_", r" \1=", name).replace("_sample_", " sample ")
+    return re.sub(r"_(code|iload|pin|temp|vdd)_", r" \1=", name).replace("_sample_", " sample ")
 
 
 def printed_samples(out, row, samples, netlist):

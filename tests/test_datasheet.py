@@ -59,6 +59,34 @@ name = "model_pm"
 figure = "model.pm_error_deg"
 max = 5
 unit = "deg"
+
+[[spec]]
+name = "code_vout"
+figure = "dc.vout_err_pct"
+max = 2.0
+unit = "%"
+at = {code = [0, 1, 2, 3, 4, 5, 6, 7], vdd = [2.2, 3.6]}
+
+[[spec]]
+name = "code_phase_margin"
+figure = "loop.pm_deg"
+min = 45
+unit = "deg"
+at = {code = [0, 1, 2, 3, 4, 5, 6, 7], iload = 1e-4}
+
+[[spec]]
+name = "code_psrr_10k"
+figure = "psrr.psrr_10k_db"
+min = 40
+unit = "dB"
+at = {code = [0, 1, 2, 3, 4, 5, 6, 7], iload = 5e-3}
+
+[[spec]]
+name = "code_change_settle_down"
+figure = "change.settle_down_us"
+max = 20
+unit = "us"
+at = {code = [2, 3], iload = [1e-4, 5e-3]}
 """
 
 PENDING = """# open items
@@ -73,6 +101,11 @@ SPEC_CHECK = {"status": "fail", "items": [
     {"name": "phase_margin", "status": "pass",
      "text": "58.2 deg (at least 45) at ff_hot iload=0.0001; 6 values from 58.2 to 83.163"},
     {"name": "vout", "status": "pass", "text": "0.144095 % (at most 2) at ff_hot temp=-40 vdd=2.2; 3 values from 0.0696 to 0.1441"},
+    {"name": "code_vout", "status": "pass", "text": "0.2 % (at most 2) at tt code=7 vdd=2.2; 16 values from 0.05 to 0.2"},
+    {"name": "code_phase_margin", "status": "pass", "text": "51 deg (at least 45) at tt code=4 iload=0.0001; 8 values from 51 to 72"},
+    {"name": "code_psrr_10k", "status": "pass", "text": "43 dB (at least 40) at tt code=3 iload=0.005; 8 values from 43 to 50"},
+    {"name": "code_change_settle_down", "status": "pass",
+     "text": "6.1 us (at most 20) at tt code=3 iload=0.0001; 4 values from 3.3 to 6.1"},
 ], "notes": ["stretch row psrr_1m, missed: 7.2 dB (at least 20) at ff_hot iload=0.005; 2 values from 7.2 to 8.4, 2 outside",
              "run with the configured netlist: snel_pass"]}
 
@@ -90,7 +123,8 @@ def test_verdicts_are_signoff_own():
     verdicts = datasheet.row_verdicts({"checks": {"spec": SPEC_CHECK}}, "run")
     assert verdicts["phase_margin"] == {"status": "met", "worst": 58.2, "where": "ff_hot iload=0.0001"}
     assert verdicts["psrr_1m"] == {"status": "missed", "worst": 7.2, "where": "ff_hot iload=0.005"}
-    assert set(verdicts) == {"phase_margin", "vout", "psrr_1m"}
+    assert set(verdicts) == {"phase_margin", "vout", "psrr_1m", "code_vout", "code_phase_margin", "code_psrr_10k",
+                             "code_change_settle_down"}
 
 
 def test_failed_and_lost_rows_keep_their_status():
@@ -205,6 +239,17 @@ def project(tmp_path, noload=("2.272734e+01", "1.43e+01")):
     run = tmp_path / "run"
     (run / "spec").mkdir(parents=True)
     shutil.copy(CASES / "values.csv", run / "spec" / "values.csv")
+    with open(run / "spec" / "values.csv", "a") as handle:
+        for code in range(8):
+            for vdd in (2.2, 3.6):
+                handle.write(f"code_vout,tt code={code} vdd={vdd},{0.05 + 0.15 * (code == 7) * (vdd == 2.2)},%,configured\n")
+                folder = run / "spec" / "dc" / f"tt_code_{code}_vdd_{vdd}"
+                folder.mkdir(parents=True)
+                (folder / "run.log").write_text(f"vout_mid_mv = {-1.0 if vdd == 2.2 else 0.5}\n")
+            handle.write(f"code_phase_margin,tt code={code} iload=0.0001,{51 + 3 * code},deg,configured\n")
+            handle.write(f"code_psrr_10k,tt code={code} iload=0.005,{43 + code},dB,configured\n")
+        for code, load, value in ((3, 0.0001, 6.1), (3, 0.005, 4.0), (2, 0.0001, 3.3), (2, 0.005, 3.5)):
+            handle.write(f"code_change_settle_down,tt code={code} iload={load},{value},us,configured\n")
     gds = {"build/gds/snel_core.gds": "0123"}
     (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": {}, "inputs": gds,
                                                  "checks": {"spec": SPEC_CHECK}}))
@@ -246,6 +291,16 @@ def test_datasheet_from_cases(tmp_path):
     assert "phase margin, extracted" in text and "phase margin, model" in text
     assert "above the filter's corner (32.8 to 47 kHz over the corners in make model)" in text
     assert "through the crossover (2.47 to 2.76 MHz over the corners in make model)" in text
+    assert "| 100 | 20 | 0.900 | 0.8990 to 0.9005 | 0.05 % | 63 deg | 47 dB |" in text
+    assert "| 111 | 16 | 1.125 | 1.1240 to 1.1255 | 0.2 % | 72 deg | 50 dB |" in text
+    assert "settles within 1 % in at most 6.1 us (tt, 0.1 mA, code 3, code_change_settle_down)" in text
+
+
+def test_code_table_needs_every_code(tmp_path):
+    arguments = project(tmp_path)
+    shutil.rmtree(tmp_path / "run" / "spec" / "dc" / "tt_code_5_vdd_2.2")
+    shutil.rmtree(tmp_path / "run" / "spec" / "dc" / "tt_code_5_vdd_3.6")
+    assert datasheet.main(arguments) == 1
 
 
 def test_missing_model_stops_the_datasheet(tmp_path, capsys):
@@ -274,11 +329,15 @@ def test_different_layouts_fail(tmp_path, capsys):
 
 def test_results_go_between_the_readme_markers(tmp_path):
     readme = tmp_path / "README.md"
-    readme.write_text(f"# SNEL\n\n{datasheet.README_START}\nold table\n{datasheet.README_END}\n\nrest\n")
-    datasheet.copy_results(str(readme), "\n## Results\n\nNew text.\n\n| a |\n", "datasheet.md")
+    start, end = datasheet.README_MARKERS["results"]
+    codes_start, codes_end = datasheet.README_MARKERS["codes"]
+    readme.write_text(f"# SNEL\n\n{codes_start}\nold codes\n{codes_end}\n\n{start}\nold table\n{end}\n\nrest\n")
+    datasheet.copy_results(str(readme), "results", "\n## Results\n\nNew text.\n\n| a |\n", "datasheet.md")
+    datasheet.copy_results(str(readme), "codes", "\n## Output codes\n\nCodes.\n", "datasheet.md")
     text = readme.read_text()
-    assert "old table" not in text
-    assert f"{datasheet.README_START}\nNew text.\n\n| a |\n{datasheet.README_END}" in text
+    assert "old table" not in text and "old codes" not in text
+    assert f"{start}\nNew text.\n\n| a |\n{end}" in text
+    assert f"{codes_start}\nCodes.\n{codes_end}" in text
     assert text.endswith("rest\n")
 
 
@@ -286,7 +345,7 @@ def test_readme_without_markers_fails(tmp_path):
     readme = tmp_path / "README.md"
     readme.write_text("# SNEL\n")
     with pytest.raises(DatasheetError, match="lacks the markers"):
-        datasheet.copy_results(str(readme), "\n## Results\n\nNew text.\n", "datasheet.md")
+        datasheet.copy_results(str(readme), "results", "\n## Results\n\nNew text.\n", "datasheet.md")
 
 
 def test_model_range_needs_its_figure():

@@ -10,9 +10,14 @@ from snel import measure
 CASES = __file__.rsplit("/", 1)[0] + "/cases"
 
 
-def write_wave(path, time, value):
-    rows = "\n".join(f"{t:.12e} {v:.12e}" for t, v in zip(time, value))
-    path.write_text(f"time v(vout)\n{rows}\n")
+def write_wave(path, time, value, level=None):
+    if level is None:
+        rows = "\n".join(f"{t:.12e} {v:.12e}" for t, v in zip(time, value))
+        path.write_text(f"time v(vout)\n{rows}\n")
+    else:
+        level = np.broadcast_to(level, time.shape)
+        rows = "\n".join(f"{t:.12e} {v:.12e} {x:.12e}" for t, v, x in zip(time, value, level))
+        path.write_text(f"time v(vout) v(level)\n{rows}\n")
     return str(path)
 
 
@@ -56,7 +61,7 @@ def test_never_settled_gives_whole_window():
 def test_step_figures_pick_each_edge(tmp_path):
     time = np.linspace(0, 100e-6, 100001)
     value = 1.2 - dip(time, 20e-6, 0.150, 0.5e-6) + dip(time, 60e-6, 0.060, 2e-6)
-    figures = measure.step_figures(write_wave(tmp_path / "step.txt", time, value), 20e-6, 60e-6, 100e-6, 0.012)
+    figures = measure.step_figures(write_wave(tmp_path / "step.txt", time, value, 1.2), 20e-6, 60e-6, 100e-6, 0.01)
     assert figures["undershoot_mv"] == pytest.approx(150, rel=1e-3)
     assert figures["overshoot_mv"] == pytest.approx(60, rel=1e-3)
     assert figures["settle_up_us"] == pytest.approx(0.1 + 0.5 * math.log(0.150 / 0.012), rel=1e-2)
@@ -67,29 +72,42 @@ def test_step_figures_pick_each_edge(tmp_path):
 def test_step_takes_the_worst_edge(tmp_path, first, second):
     time = np.linspace(0, 100e-6, 100001)
     value = 1.2 - dip(time, 20e-6, first, 0.5e-6) - dip(time, 60e-6, second, 0.5e-6)
-    figures = measure.step_figures(write_wave(tmp_path / "step.txt", time, value), 20e-6, 60e-6, 100e-6, 0.012)
+    figures = measure.step_figures(write_wave(tmp_path / "step.txt", time, value, 1.2), 20e-6, 60e-6, 100e-6, 0.01)
     assert figures["undershoot_mv"] == pytest.approx(1e3 * max(first, second), rel=1e-3)
 
 
 def test_startup_time(tmp_path):
     time = np.linspace(0, 100e-6, 10001)
     value = 1.2 * (1 - np.exp(-time / 5e-6))
-    figures = measure.startup_figures(write_wave(tmp_path / "start.txt", time, value), 100e-6, 0.024, 1.2)
+    figures = measure.startup_figures(write_wave(tmp_path / "start.txt", time, value, 1.2), 100e-6, 0.02)
     assert figures["settle_us"] == pytest.approx(5 * math.log(1.2 / 0.024), rel=1e-3)
+
+
+def test_startup_band_follows_the_code(tmp_path):
+    time = np.linspace(0, 100e-6, 10001)
+    value = 0.9 * (1 - np.exp(-time / 5e-6))
+    figures = measure.startup_figures(write_wave(tmp_path / "start.txt", time, value, 0.9), 100e-6, 0.02)
+    assert figures["settle_us"] == pytest.approx(5 * math.log(1 / 0.02), rel=1e-3)
+
+
+def test_startup_without_level_fails(tmp_path):
+    time = np.linspace(0, 100e-6, 101)
+    path = write_wave(tmp_path / "start.txt", time, np.full_like(time, 1.2))
+    assert measure.main(["startup", path, "--stop", "100e-6", "--fraction", "0.02"]) == 1
 
 
 @pytest.mark.parametrize("name", ["garbled_wave.txt", "headless_wave.txt", "absent_wave.txt"])
 def test_bad_input_fails(name):
     with pytest.raises(measure.MeasureError):
         measure.read_waveform(f"{CASES}/{name}")
-    assert measure.main(["startup", f"{CASES}/{name}", "--stop", "2e-6", "--band", "0.024", "--level", "1.2"]) == 1
+    assert measure.main(["startup", f"{CASES}/{name}", "--stop", "2e-6", "--fraction", "0.02"]) == 1
 
 
 def test_window_outside_waveform_fails(tmp_path):
     time = np.linspace(0, 10e-6, 101)
-    path = write_wave(tmp_path / "short.txt", time, np.full_like(time, 1.2))
+    path = write_wave(tmp_path / "short.txt", time, np.full_like(time, 1.2), 1.2)
     with pytest.raises(measure.MeasureError):
-        measure.step_figures(path, 2e-6, 6e-6, 100e-6, 0.012)
+        measure.step_figures(path, 2e-6, 6e-6, 100e-6, 0.01)
 
 
 LINE_WINDOWS = [(20e-6, 60e-6), (60e-6, 100e-6), (140e-6, 180e-6), (180e-6, 220e-6)]
@@ -133,3 +151,52 @@ def test_line_without_window_fails(tmp_path):
 @pytest.mark.parametrize("name", ["garbled_wave.txt", "headless_wave.txt", "absent_wave.txt"])
 def test_line_bad_input_fails(name):
     assert measure.main(["line", f"{CASES}/{name}", "--window", "0", "1e-6", "--band", "0.012"]) == 1
+
+
+CHANGE_WINDOWS = [(20e-6, 60e-6), (60e-6, 100e-6)]
+
+
+def change_wave(old, new, kick, dip_size, tau=1e-6):
+    """A code change at 20 us and back at 60 us: a kick up at each break, an exponential move to each
+    level from 1 us later, and a dip below the new level on the way down."""
+    time = np.linspace(0, 100e-6, 100001)
+    value = np.full_like(time, old)
+    level = np.where((time > 20e-6) & (time <= 60e-6), 18 / round(18 / new), 18 / round(18 / old))
+    for start, first, second in ((20e-6, old, new), (60e-6, new, old)):
+        after = time >= start
+        moving = time >= start + 1e-6
+        move = second + (first - second) * np.exp(-(time - start - 1e-6) / tau)
+        value = np.where(moving, move, value)
+        value = value + kick * dip(time, start, 1.0, 0.2e-6) * after
+        if second < first:
+            value = value - dip_size * dip(time, start + 10e-6, 1.0, 0.5e-6) * after
+    return time, value, level
+
+
+def test_change_excursions_against_old_and_new_levels(tmp_path):
+    time, value, level = change_wave(1.5, 0.9, 0.040, 0.120)
+    figures = measure.change_figures(write_wave(tmp_path / "change.txt", time, value, level), CHANGE_WINDOWS, 0.01)
+    assert figures["overshoot_mv"] == pytest.approx(40, rel=2e-2)
+    assert figures["undershoot_mv"] == pytest.approx(120, rel=2e-2)
+
+
+def test_change_settles_to_the_new_code(tmp_path):
+    time, value, level = change_wave(0.9, 1.5, 0.0, 0.0, tau=2e-6)
+    figures = measure.change_figures(write_wave(tmp_path / "change.txt", time, value, level), CHANGE_WINDOWS, 0.01)
+    assert figures["settle_up_us"] == pytest.approx(1 + 2 * math.log(0.6 / 0.015), rel=1e-2)
+    assert figures["settle_down_us"] == pytest.approx(1 + 2 * math.log(0.6 / 0.009), rel=1e-2)
+
+
+def test_change_without_a_change_fails(tmp_path):
+    time = np.linspace(0, 100e-6, 1001)
+    path = write_wave(tmp_path / "change.txt", time, np.full_like(time, 1.2), 1.2)
+    with pytest.raises(measure.MeasureError):
+        measure.change_figures(path, CHANGE_WINDOWS, 0.01)
+
+
+def test_change_without_window_or_level_fails(tmp_path):
+    time, value, level = change_wave(1.5, 0.9, 0.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.change_figures(write_wave(tmp_path / "change.txt", time, value, level), [], 0.01)
+    bare = write_wave(tmp_path / "bare.txt", time, value)
+    assert measure.main(["change", bare, "--window", "20e-6", "60e-6", "--fraction", "0.01"]) == 1

@@ -45,6 +45,13 @@ def test_run_folders_read_their_conditions(tmp_path):
     assert [conditions for conditions, _ in plots.run_folders(str(tmp_path), "loop", "ss_cold")] == [{"iload": 5e-3}]
 
 
+def test_run_folders_read_the_code(tmp_path):
+    for name in ("tt_code_3_iload_0.0001", "tt_code_2_iload_0.0001"):
+        (tmp_path / "change" / name).mkdir(parents=True)
+    found = plots.run_folders(str(tmp_path), "change", "tt")
+    assert [conditions for conditions, _ in found] == [{"code": 2, "iload": 1e-4}, {"code": 3, "iload": 1e-4}]
+
+
 def test_missing_runs_fail(tmp_path):
     (tmp_path / "loop" / "tt_iload_0.0001").mkdir(parents=True)
     with pytest.raises(MeasureError, match="no loop runs at ff_hot"):

@@ -12,61 +12,112 @@ SNEL is an output-capacitor-less low-dropout regulator, a hard macro on IHP SG13
   │ +ready    ├──►│ +ea hold   │ ┌►│ +twin feed │    └───────────┘  │
   │           │   │            │ │ │  forward   │                   │
   │           │   │            │ │ │ +gate hold │                   │
-  └─────┬─────┘   └─┬──────┬───┘ │ └────────────┘                   │
-        └─ ready ───┼──────┼─────┘      ea ◄──── Cc 3 pF ───────────┤
-                    │+     │-                                 Cout ═╡ 50 pF
-                   fb     vref                                      │
-                    └─── snel_divider (rppd 1:1, Cff 0.5 pF) ◄───── vsense
+  └──┬──┬─────┘   └─┬──────┬───┘ │ └────────────┘                   │
+     │  └─ ready ───┼──────┼─────┘      ea ◄──── Cc 3.8 pF ─────────┤
+     │vbp           │+     │-                                 Cout ═╡ 50 pF
+     │             fb     vref                                      │
+     │  ┌────────────┴─┐  tap12..tap20  ┌────────────────────┐      │
+     └─►│ snel_select  │◄───────────────┤ snel_divider       │◄──── vsense
+        │ detectors,   │                │ 30 rppd units,     │
+        │ decoder,     │                │ Cff 0.5 pF         │
+        │ 8 tap        │                └────────────────────┘
+        │ switches     │
+        └──┬───┬───┬───┘
+         vsel0 vsel1 vsel2
 ```
+The output is set by the 3-bit code on vsel0 to vsel2, pins from the chip's 1.2 V domain. The divider is one string of 30 equal rppd units from vsense to gnd, and the output select closes exactly one of eight hv NMOS switches from a tap of the string to fb, so every code is a ratio of whole units. An open pin reads low, and the all-low code gives 1.2 V. Each pin switches between 0.47 and 0.69 V over the corners (vsel_threshold, on the select block's schematic), so 1.2 V logic with 10 % tolerance reads correctly. The pins are static controls: a change of code breaks the old tap's switch at once and makes the new one over a few microseconds, and the output walks to the new level, as the Output codes table below gives.
 
-The core (bias, OTA, buffer, Cc and divider) is `snel_core`, which is drawn and simulated from its extraction. The pass device and the output capacitor sit beside it in the top cell `snel` and stay schematic, with junction areas and estimated wire loads. You tie vsense to vout at the load, which gives the regulator a Kelvin sense.
+| vsel2 vsel1 vsel0 | 100 | 101 | 110 | 111 | 000 | 001 | 010 | 011 |
+|---|---|---|---|---|---|---|---|---|
+| tap, units above gnd | 20 | 18 | 17 | 16 | 15 | 14 | 13 | 12 |
+| vout (V), 0.6 V x 30 / tap | 0.900 | 1.000 | 1.059 | 1.125 | 1.200 | 1.286 | 1.385 | 1.500 |
+
+The core (bias, OTA, buffer, Cc, divider and output select) is `snel_core`, which is drawn and simulated from its extraction. The pass device and the output capacitor sit beside it in the top cell `snel` and stay schematic, with junction areas and estimated wire loads. You tie vsense to vout at the load, which gives the regulator a Kelvin sense.
 
 Until the bias carries current, ea and the pass gate are held at vin, so the output cannot follow a fast input ramp before the loop runs. The node ready drives both holds. It is pulled low from vin near 1 V and released by a copy of the bias current.
 
 ## Results
 
-The table below is the results table of the datasheet, [doc/datasheet.md](doc/datasheet.md), which also gives the ports, the operating conditions, the area and the loop model's figures at every corner. `make test` (or `make signoff`), then `make model` and `make datasheet`, remake both from fresh runs. The model_pm and model_psrr rows compare the loop model with the extracted transistors, and signoff's own values table labels them schematic, because the model's block simulations use the schematic OTA, buffer and divider.
+The table below is the results table of the datasheet, [doc/datasheet.md](doc/datasheet.md), which also gives the ports, the operating conditions, the area and the loop model's figures at every corner. `make test` (or `make signoff`), then `make model` and `make datasheet`, remake both from fresh runs. The model_pm and model_psrr rows compare the loop model with the extracted transistors, and signoff's own values table labels them schematic, because the model's block simulations use the schematic OTA, buffer, divider and output select.
 
 <!-- results: written by make datasheet from doc/datasheet.md -->
 Every figure in this table is from `signoff run signoff/snel.toml`, which ended SIGNOFF PASS. The netlist column says which netlist gave the figure. An extracted figure simulates snel_core from the extraction of its drawn layout, with the pass device and the output capacitor from their hand-written netlists. The worst value, its place and the status are signoff's own, and the where column gives the corner and condition.
 
 | Row | Description | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| vout_tt | regulation at typical alone: worst output error over 0.1 to 5 mA | at most 2 % | 0.03366 % | tt | extracted | met |
-| vout | worst output error over 0.1 to 5 mA, every corner, supply and temperature | at most 2 % | 0.1424 % | ss_cold, 2.2 V, -40 C | extracted | met |
-| vout_mismatch | worst output error over 0.1 to 5 mA in every mismatch sample, at the supply and temperature extremes | at most 2 % | 0.6152 % | tt, 2.2 V, 125 C, sample 20 | extracted | met |
-| phase_margin | loop phase margin at 0.1, 1 and 5 mA | at least 45 deg | 57.89 deg | ff_hot, 0.1 mA | extracted | met |
-| step_undershoot | dip of vout on the 0.1 to 5 mA load step with 1 us edges | at most 200 mV | 70.92 mV | fs_hot | extracted | met |
-| step_overshoot | rise of vout on the 5 to 0.1 mA load step with 1 us edges | at most 200 mV | 74.43 mV | fs_hot | extracted | met |
-| step_settle_up | time from the start of the 0.1 to 5 mA edge until vout stays within 12 mV of its settled level | at most 5 us | 0.9364 us | fs_hot | extracted | met |
-| step_settle_down | time from the start of the 5 to 0.1 mA edge until vout stays within 12 mV of its settled level | at most 5 us | 1.122 us | fs_hot | extracted | met |
-| psrr_10k | supply rejection at 10 kHz | at least 40 dB | 47.1 dB | ss_cold, 5 mA | extracted | met |
-| psrr_1m | supply rejection at 1 MHz | at least 20 dB | 36.42 dB | ff_hot, 5 mA | extracted | met, stretch |
-| startup_time | time from the start of a 10 us input ramp until vout stays within 2 % of 1.2 V | at most 50 us | 9.604 us | ss_cold, 2.2 V, 5 mA | extracted | met |
+| vout_tt | regulation at typical alone: worst output error over 0.1 to 5 mA | at most 2 % | 0.0335 % | tt | extracted | met |
+| vout | worst output error over 0.1 to 5 mA, every corner, supply and temperature | at most 2 % | 0.1423 % | ss_cold, 2.2 V, -40 C | extracted | met |
+| vout_mismatch | worst output error over 0.1 to 5 mA in every mismatch sample, at the supply and temperature extremes | at most 2 % | 0.5739 % | tt, 2.2 V, 125 C, sample 12 | extracted | met |
+| phase_margin | loop phase margin at 0.1, 1 and 5 mA | at least 45 deg | 65.94 deg | ff_hot, 0.1 mA | extracted | met |
+| step_undershoot | dip of vout on the 0.1 to 5 mA load step with 1 us edges | at most 200 mV | 71.97 mV | fs_hot | extracted | met |
+| step_overshoot | rise of vout on the 5 to 0.1 mA load step with 1 us edges | at most 200 mV | 80.9 mV | fs_hot | extracted | met |
+| step_settle_up | time from the start of the 0.1 to 5 mA edge until vout stays within 12 mV of its settled level | at most 5 us | 1.012 us | fs_hot | extracted | met |
+| step_settle_down | time from the start of the 5 to 0.1 mA edge until vout stays within 12 mV of its settled level | at most 5 us | 1.143 us | fs_hot | extracted | met |
+| psrr_10k | supply rejection at 10 kHz | at least 40 dB | 45.71 dB | ss_cold, 5 mA | extracted | met |
+| psrr_1m | supply rejection at 1 MHz | at least 20 dB | 35.15 dB | ff_hot, 5 mA | extracted | met, stretch |
+| startup_time | time from the start of a 10 us input ramp until vout stays within 2 % of 1.2 V | at most 50 us | 12.77 us | ss_cold, 2.2 V, 5 mA | extracted | met |
 | startup_bias | reference branch current at the end of start-up: a fifth of its design value, decades above its zero-current state | at least 1 uA | 3.912 uA | ss_cold, 2.2 V, 5 mA | extracted | met |
-| iq | input current with no load, taken from a settled transient | at most 200 uA | 159.2 uA | tt | extracted | met |
-| model_pm | \|phase margin of the loop model - phase margin of the transistors\| | at most 5 deg | 0.6487 deg | ff_hot, 0.1 mA | model | met |
-| noise | output noise from 10 Hz to 100 kHz | at most 80 uVrms | 43.68 uVrms | fs_hot, 0.1 mA | extracted | met, stretch |
-| startup_peak | highest vout during and after the 10 us input ramp, for the thin-oxide loads on the 1.2 V rail | at most 1.32 V | 1.243 V | ff_hot, 3.6 V, -40 C, 0.1 mA | extracted | met |
-| line_step_dev | largest distance of vout from its settled level after vin steps by 0.3 V and between 2.2 and 3.6 V in 1 us, up and down | at most 200 mV | 151.9 mV | ss_cold, 5 mA | extracted | met |
-| line_step_settle | time from each vin edge until vout stays within 12 mV (1 % of 1.2 V) of its settled level | at most 10 us | 1.43 us | sf_hot, 5 mA | extracted | met |
-| psrr_1m_feedforward | rejection of a 1 MHz ripple on vin, which the buffer's feed-forward sets | at least 30 dB | 36.42 dB | ff_hot, 5 mA | extracted | met |
+| iq | input current with no load, taken from a settled transient | at most 200 uA | 161.6 uA | tt | extracted | met |
+| model_pm | \|phase margin of the loop model - phase margin of the transistors\| | at most 5 deg | 0.3635 deg | ff_hot, 5 mA | model | met |
+| noise | output noise from 10 Hz to 100 kHz | at most 80 uVrms | 43.8 uVrms | fs_hot, 0.1 mA | extracted | met, stretch |
+| startup_peak | highest vout during and after the 10 us input ramp, for the thin-oxide loads on the 1.2 V rail | at most 1.32 V | 1.227 V | fs_hot, 3.6 V, 125 C, 0.1 mA | extracted | met |
+| line_step_dev | largest distance of vout from its settled level after vin steps by 0.3 V and between 2.2 and 3.6 V in 1 us, up and down | at most 200 mV | 184.4 mV | ss_cold, 5 mA | extracted | met |
+| line_step_settle | time from each vin edge until vout stays within 12 mV (1 % of 1.2 V) of its settled level | at most 10 us | 1.594 us | sf_hot, 5 mA | extracted | met |
+| psrr_1m_feedforward | rejection of a 1 MHz ripple on vin, which the buffer's feed-forward sets | at least 30 dB | 34.45 dB | ff_hot, 0.1 mA | extracted | met |
+| code_vout | worst output error from the code's exact value over 0.1 to 5 mA, every code | at most 2 % | 0.1432 % | ss_cold, 2.2 V, -40 C, code 3 | extracted | met |
+| code_phase_margin | loop phase margin at 0.1, 1 and 5 mA, every code | at least 45 deg | 51.59 deg | ff_hot, 0.1 mA, code 4 | extracted | met |
+| code_psrr_10k | rejection of a 10 kHz ripple on vin at 5 mA, every code | at least 40 dB | 43.73 dB | ss_cold, 5 mA, code 3 | extracted | met |
+| code_step_undershoot | drop below the settled level on the 0.1 to 5 mA load step, 1.5 and 0.9 V codes | at most 200 mV | 72.58 mV | fs_hot, code 3 | extracted | met |
+| code_step_overshoot | rise above the settled level on the 5 to 0.1 mA load step, 1.5 and 0.9 V codes | at most 200 mV | 89.77 mV | fs_hot, code 3 | extracted | met |
+| code_step_settle_up | time from the start of the 0.1 to 5 mA edge until vout stays within 1 % of the code's level of its settled level | at most 5 us | 1.018 us | fs_hot, code 3 | extracted | met |
+| code_step_settle_down | time from the start of the 5 to 0.1 mA edge until vout stays within 1 % of the code's level of its settled level | at most 5 us | 1.215 us | fs_hot, code 4 | extracted | met |
+| code_startup | time from the start of the input ramp until vout stays within 2 % of the code's level, 1.5 and 0.9 V codes | at most 50 us | 12.94 us | ss_cold, 2.2 V, 5 mA, code 3 | extracted | met |
+| code_startup_peak | highest vout during and after the input ramp above the code's level, 1.5 and 0.9 V codes | at most 0.12 V | 0.0319 V | sf_hot, 3.6 V, 0.1 mA, code 3 | extracted | met |
+| code_change_undershoot | drop below the lower of the old and new settled levels after a code change | at most 200 mV | 0.2972 mV | ff_hot, 0.1 mA, code 3 | extracted | met |
+| code_change_overshoot | rise above the higher of the old and new settled levels after a code change | at most 200 mV | 14.64 mV | ff_hot, 0.1 mA, code 2 | extracted | met |
+| code_change_settle_down | time from a code change downwards until vout stays within 1 % of the new code's level of its settled level | at most 20 us | 6.539 us | ss_cold, 5 mA, code 3 | extracted | met |
+| code_change_settle_up | time from a code change upwards until vout stays within 1 % of the new code's level of its settled level | at most 20 us | 5.876 us | ss_cold, 5 mA, code 3 | extracted | met |
+| vsel_threshold | level of a vsel pin at which its code takes effect, rising and falling, each pin | 0.3 to 0.8 V | 0.6924 V | ss_cold, pin 0 | schematic | met |
 | filter_noise | thermal noise density of one rhigh segment of the buffer's filter at 100 kHz over that of an ideal resistor of its value | 0.9 to 1.1  | 1 | tt | kit device | met |
-| model_psrr | \|PSRR at 1 MHz of the loop model - PSRR at 1 MHz of the transistors\| | at most 3 dB | 1.091 dB | ss_cold, 0.1 mA | model | met |
+| model_psrr | \|PSRR at 1 MHz of the loop model - PSRR at 1 MHz of the transistors\| | at most 3 dB | 1.787 dB | ss_cold, 0.1 mA | model | met |
+
+These rows stand in signoff/pending, with the reasons given there:
+
+- vsel_threshold (met): vsel_threshold is met only on the select block's schematic with its bias, 0.47 to 0.69 V over the corners; a slow ramp of a vsel pin through the regulator stops ngspice in some runs, because the decoder's matrix fails at the pivot threshold that the extracted core needs, and three recorded attempts did not mend it (doc/bench-failures.rst)
 <!-- end of results -->
 
-The loop bench also prints the phase margin with the load sink off (pm_noload_deg), which no row judges: 22.4 deg at tt and 16.4 deg at ff_hot, so keep at least 0.1 mA of load. The quiescent current is specified at tt alone, and it reaches 219.7 uA at ff, 3.6 V and 125 C (make corners). startup_bias reads the branch current as the voltage on the reference rppd over its drawn 10736 Ohm, so it reads about 9 % high at ss_cold and 8 % low at ff_hot, where the resistor moves with its corner. No run of `signoff run` on either configuration needs ngspice's transient fallback to find its operating point. In make mc, 4 of 3030 runs still need it and one loop run at -40 C and 3.6 V finds no operating point; that run is listed in doc/mismatch.md and the open item in signoff/pending, and doc/bench-failures.rst tells what was tried.
+### Output codes
 
-Four faults are planted by the sign-off, each in a copy of the project, and each must turn a passing row into a failing one. The circuit faults change the schematic and the drawing alike and redraw the GDS.
+<!-- codes: written by make datasheet from doc/datasheet.md -->
+Every figure of this table is from `signoff run signoff/snel.toml`, on the extracted core. The output is read at 2.5 mA in every dc run of the code, over the corners, 2.2 and 3.6 V, and -40 and 125 C. The error is the worst over 0.1 to 5 mA from the same runs (code_vout), the phase margin the least at 0.1, 1 and 5 mA at every corner (code_phase_margin), and the rejection at 10 kHz the least at 5 mA at every corner (code_psrr_10k).
+
+| vsel2 vsel1 vsel0 | Tap | Code (V) | Output (V) | Worst error | Phase margin | PSRR at 10 kHz |
+|---|---|---|---|---|---|---|
+| 100 | 20 | 0.900 | 0.8990 to 0.9002 | 0.141 % | 51.6 deg | 48.2 dB |
+| 101 | 18 | 1.000 | 0.9989 to 1.0002 | 0.142 % | 56.9 deg | 47.3 dB |
+| 110 | 17 | 1.059 | 1.0576 to 1.0590 | 0.142 % | 59.8 deg | 46.8 dB |
+| 111 | 16 | 1.125 | 1.1237 to 1.1252 | 0.142 % | 62.8 deg | 46.3 dB |
+| 000 | 15 | 1.200 | 1.1986 to 1.2002 | 0.142 % | 65.9 deg | 45.7 dB |
+| 001 | 14 | 1.286 | 1.2842 to 1.2859 | 0.143 % | 69.3 deg | 45.1 dB |
+| 010 | 13 | 1.385 | 1.3830 to 1.3848 | 0.143 % | 72.9 deg | 44.4 dB |
+| 011 | 12 | 1.500 | 1.4983 to 1.5002 | 0.143 % | 76.6 deg | 43.7 dB |
+
+A code change breaks the old tap's switch at once and makes the new one over a few microseconds, so the output walks to the new code. A step down from 1.5 to 0.9 V at 0.1 mA, where only the load discharges Cout, settles within 1 % in at most 6.5 us (ss_cold, 0.1 mA, code 3, code_change_settle_down).
+<!-- end of codes -->
+
+The loop bench also prints the phase margin with the load sink off (pm_noload_deg), which no row judges. Over every code it falls to 7.85 deg at ff_hot (the datasheet gives each corner), so keep at least 0.1 mA of load. The quiescent current is specified at tt alone, at the default code, and it is 161.6 uA there. In the last make corners run, which was made before the output select and its 2 uA, it reached 219.7 uA at ff, 3.6 V and 125 C. startup_bias reads the branch current as the voltage on the reference rppd over its drawn 10736 Ohm, so it reads about 9 % high at ss_cold and 8 % low at ff_hot, where the resistor moves with its corner. No run of `signoff run` on either configuration needs ngspice's transient fallback to find its operating point (none of the 685 run logs of the last runs shows it). In the last make mc run, also made before the output select, 4 of 3030 runs still needed it and one loop run at -40 C and 3.6 V found no operating point; that run is listed in doc/mismatch.md and the open item in signoff/pending, and doc/bench-failures.rst tells what was tried.
+
+Five faults are planted by the sign-off, each in a copy of the project, and each must turn a passing row into a failing one. The circuit faults change the schematic and the drawing alike and redraw the GDS.
 
 | Fault | Patch | Caught by, in `signoff run` of both configurations |
 |---|---|---|
-| Miller capacitor drawn 14.1 x 14.1 um, a tenth of its area | tests/faults/miller_cap_tenth.patch | phase_margin of snel.toml: 15 of 15 runs under 45 deg, down to -51.6 deg at ff_hot, 1 mA |
-| start device xmn_start with its gate on gnd | tests/faults/start_gate_grounded.patch | startup_bias of snel.toml: 2 of 20 runs under 1 uA, both at ss_cold, down to 7.6e-6 uA at 2.2 V, 5 mA; at 27 C and 125 C leakage still starts the bias |
-| twin pull-up xtwin with its gate on its diode, past the filter | tests/faults/twin_gate_on_diode.patch | psrr_1m_feedforward of snel.toml: 10 of 10 runs under 30 dB, down to 6.7 dB at ss_cold, 0.1 mA |
+| Miller capacitor drawn 15.5 x 15.5 um, a tenth of its area | tests/faults/miller_cap_tenth.patch | phase_margin of snel.toml: 15 of 15 runs under 45 deg, down to -46.3 deg at ff_hot, 1 mA |
+| start device xmn_start with its gate on gnd | tests/faults/start_gate_grounded.patch | startup_bias of snel.toml: 2 of 20 runs under 1 uA, both at ss_cold, down to 8.8e-6 uA at 2.2 V, 0.1 mA; at 27 C and 125 C leakage still starts the bias |
+| twin pull-up xtwin with its gate on its diode, past the filter | tests/faults/twin_gate_on_diode.patch | psrr_1m_feedforward of snel.toml: 10 of 10 runs under 30 dB, down to 6.1 dB at ss_cold, 0.1 mA |
+| decoder outputs of codes 001 and 010 swapped | tests/faults/decoder_outputs_swapped.patch | code_vout of snel.toml: 40 of 160 runs over 2 %, up to 7.77 % at ff_hot, 3.6 V, 125 C, code 001 |
 | ready track 0.22 um from the vbp track on Metal3 | tests/faults/ready_track_pitch.patch | wide_space_slack of core.toml: -0.02 um |
 
-Sweeps outside CI, each recorded with the command that made it and on the extracted core where the regulator is simulated:
+Sweeps outside CI, each recorded with the command that made it and on the extracted core where the regulator is simulated. The three records were made before the output select was added, at the only code there was, 1.2 V. A rerun now also runs every row of the codes, so it takes several times longer than the times given below.
 
 | Record | Made by | What it covers |
 |---|---|---|
@@ -88,7 +139,9 @@ Sweeps outside CI, each recorded with the command that made it and on the extrac
 
 ![Output error over load at tt](doc/plots/vout_error_tt.png)
 
-The plots come from `make plots`, which reruns the loop bench at tt and ff_hot, the PSRR bench at tt and ss_cold, the line-step bench at ss_cold and 5 mA, and the step, start-up and DC benches at tt, all on the extracted core. `make datasheet` writes doc/datasheet.md from the last `make signoff` runs and the model's figures in doc/model.csv.
+![Code change 1.5 to 0.9 V and back at tt](doc/plots/code_change_tt.png)
+
+The plots come from `make plots`, which reruns the loop bench at tt and ff_hot, the PSRR bench at tt and ss_cold, the line-step bench at ss_cold and 5 mA, and the step, start-up and DC benches at tt, all at the default code, and the code-change bench from 011 (1.5 V) to 100 (0.9 V) and back at tt, all on the extracted core. `make datasheet` writes doc/datasheet.md from the last `make signoff` runs and the model's figures in doc/model.csv.
 
 ## Loop model
 
@@ -98,13 +151,17 @@ The plots come from `make plots`, which reruns the loop bench at tt and ff_hot, 
 
 ## Drawn core
 
-snel_core is drawn by `layout/core.py` with klayout.db and the kit's PCells, 217.2 x 110.7 um (24,035 um2, from `signoff run signoff/core.toml`). The pass device and the 50 pF Cout, about 33,300 um2 of cap_cmim, stay outside it. Each group is a module of its own, placed and joined on Metal3 and Metal4 by core.py.
+snel_core is drawn by `layout/core.py` with klayout.db and the kit's PCells, 276.6 x 113.0 um (31,239 um2, from `signoff run signoff/core.toml`). The pass device and the 50 pF Cout, about 33,300 um2 of cap_cmim, stay outside it. Each group is a module of its own, placed and joined on Metal2 to Metal4 by core.py. The output select sits at the left edge, where vsel0 to vsel2 leave the core, and its tap pads face the divider's across a channel of Metal3 columns.
 
 | Group | Module | Arrangement |
 |---|---|---|
+| output select | layout/output_select.py | the three detectors with their inverters and pin pull-downs up the left edge, the decoder slices in a column of their own with their MOS capacitors, and the eight tap switches in one column by the right edge beside a short fb line; the detector loads on vbp and the decoder's current limits on their own gate line |
+| divider | layout/divider.py | 30 units in two rows with five dummies, placed so that the 15 units below tap 15 and the 15 above it share their centroid in x and y, so a linear gradient cancels at the default code; Cff below the rows on the fb line |
 | OTA | layout/ota.py | input pair interdigitated ABBA ABBA with end dummies in its own n-well on the common source; NMOS mirrors common-centroid ABCD DCBA with end dummies in one p-tap ring; PMOS output mirror AB BA, with the skew of xsource read from cells/snel_ota.sp |
 | bias | layout/bias.py | 1:4 pair as W W U W W in one row of 20 um fingers, end dummies, p-tap ring; start-up and hold stacks in 0.3/10 um segments |
-| buffer, Cf, Cc, divider | layout/buffer.py | twin and follower side by side in one orientation, each in its own n-well on its source, the diode beside the twin in the vin well; feed mirror and keeper sinks in a p-tap ring below; the eight rhigh filter segments along the buffer's bottom edge, and Cf beside Cc; divider units in the order D T B T B B B T T T B T B D, so both halves share one centroid, with Cff under the fb tap; Cc with its Metal5 plate on vout |
+| buffer, Cf, Cc | layout/buffer.py | twin and follower side by side in one orientation, each in its own n-well on its source, the diode beside the twin in the vin well; feed mirror and keeper sinks in a p-tap ring below; the eight rhigh filter segments along the buffer's bottom edge, and Cf beside Cc; Cc with its Metal5 plate on vout |
+
+The divider's centroid holds only at tap 15. At the other taps a linear gradient leaves the two parts of the string up to 5.6 um apart in x (tap 20) and 4.1 um in y (tap 13), which the output error rows include only as far as the kit's models do.
 
 `signoff run signoff/core.toml` checks DRC, LVS and extraction of the core and holds three rows of its own: the output error with the extracted core in the regulator, and two kit rules that `layout/rules.py` measures on the GDS (the largest distance from N+ Activ outside an n-well to a substrate tie, 12.4 um against 20 um, and the least slack beside wide lines of Metal1 to Metal5 and TopMetal2, 0.10 um). Its layout fault packs two Metal3 tracks 0.22 um apart and is caught by the wide-line row. The last CI run ended SIGNOFF PASS on this configuration.
 
@@ -119,7 +176,7 @@ python3 -m pip install -r requirements.txt && make typ
 make test
 ```
 
-`make typ` draws the core and runs the DC sweep, loop gain, PSRR, load step and start-up of the whole regulator at tt, 3.3 V and 27 C through `signoff sim`, with the core extracted. `make test` runs the unit tests of the model, measurement, datasheet and layout-rule code, draws the core, and then runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. No GDS is committed, so every target that simulates draws the core first.
+`make typ` draws the core and runs the DC sweep, loop gain, PSRR, load step and start-up of the whole regulator at tt, 3.3 V and 27 C and the default code through `signoff sim`, with the core extracted. `make test` runs the unit tests of the model, measurement, datasheet and layout-rule code, draws the core, and then runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. No GDS is committed, so every target that simulates draws the core first.
 
 | Target | What it does |
 |---|---|
@@ -140,6 +197,7 @@ make test
 | vref | input | 0.6 V reference, 10 kOhm source |
 | vout | output | 1.2 V, 0.1 to 5 mA |
 | vsense | input | divider top, tied to vout at the load |
+| vsel0, vsel1, vsel2 | input | output code, 1.2 V CMOS logic, each pulled low inside; static, no timing arcs |
 | gnd | supply | ground and substrate |
 
 ## Files
@@ -147,7 +205,7 @@ make test
 | Folder | Contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit per block, and the core and top cells |
-| benches/ | ngspice decks, one per row group (dc, loop, step, psrr, startup, line, iq, noise, rhigh), the shared fixture, and the block benches (bias, ota, buffer, loop_fb) |
+| benches/ | ngspice decks, one per row group (dc, loop, step, psrr, startup, line, change, detect, iq, noise, rhigh), the shared fixture, and the block benches (bias, ota, buffer, loop_fb) |
 | layout/ | the drawing of the core (core.py with one module per group, parts.py), the rule measurements (rules.py) and the layout picture |
 | signoff/ | the configurations of the regulator (snel.toml) and the drawn core (core.toml), the copy of the locked limits, and pending |
 | sweeps/ | the configurations of the crossings, corners and mismatch sweeps, which add corners and rows to snel.toml |

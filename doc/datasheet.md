@@ -12,6 +12,9 @@ SNEL is a low-dropout regulator hard macro on IHP SG13G2 that supplies 1.2 V to 
 | vref | input | reference voltage, through its source resistance |
 | vout | output | regulated output, with the output capacitor inside the macro |
 | vsense | input | top of the feedback divider, which you tie to vout at the load |
+| vsel0 | input | output code, least significant bit, 1.2 V logic, reads low when open |
+| vsel1 | input | output code, middle bit, 1.2 V logic, reads low when open |
+| vsel2 | input | output code, most significant bit, 1.2 V logic, reads low when open |
 | gnd | supply | ground and substrate |
 
 ## Operating conditions
@@ -41,27 +44,62 @@ Every figure in this table is from `signoff run signoff/snel.toml`, which ended 
 
 | Row | Description | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| vout_tt | regulation at typical alone: worst output error over 0.1 to 5 mA | at most 2 % | 0.03366 % | tt | extracted | met |
-| vout | worst output error over 0.1 to 5 mA, every corner, supply and temperature | at most 2 % | 0.1424 % | ss_cold, 2.2 V, -40 C | extracted | met |
-| vout_mismatch | worst output error over 0.1 to 5 mA in every mismatch sample, at the supply and temperature extremes | at most 2 % | 0.6152 % | tt, 2.2 V, 125 C, sample 20 | extracted | met |
-| phase_margin | loop phase margin at 0.1, 1 and 5 mA | at least 45 deg | 57.89 deg | ff_hot, 0.1 mA | extracted | met |
-| step_undershoot | dip of vout on the 0.1 to 5 mA load step with 1 us edges | at most 200 mV | 70.92 mV | fs_hot | extracted | met |
-| step_overshoot | rise of vout on the 5 to 0.1 mA load step with 1 us edges | at most 200 mV | 74.43 mV | fs_hot | extracted | met |
-| step_settle_up | time from the start of the 0.1 to 5 mA edge until vout stays within 12 mV of its settled level | at most 5 us | 0.9364 us | fs_hot | extracted | met |
-| step_settle_down | time from the start of the 5 to 0.1 mA edge until vout stays within 12 mV of its settled level | at most 5 us | 1.122 us | fs_hot | extracted | met |
-| psrr_10k | supply rejection at 10 kHz | at least 40 dB | 47.1 dB | ss_cold, 5 mA | extracted | met |
-| psrr_1m | supply rejection at 1 MHz | at least 20 dB | 36.42 dB | ff_hot, 5 mA | extracted | met, stretch |
-| startup_time | time from the start of a 10 us input ramp until vout stays within 2 % of 1.2 V | at most 50 us | 9.604 us | ss_cold, 2.2 V, 5 mA | extracted | met |
+| vout_tt | regulation at typical alone: worst output error over 0.1 to 5 mA | at most 2 % | 0.0335 % | tt | extracted | met |
+| vout | worst output error over 0.1 to 5 mA, every corner, supply and temperature | at most 2 % | 0.1423 % | ss_cold, 2.2 V, -40 C | extracted | met |
+| vout_mismatch | worst output error over 0.1 to 5 mA in every mismatch sample, at the supply and temperature extremes | at most 2 % | 0.5739 % | tt, 2.2 V, 125 C, sample 12 | extracted | met |
+| phase_margin | loop phase margin at 0.1, 1 and 5 mA | at least 45 deg | 65.94 deg | ff_hot, 0.1 mA | extracted | met |
+| step_undershoot | dip of vout on the 0.1 to 5 mA load step with 1 us edges | at most 200 mV | 71.97 mV | fs_hot | extracted | met |
+| step_overshoot | rise of vout on the 5 to 0.1 mA load step with 1 us edges | at most 200 mV | 80.9 mV | fs_hot | extracted | met |
+| step_settle_up | time from the start of the 0.1 to 5 mA edge until vout stays within 12 mV of its settled level | at most 5 us | 1.012 us | fs_hot | extracted | met |
+| step_settle_down | time from the start of the 5 to 0.1 mA edge until vout stays within 12 mV of its settled level | at most 5 us | 1.143 us | fs_hot | extracted | met |
+| psrr_10k | supply rejection at 10 kHz | at least 40 dB | 45.71 dB | ss_cold, 5 mA | extracted | met |
+| psrr_1m | supply rejection at 1 MHz | at least 20 dB | 35.15 dB | ff_hot, 5 mA | extracted | met, stretch |
+| startup_time | time from the start of a 10 us input ramp until vout stays within 2 % of 1.2 V | at most 50 us | 12.77 us | ss_cold, 2.2 V, 5 mA | extracted | met |
 | startup_bias | reference branch current at the end of start-up: a fifth of its design value, decades above its zero-current state | at least 1 uA | 3.912 uA | ss_cold, 2.2 V, 5 mA | extracted | met |
-| iq | input current with no load, taken from a settled transient | at most 200 uA | 159.2 uA | tt | extracted | met |
-| model_pm | \|phase margin of the loop model - phase margin of the transistors\| | at most 5 deg | 0.6487 deg | ff_hot, 0.1 mA | model | met |
-| noise | output noise from 10 Hz to 100 kHz | at most 80 uVrms | 43.68 uVrms | fs_hot, 0.1 mA | extracted | met, stretch |
-| startup_peak | highest vout during and after the 10 us input ramp, for the thin-oxide loads on the 1.2 V rail | at most 1.32 V | 1.243 V | ff_hot, 3.6 V, -40 C, 0.1 mA | extracted | met |
-| line_step_dev | largest distance of vout from its settled level after vin steps by 0.3 V and between 2.2 and 3.6 V in 1 us, up and down | at most 200 mV | 151.9 mV | ss_cold, 5 mA | extracted | met |
-| line_step_settle | time from each vin edge until vout stays within 12 mV (1 % of 1.2 V) of its settled level | at most 10 us | 1.43 us | sf_hot, 5 mA | extracted | met |
-| psrr_1m_feedforward | rejection of a 1 MHz ripple on vin, which the buffer's feed-forward sets | at least 30 dB | 36.42 dB | ff_hot, 5 mA | extracted | met |
+| iq | input current with no load, taken from a settled transient | at most 200 uA | 161.6 uA | tt | extracted | met |
+| model_pm | \|phase margin of the loop model - phase margin of the transistors\| | at most 5 deg | 0.3635 deg | ff_hot, 5 mA | model | met |
+| noise | output noise from 10 Hz to 100 kHz | at most 80 uVrms | 43.8 uVrms | fs_hot, 0.1 mA | extracted | met, stretch |
+| startup_peak | highest vout during and after the 10 us input ramp, for the thin-oxide loads on the 1.2 V rail | at most 1.32 V | 1.227 V | fs_hot, 3.6 V, 125 C, 0.1 mA | extracted | met |
+| line_step_dev | largest distance of vout from its settled level after vin steps by 0.3 V and between 2.2 and 3.6 V in 1 us, up and down | at most 200 mV | 184.4 mV | ss_cold, 5 mA | extracted | met |
+| line_step_settle | time from each vin edge until vout stays within 12 mV (1 % of 1.2 V) of its settled level | at most 10 us | 1.594 us | sf_hot, 5 mA | extracted | met |
+| psrr_1m_feedforward | rejection of a 1 MHz ripple on vin, which the buffer's feed-forward sets | at least 30 dB | 34.45 dB | ff_hot, 0.1 mA | extracted | met |
+| code_vout | worst output error from the code's exact value over 0.1 to 5 mA, every code | at most 2 % | 0.1432 % | ss_cold, 2.2 V, -40 C, code 3 | extracted | met |
+| code_phase_margin | loop phase margin at 0.1, 1 and 5 mA, every code | at least 45 deg | 51.59 deg | ff_hot, 0.1 mA, code 4 | extracted | met |
+| code_psrr_10k | rejection of a 10 kHz ripple on vin at 5 mA, every code | at least 40 dB | 43.73 dB | ss_cold, 5 mA, code 3 | extracted | met |
+| code_step_undershoot | drop below the settled level on the 0.1 to 5 mA load step, 1.5 and 0.9 V codes | at most 200 mV | 72.58 mV | fs_hot, code 3 | extracted | met |
+| code_step_overshoot | rise above the settled level on the 5 to 0.1 mA load step, 1.5 and 0.9 V codes | at most 200 mV | 89.77 mV | fs_hot, code 3 | extracted | met |
+| code_step_settle_up | time from the start of the 0.1 to 5 mA edge until vout stays within 1 % of the code's level of its settled level | at most 5 us | 1.018 us | fs_hot, code 3 | extracted | met |
+| code_step_settle_down | time from the start of the 5 to 0.1 mA edge until vout stays within 1 % of the code's level of its settled level | at most 5 us | 1.215 us | fs_hot, code 4 | extracted | met |
+| code_startup | time from the start of the input ramp until vout stays within 2 % of the code's level, 1.5 and 0.9 V codes | at most 50 us | 12.94 us | ss_cold, 2.2 V, 5 mA, code 3 | extracted | met |
+| code_startup_peak | highest vout during and after the input ramp above the code's level, 1.5 and 0.9 V codes | at most 0.12 V | 0.0319 V | sf_hot, 3.6 V, 0.1 mA, code 3 | extracted | met |
+| code_change_undershoot | drop below the lower of the old and new settled levels after a code change | at most 200 mV | 0.2972 mV | ff_hot, 0.1 mA, code 3 | extracted | met |
+| code_change_overshoot | rise above the higher of the old and new settled levels after a code change | at most 200 mV | 14.64 mV | ff_hot, 0.1 mA, code 2 | extracted | met |
+| code_change_settle_down | time from a code change downwards until vout stays within 1 % of the new code's level of its settled level | at most 20 us | 6.539 us | ss_cold, 5 mA, code 3 | extracted | met |
+| code_change_settle_up | time from a code change upwards until vout stays within 1 % of the new code's level of its settled level | at most 20 us | 5.876 us | ss_cold, 5 mA, code 3 | extracted | met |
+| vsel_threshold | level of a vsel pin at which its code takes effect, rising and falling, each pin | 0.3 to 0.8 V | 0.6924 V | ss_cold, pin 0 | schematic | met |
 | filter_noise | thermal noise density of one rhigh segment of the buffer's filter at 100 kHz over that of an ideal resistor of its value | 0.9 to 1.1  | 1 | tt | kit device | met |
-| model_psrr | \|PSRR at 1 MHz of the loop model - PSRR at 1 MHz of the transistors\| | at most 3 dB | 1.091 dB | ss_cold, 0.1 mA | model | met |
+| model_psrr | \|PSRR at 1 MHz of the loop model - PSRR at 1 MHz of the transistors\| | at most 3 dB | 1.787 dB | ss_cold, 0.1 mA | model | met |
+
+These rows stand in signoff/pending, with the reasons given there:
+
+- vsel_threshold (met): vsel_threshold is met only on the select block's schematic with its bias, 0.47 to 0.69 V over the corners; a slow ramp of a vsel pin through the regulator stops ngspice in some runs, because the decoder's matrix fails at the pivot threshold that the extracted core needs, and three recorded attempts did not mend it (doc/bench-failures.rst)
+
+## Output codes
+
+Every figure of this table is from `signoff run signoff/snel.toml`, on the extracted core. The output is read at 2.5 mA in every dc run of the code, over the corners, 2.2 and 3.6 V, and -40 and 125 C. The error is the worst over 0.1 to 5 mA from the same runs (code_vout), the phase margin the least at 0.1, 1 and 5 mA at every corner (code_phase_margin), and the rejection at 10 kHz the least at 5 mA at every corner (code_psrr_10k).
+
+| vsel2 vsel1 vsel0 | Tap | Code (V) | Output (V) | Worst error | Phase margin | PSRR at 10 kHz |
+|---|---|---|---|---|---|---|
+| 100 | 20 | 0.900 | 0.8990 to 0.9002 | 0.141 % | 51.6 deg | 48.2 dB |
+| 101 | 18 | 1.000 | 0.9989 to 1.0002 | 0.142 % | 56.9 deg | 47.3 dB |
+| 110 | 17 | 1.059 | 1.0576 to 1.0590 | 0.142 % | 59.8 deg | 46.8 dB |
+| 111 | 16 | 1.125 | 1.1237 to 1.1252 | 0.142 % | 62.8 deg | 46.3 dB |
+| 000 | 15 | 1.200 | 1.1986 to 1.2002 | 0.142 % | 65.9 deg | 45.7 dB |
+| 001 | 14 | 1.286 | 1.2842 to 1.2859 | 0.143 % | 69.3 deg | 45.1 dB |
+| 010 | 13 | 1.385 | 1.3830 to 1.3848 | 0.143 % | 72.9 deg | 44.4 dB |
+| 011 | 12 | 1.500 | 1.4983 to 1.5002 | 0.143 % | 76.6 deg | 43.7 dB |
+
+A code change breaks the old tap's switch at once and makes the new one over a few microseconds, so the output walks to the new code. A step down from 1.5 to 0.9 V at 0.1 mA, where only the load discharges Cout, settles within 1 % in at most 6.5 us (ss_cold, 0.1 mA, code 3, code_change_settle_down).
 
 ## Area
 
@@ -69,26 +107,26 @@ The drawn area is from `signoff run signoff/core.toml`, which ended SIGNOFF PASS
 
 | Part | Area (um2) | Source |
 |---|---|---|
-| snel_core | 24,035 | drawn |
+| snel_core | 31,239 | drawn |
 | pass device | 4,406 | estimated |
 | output capacitor | 34,532 | estimated |
-| total | 62,973 | estimated |
+| total | 70,177 | estimated |
 
 ## Outside the rated range
 
-The loop bench also measures the phase margin with its load sink off, which no row judges. It falls to 16.4 deg at ff_hot, so you must keep at least 0.1 mA of load on vout. Both columns are from the loop runs of `signoff run signoff/snel.toml`, extracted.
+The loop bench also measures the phase margin with its load sink off, which no row judges. It falls to 7.85 deg at ff_hot, so you must keep at least 0.1 mA of load on vout. Both columns are from the loop runs of `signoff run signoff/snel.toml`, extracted.
 
 | Corner | No load | At 0.1 mA |
 |---|---|---|
-| tt | 22.4 deg | 65.5 deg |
-| ss_cold | 28.3 deg | 71.5 deg |
-| ff_hot | 16.4 deg | 57.9 deg |
-| fs_hot | 18.3 deg | 62.3 deg |
-| sf_hot | 17.9 deg | 61.9 deg |
+| tt | 13.6 deg | 59.4 deg |
+| ss_cold | 19.2 deg | 65.9 deg |
+| ff_hot | 7.85 deg | 51.6 deg |
+| fs_hot | 9.75 deg | 56.3 deg |
+| sf_hot | 9.27 deg | 55.8 deg |
 
 ## Supply rejection
 
-The curve is the rejection of ripple on vin at 5 mA, from the psrr bench at tt and ss_cold on the extracted core (`make plots`). Below the filter's corner the loop gain sets the rejection, and above it the twin's feed-forward holds it through the crossover (2.05 to 2.99 MHz over the corners in make model).
+The curve is the rejection of ripple on vin at 5 mA, from the psrr bench at tt and ss_cold on the extracted core (`make plots`). Below the filter's corner the loop gain sets the rejection, and above it the twin's feed-forward holds it through the crossover (1.92 to 2.77 MHz over the corners in make model).
 
 ![PSRR at 5 mA](plots/psrr_5ma.png)
 
@@ -100,58 +138,58 @@ Loop:
 
 | Corner | Load | phase margin, model | phase margin, extracted | phase margin difference, model | unity-gain frequency, model | unity-gain frequency, extracted | dc loop gain, model |
 |---|---|---|---|---|---|---|---|
-| tt | 0.1 mA | 65.01 deg | 65.52 deg | 0.5069 deg | 2.47 MHz | 2.48 MHz | 98.74 dB |
-| tt | 5 mA | 82.91 deg | 83.14 deg | 0.2309 deg | 2.57 MHz | 2.59 MHz | 97.28 dB |
-| ss_cold | 0.1 mA | 71.09 deg | 71.49 deg | 0.3955 deg | 2.04 MHz | 2.05 MHz | 94.33 dB |
-| ss_cold | 5 mA | 84.68 deg | 84.89 deg | 0.2074 deg | 2.08 MHz | 2.09 MHz | 88.7 dB |
-| ff_hot | 0.1 mA | 57.24 deg | 57.89 deg | 0.6487 deg | 2.76 MHz | 2.77 MHz | 94.37 dB |
-| ff_hot | 5 mA | 80.29 deg | 80.52 deg | 0.2364 deg | 2.97 MHz | 2.99 MHz | 95.67 dB |
-| fs_hot | 0.1 mA | 61.74 deg | 62.3 deg | 0.5562 deg | 2.23 MHz | 2.24 MHz | 95.9 dB |
-| fs_hot | 5 mA | 83.05 deg | 83.25 deg | 0.2084 deg | 2.38 MHz | 2.39 MHz | 96.12 dB |
-| sf_hot | 0.1 mA | 61.31 deg | 61.89 deg | 0.5857 deg | 2.28 MHz | 2.28 MHz | 95.02 dB |
-| sf_hot | 5 mA | 82.91 deg | 83.14 deg | 0.2313 deg | 2.43 MHz | 2.44 MHz | 96.04 dB |
+| tt | 0.1 mA | 72.91 deg | 72.93 deg | 0.01527 deg | 2.32 MHz | 2.31 MHz | 98.74 dB |
+| tt | 5 mA | 89.85 deg | 89.5 deg | 0.3484 deg | 2.42 MHz | 2.42 MHz | 97.28 dB |
+| ss_cold | 0.1 mA | 78.73 deg | 78.68 deg | 0.05792 deg | 1.92 MHz | 1.92 MHz | 94.33 dB |
+| ss_cold | 5 mA | 91.6 deg | 91.29 deg | 0.3087 deg | 1.95 MHz | 1.95 MHz | 88.7 dB |
+| ff_hot | 0.1 mA | 65.78 deg | 65.94 deg | 0.1578 deg | 2.58 MHz | 2.57 MHz | 94.37 dB |
+| ff_hot | 5 mA | 87.55 deg | 87.19 deg | 0.3635 deg | 2.77 MHz | 2.77 MHz | 95.67 dB |
+| fs_hot | 0.1 mA | 70 deg | 70.1 deg | 0.1038 deg | 2.08 MHz | 2.08 MHz | 95.9 dB |
+| fs_hot | 5 mA | 90.11 deg | 89.77 deg | 0.3375 deg | 2.22 MHz | 2.22 MHz | 96.12 dB |
+| sf_hot | 0.1 mA | 69.54 deg | 69.67 deg | 0.13 deg | 2.13 MHz | 2.13 MHz | 95.02 dB |
+| sf_hot | 5 mA | 89.97 deg | 89.64 deg | 0.3264 deg | 2.27 MHz | 2.27 MHz | 96.04 dB |
 
 Poles and zero:
 
 | Corner | Load | dominant pole, model | output pole, model | gate pole, model | right-half-plane zero, model | phase margin of these four alone, model |
 |---|---|---|---|---|---|---|
-| tt | 0.1 mA | 28.7 Hz | 7.82 MHz | 55.6 MHz | 133 MHz | 69.63 deg |
-| tt | 5 mA | 34 Hz | 113 MHz | 40.8 MHz | 1.95 GHz | 85.19 deg |
-| ss_cold | 0.1 mA | 38.6 Hz | 8.58 MHz | 47.6 MHz | 146 MHz | 74 deg |
-| ss_cold | 5 mA | 73.6 Hz | 111 MHz | 35.8 MHz | 1.92 GHz | 85.71 deg |
-| ff_hot | 0.1 mA | 55 Hz | 6.72 MHz | 60.2 MHz | 115 MHz | 64.47 deg |
-| ff_hot | 5 mA | 47.7 Hz | 109 MHz | 43.8 MHz | 1.9 GHz | 84.62 deg |
-| fs_hot | 0.1 mA | 36.8 Hz | 5.9 MHz | 55.1 MHz | 101 MHz | 66.47 deg |
-| fs_hot | 5 mA | 36 Hz | 95.4 MHz | 40.5 MHz | 1.65 GHz | 85.29 deg |
-| sf_hot | 0.1 mA | 41.5 Hz | 5.95 MHz | 55.2 MHz | 102 MHz | 66.27 deg |
-| sf_hot | 5 mA | 37.1 Hz | 97.6 MHz | 40.4 MHz | 1.68 GHz | 85.22 deg |
+| tt | 0.1 mA | 23.9 Hz | 7.82 MHz | 55.6 MHz | 111 MHz | 72.54 deg |
+| tt | 5 mA | 28.3 Hz | 113 MHz | 40.8 MHz | 1.62 GHz | 85.98 deg |
+| ss_cold | 0.1 mA | 32.2 Hz | 8.58 MHz | 47.6 MHz | 122 MHz | 76.4 deg |
+| ss_cold | 5 mA | 61.3 Hz | 111 MHz | 35.8 MHz | 1.6 GHz | 86.42 deg |
+| ff_hot | 0.1 mA | 45.7 Hz | 6.72 MHz | 60.2 MHz | 95.6 MHz | 67.85 deg |
+| ff_hot | 5 mA | 39.7 Hz | 109 MHz | 43.8 MHz | 1.58 GHz | 85.5 deg |
+| fs_hot | 0.1 mA | 30.6 Hz | 5.9 MHz | 55.1 MHz | 83.9 MHz | 69.67 deg |
+| fs_hot | 5 mA | 30 Hz | 95.4 MHz | 40.5 MHz | 1.37 GHz | 86.06 deg |
+| sf_hot | 0.1 mA | 34.5 Hz | 5.95 MHz | 55.3 MHz | 84.5 MHz | 69.49 deg |
+| sf_hot | 5 mA | 30.9 Hz | 97.6 MHz | 40.4 MHz | 1.4 GHz | 86 deg |
 
 Supply rejection:
 
 | Corner | Load | gate filter corner, model | PSRR at 10 kHz, model | PSRR at 10 kHz, extracted | PSRR at 1 MHz, model | PSRR at 1 MHz, extracted | PSRR at 1 MHz difference, model |
 |---|---|---|---|---|---|---|---|
-| tt | 0.1 mA | 32.8 kHz | 49.44 dB | 49.58 dB | 41.97 dB | 42.2 dB | 0.2373 dB |
-| tt | 5 mA | 32.8 kHz | 49.37 dB | 49.51 dB | 41.03 dB | 41.35 dB | 0.3244 dB |
-| ss_cold | 0.1 mA | 20.8 kHz | 48.22 dB | 48.36 dB | 45.89 dB | 46.98 dB | 1.091 dB |
-| ss_cold | 5 mA | 20.8 kHz | 46.98 dB | 47.1 dB | 44.43 dB | 45.42 dB | 0.9922 dB |
-| ff_hot | 0.1 mA | 59.8 kHz | 50.53 dB | 50.71 dB | 36.41 dB | 36.53 dB | 0.1203 dB |
-| ff_hot | 5 mA | 59.8 kHz | 50.07 dB | 50.26 dB | 36.24 dB | 36.42 dB | 0.181 dB |
-| fs_hot | 0.1 mA | 41.1 kHz | 48.78 dB | 48.94 dB | 39.19 dB | 39.3 dB | 0.1093 dB |
-| fs_hot | 5 mA | 41.1 kHz | 48.55 dB | 48.71 dB | 38.57 dB | 38.82 dB | 0.2511 dB |
-| sf_hot | 0.1 mA | 41 kHz | 49.11 dB | 49.27 dB | 39.34 dB | 39.41 dB | 0.06636 dB |
-| sf_hot | 5 mA | 41 kHz | 48.77 dB | 48.93 dB | 38.92 dB | 39.15 dB | 0.2283 dB |
+| tt | 0.1 mA | 32.8 kHz | 47.65 dB | 47.81 dB | 39.53 dB | 40.47 dB | 0.9368 dB |
+| tt | 5 mA | 32.8 kHz | 47.59 dB | 47.75 dB | 39.61 dB | 40.46 dB | 0.8438 dB |
+| ss_cold | 0.1 mA | 20.8 kHz | 46.47 dB | 46.61 dB | 44.76 dB | 46.55 dB | 1.787 dB |
+| ss_cold | 5 mA | 20.8 kHz | 45.58 dB | 45.71 dB | 44.2 dB | 45.81 dB | 1.608 dB |
+| ff_hot | 0.1 mA | 59.8 kHz | 48.74 dB | 48.94 dB | 33.89 dB | 34.45 dB | 0.5528 dB |
+| ff_hot | 5 mA | 59.8 kHz | 48.42 dB | 48.62 dB | 34.7 dB | 35.15 dB | 0.4561 dB |
+| fs_hot | 0.1 mA | 41.1 kHz | 46.97 dB | 47.15 dB | 36.26 dB | 36.96 dB | 0.6926 dB |
+| fs_hot | 5 mA | 41.1 kHz | 46.81 dB | 46.98 dB | 37.02 dB | 37.63 dB | 0.6064 dB |
+| sf_hot | 0.1 mA | 41 kHz | 47.27 dB | 47.45 dB | 35.95 dB | 36.68 dB | 0.7317 dB |
+| sf_hot | 5 mA | 41 kHz | 47.03 dB | 47.21 dB | 37.18 dB | 37.82 dB | 0.6413 dB |
 
 Error and noise:
 
 | Corner | Load | static output, model | static error, model | static error, extracted | output noise, model |
 |---|---|---|---|---|---|
-| tt | 0.1 mA | 1.2 V | 0.0114 % | 0.0125 % | 35.84 uVrms |
-| tt | 5 mA | 1.2 V | 0.03442 % | 0.03333 % | 35.84 uVrms |
-| ss_cold | 0.1 mA | 1.199 V | 0.06314 % | 0.0625 % | 31.95 uVrms |
-| ss_cold | 5 mA | 1.198 V | 0.1429 % | 0.1425 % | 31.96 uVrms |
-| ff_hot | 0.1 mA | 1.201 V | 0.07198 % | 0.07333 % | 41.54 uVrms |
-| ff_hot | 5 mA | 1.2 V | 0.003256 % | 0.001667 % | 41.55 uVrms |
-| fs_hot | 0.1 mA | 1.201 V | 0.04862 % | 0.05 % | 43.69 uVrms |
-| fs_hot | 5 mA | 1.2 V | 0.0194 % | 0.01833 % | 43.7 uVrms |
-| sf_hot | 0.1 mA | 1.201 V | 0.06047 % | 0.06167 % | 42.96 uVrms |
-| sf_hot | 5 mA | 1.2 V | 0.01122 % | 0.01 % | 42.96 uVrms |
+| tt | 0.1 mA | 1.2 V | 0.01152 % | 0.0125 % | 35.93 uVrms |
+| tt | 5 mA | 1.2 V | 0.0343 % | 0.03333 % | 35.93 uVrms |
+| ss_cold | 0.1 mA | 1.199 V | 0.06301 % | 0.0625 % | 32.06 uVrms |
+| ss_cold | 5 mA | 1.198 V | 0.1428 % | 0.1425 % | 32.07 uVrms |
+| ff_hot | 0.1 mA | 1.201 V | 0.07209 % | 0.07333 % | 41.67 uVrms |
+| ff_hot | 5 mA | 1.2 V | 0.00315 % | 0.001667 % | 41.67 uVrms |
+| fs_hot | 0.1 mA | 1.201 V | 0.04874 % | 0.05 % | 43.82 uVrms |
+| fs_hot | 5 mA | 1.2 V | 0.01928 % | 0.01833 % | 43.82 uVrms |
+| sf_hot | 0.1 mA | 1.201 V | 0.06059 % | 0.06167 % | 43.09 uVrms |
+| sf_hot | 5 mA | 1.2 V | 0.0111 % | 0.01 % | 43.1 uVrms |
