@@ -176,7 +176,7 @@ python3 -m pip install -r requirements.txt && make typ
 make test
 ```
 
-`make typ` draws the core and runs the DC sweep, loop gain, PSRR, load step and start-up of the whole regulator at tt, 3.3 V and 27 C and the default code through `signoff sim`, with the core extracted. `make test` runs the unit tests of the model, measurement, datasheet and layout-rule code, draws the core, and then runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. On a clean clone it took 10 min 7 s on the 8-thread machine that the last results come from. No GDS is committed, so every target that simulates draws the core first.
+`make typ` draws the core and runs the DC sweep, loop gain, PSRR, load step and start-up of the whole regulator at tt, 3.3 V and 27 C and the default code through `signoff sim`, with the core extracted. `make test` runs the unit tests of the model, measurement, datasheet and layout-rule code, draws the core, and then runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. On a clean clone it took 10 min 7 s on the machine that the last results come from, which reports 8 CPUs. No GDS is committed, so every target that simulates draws the core first.
 
 | Target | What it does |
 |---|---|
