@@ -11,9 +11,8 @@ let error_pct = 100*abs(v(vout)-v(level))/v(level)
 let worst = vecmax(error_pct)
 let ea_low = vecmin(v(xdut.xcore.ea))
 let ea_high = vecmax(v(xdut.xcore.ea))
-let offset = v(vout)-v(level)
-meas dc vout_mid_v find offset at=2.5m
-let shift = 1000*vout_mid_v
+meas dc vout_mid_v find v(vout) at=2.5m
+let shift = 1000*(vout_mid_v-v(level)[0])
 echo "vout_err_pct = $&worst"
 echo "ea_min_v = $&ea_low"
 echo "ea_max_v = $&ea_high"

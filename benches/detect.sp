@@ -1,22 +1,16 @@
 SNEL vsel detector thresholds
 
-* The select block with its bias, each tap held near the fb level. One pin
-* is swept up and then down at DC, each point starting from the last, and
-* its level is read where the detector's bit crosses half of vin.
+* The select block with its bias and the divider, which feeds the taps from
+* a 1.2 V output and loads fb with Cff. One pin is swept up and then down at
+* DC, each point starting from the last, and its level is read where the
+* detector's bit crosses half of vin.
 .param pin=0
-vsupply vin 0 {vdd}
+vsupply supply 0 {vdd}
+rsupply supply vin 0.5
 xbias vin vbp ready vres 0 snel_bias
 xselect vin vsel0 vsel1 vsel2 vbp tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap20 fb 0 snel_select
-vfb level 0 0.6
-rtap12 tap12 level 4k
-rtap13 tap13 level 4k
-rtap14 tap14 level 4k
-rtap15 tap15 level 4k
-rtap16 tap16 level 4k
-rtap17 tap17 level 4k
-rtap18 tap18 level 4k
-rtap20 tap20 level 4k
-cfb fb 0 1p
+xdivider vsense fb tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap20 0 snel_divider
+voutput vsense 0 1.2
 
 * pins from 1.2 V logic through 1 kOhm
 vlogic0 logic0 0 0

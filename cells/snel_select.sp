@@ -44,7 +44,6 @@ xbit2n bit2 sense2 gnd gnd sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=
 xbit2bp bit2_b bit2 vin vin sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as bit 0
 xbit2bn bit2_b bit2 gnd gnd sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as bit 0
 
-
 * one decoder slice per tap
 * A NOR of the three literals drives each switch gate. Its pull-up is
 * starved to about 50 nA and loaded with a MOS capacitor, so a switch turns on

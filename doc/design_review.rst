@@ -181,4 +181,4 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - Each level detector pulls down in about 1 ns and rises on its 1 uA load in 24 to 36 ns, so a change from 010 to 001 passes through 011 (1.5 V) for that time.
      - moderate
      - Break before make. A switch takes several microseconds to make, so a code that lasts tens of nanoseconds between the two detectors' edges never closes its switch. No Schmitt stage is used.
-     - code_change_overshoot of the 010 to 001 change and back, 0.1 and 5 mA, every corner: at most 14.6 mV above the higher of the two levels. vsel_threshold: 0.47 to 0.69 V on the select block's schematic (signoff/pending).
+     - code_change_overshoot of the 010 to 001 change and back, 0.1 and 5 mA, every corner: at most 14.6 mV above the higher of the two levels. vsel_threshold: 0.47 to 0.69 V on the schematics of the select block, its bias and the divider (signoff/pending).

@@ -408,12 +408,15 @@ def draw_miller(sheet):
     return cell, pins
 
 
-def write_alone(name, draw):
-    """Draw one group as its own top cell, label its pads and write it."""
+def write_alone(name, draw, nets=None):
+    """Draw one group as its own top cell, label its pads and write it.
+
+    nets names the net of a pad whose key is not its net, as for a second pad of one net.
+    """
     sheet = parts.Sheet(name)
     cell, pins = draw(sheet)
-    for net, (layer, box) in pins.items():
-        sheet.label(layer, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    for key, (layer, box) in pins.items():
+        sheet.label(layer, (nets or {}).get(key, key), (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
     # Label the substrate tie too, which lies under the centre of every gnd pad
     if "gnd" in pins:

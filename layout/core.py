@@ -131,13 +131,14 @@ def draw(sheet):
     filter_cap, filter_cap_outline = place(sheet, buffer.draw_filter(sheet), FILTER)
 
     # Join the taps across the channel: Metal2 out of each pad, a Metal3 column between
-    nets = ["tap12", "tap13", "tap14", "tap15", "tap16", "tap17", "tap18", "tap20", "fb"]
-    columns = channel_order(nets, {net: centre(selector[net])[1] for net in nets},
-                            {net: centre(string["fb_select" if net == "fb" else net])[1] for net in nets})
+    ends = {f"tap{tap}": f"tap{tap}" for tap in divider.TAPS}
+    ends["fb"] = "fb_select"
+    columns = channel_order(list(ends), {net: centre(selector[net])[1] for net in ends},
+                            {net: centre(string[key])[1] for net, key in ends.items()})
     for index, net in enumerate(columns):
         x = TAP_COLUMN_X + index * TAP_COLUMN_PITCH
         start_x, start_y = centre(selector[net])
-        end_x, end_y = centre(string["fb_select" if net == "fb" else net])
+        end_x, end_y = centre(string[ends[net]])
         route.horizontal("Metal2", start_x, x, start_y)
         if net == "fb":
             route.via("Metal2", "Metal4", x, start_y)

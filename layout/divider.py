@@ -6,7 +6,6 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import buffer  # noqa: E402
-import parts  # noqa: E402
 
 NAME = "snel_divider"
 
@@ -311,25 +310,8 @@ def draw(sheet):
     return cell, pins
 
 
-def label_net(key):
-    """Both fb pads carry the net fb."""
-    return "fb" if key == "fb_select" else key
-
-
-def write_alone(path=os.path.join("build", "gds", f"{NAME}.gds")):
-    """Draw the divider as its own top cell, label its pads and write it."""
-    sheet = parts.Sheet(NAME)
-    cell, pins = draw(sheet)
-    for key, (layer, box) in pins.items():
-        sheet.label(layer, label_net(key), (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-
-    # Label the ring under the gnd pad too
-    box = pins["gnd"][1]
-    sheet.label("Metal1", "gnd", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-    sheet.save(path)
-    size = cell.dbbox()
-    print(f"{NAME}: {size.width():.2f} x {size.height():.2f} um, pins {', '.join(sorted(pins))}, wrote {path}")
-
+# The pad for the select block is a second pad of fb
+PAD_NETS = {"fb_select": "fb"}
 
 if __name__ == "__main__":
-    write_alone(*sys.argv[1:2])
+    buffer.write_alone(NAME, draw, PAD_NETS)

@@ -14,20 +14,35 @@ NAME = "snel_select"
 SLICES = [(12, "011"), (13, "010"), (14, "001"), (15, "000"), (16, "111"), (17, "110"), (18, "101"), (20, "100")]
 BUSES = ["bit0", "bit0_b", "bit1", "bit1_b", "bit2", "bit2_b", "vbp"]
 
-# Device sizes (w and l in um), as in cells/snel_select.sp
-OPEN = {"width": 0.3, "length": 10.0}
-DETECT = {"width": 10.0, "length": 1.0, "fingers": 1}
-LOAD = {"width": 1.6, "length": 2.0, "fingers": 1}
-FIRST_P = {"width": 1.0, "length": 0.5, "fingers": 1}
-FIRST_N = {"width": 0.5, "length": 0.5, "fingers": 1}
-SECOND_P = {"width": 2.0, "length": 0.5, "fingers": 1}
-SECOND_N = {"width": 1.0, "length": 0.5, "fingers": 1}
-LIMIT = {"width": 0.3, "length": 10.0}
-NOR = {"width": 3.0, "length": 0.5, "fingers": 3}
-SLOW = {"width": 10.0, "length": 5.0, "fingers": 1}
-SWITCH = {"width": 2.0, "length": 0.5, "fingers": 1}
-MIRROR_P = {"width": 1.6, "length": 2.0, "fingers": 1}
-MIRROR_N = {"width": 2.0, "length": 2.0, "fingers": 1}
+# Device sizes (w and l in um), read from the schematic; each NOR's three
+# series pull-ups and three pull-downs are drawn as one three-finger device
+SCHEMATIC = parts.schematic_sizes(NAME)
+
+
+def size(instance, fingers=1):
+    found = SCHEMATIC[instance]
+    return {"width": found["w"] * fingers, "length": found["l"], "fingers": found["ng"] * fingers}
+
+
+def upright(instance):
+    found = SCHEMATIC[instance]
+    return {"width": found["w"], "length": found["l"]}
+
+
+OPEN = upright("xopen0")
+DETECT = size("xdetect0")
+LOAD = size("xload0")
+FIRST_P = size("xbit0p")
+FIRST_N = size("xbit0n")
+SECOND_P = size("xbit0bp")
+SECOND_N = size("xbit0bn")
+LIMIT = upright("xlimit15")
+PULL = size("xpull15a", 3)
+DROP = size("xdrop15a", 3)
+SLOW = size("xslow15")
+SWITCH = size("xswitch15")
+MIRROR_P = size("xlimit_copy")
+MIRROR_N = size("xlimit_sink")
 
 TAP = 0.6
 WIRE = 0.3
@@ -416,8 +431,8 @@ def draw_slice(pen, index, code, taps):
     pen.box("Metal1", limit.left, limit.high - 0.15, RIGHT_TIE_X + TAP / 2, limit.high + 0.15)
 
     # Place the NOR pull-up and pull-downs level with each other
-    pull = parts.Mos(pen.sheet, pen.cell, "pmos", x=PULL_X, y=base + NOR_Y, **NOR)
-    drop = parts.Mos(pen.sheet, pen.cell, "nmos", x=DROP_X, y=base + NOR_Y, **NOR)
+    pull = parts.Mos(pen.sheet, pen.cell, "pmos", x=PULL_X, y=base + NOR_Y, **PULL)
+    drop = parts.Mos(pen.sheet, pen.cell, "nmos", x=DROP_X, y=base + NOR_Y, **DROP)
 
     # Link the limit's lower end to the pull-up's first strip
     limit.end_pad(limit.low)

@@ -301,31 +301,32 @@ def pass_device(run, point):
     return admittances(run, "pass", lines, currents, ["gate", "vout"])[0]
 
 
-# The divider with the output select at the default code, all vsel pins low,
-# which closes the tap 15 switch into fb
-FEEDBACK = """.subckt snel_feedback vsense fb vin vbp gnd
-xdivider vsense fb tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap20 gnd snel_divider
-xselect vin gnd gnd gnd vbp tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap20 fb gnd snel_select
-.ends snel_feedback"""
+def cell_lines(cell):
+    """Element lines of a hand-written cell in cells/, without their comments."""
+    with open(os.path.join(ROOT, "cells", f"{cell}.sp")) as handle:
+        text = handle.read()
+    body = re.search(rf"^\.subckt {cell} .*?$(.*?)^\.ends", text, re.M | re.S)
+    if not body:
+        raise BlockError(f"cells/{cell}.sp holds no subcircuit {cell}")
+    return [line.split(";")[0].strip() for line in body.group(1).splitlines() if re.match(r"[a-zA-Z]", line)]
 
 
 def divider(run, point):
-    """Feedback divider with Cff and the closed tap switch at the regulator's operating point."""
+    """Feedback divider with Cff and the closed tap switch at the regulator's operating point.
+
+    The divider and the output select are taken from the core as they are wired there, with
+    every vsel pin low, which is the default code.
+    """
+    kept = [line for line in cell_lines("snel_core") if line.split()[-1] in ("snel_divider", "snel_select")]
+    if len(kept) != 2:
+        raise BlockError("cells/snel_core.sp gave no divider and output select")
+    kept = [re.sub(r"\bvsel[012]\b", "gnd", line) for line in kept]
+    ports = ["vsense", "fb", "vin", "vbp", "gnd"]
+    extra = [f".subckt snel_feedback {' '.join(ports)}", *kept, ".ends snel_feedback"]
     bias = {"vsense": point["op.vsense"], "fb": point["op.fb"], "vin": point["op.vin"], "vbp": point["op.vbp"]}
-    lines, currents = block_deck(run, "SNEL divider at the loop's operating point", "snel_feedback",
-                                 ["vsense", "fb", "vin", "vbp", "gnd"], bias, {"vsense": ["vsense"], "fb": ["fb"]},
-                                 FEEDBACK.splitlines())
+    lines, currents = block_deck(run, "SNEL divider at the loop's operating point", "snel_feedback", ports, bias,
+                                 {"vsense": ["vsense"], "fb": ["fb"]}, extra)
     return admittances(run, "divider", lines, currents, ["vsense", "fb"])[0]
-
-
-def top_cell_lines():
-    """Element lines of cells/snel.sp, the wrapper around the core and the pass device."""
-    with open(os.path.join(ROOT, "cells", "snel.sp")) as handle:
-        text = handle.read()
-    body = re.search(r"^\.subckt snel .*?$(.*?)^\.ends", text, re.M | re.S)
-    if not body:
-        raise BlockError("cells/snel.sp holds no subcircuit snel")
-    return [line.split(";")[0].strip() for line in body.group(1).splitlines() if re.match(r"[a-zA-Z]", line)]
 
 
 def wrapped(run, name, title, elements, ports, bias, drives):
@@ -337,7 +338,7 @@ def wrapped(run, name, title, elements, ports, bias, drives):
 
 def loads(run, point):
     """Output capacitor and the wrapper's wire loads on vout and the pass gate."""
-    kept = [line for line in top_cell_lines() if set(line.split()[1:3]) <= {"vout", "gate", "gnd"}]
+    kept = [line for line in cell_lines("snel") if set(line.split()[1:3]) <= {"vout", "gate", "gnd"}]
     if not any("cap_cmim" in line for line in kept):
         raise BlockError("cells/snel.sp gave no output capacitor")
     bias = {"vout": point["op.vout"], "gate": point["op.gate"]}

@@ -545,11 +545,10 @@ def code_section(folder, values, rows, command):
     outputs = {}
     for log in sorted(glob.glob(os.path.join(folder, "spec", "dc", "*code_*", "run.log"))):
         conditions = parse_where(folder_where(os.path.basename(os.path.dirname(log))))[1]
-        hits = re.findall(r"^vout_mid_mv\s*=\s*(\S+)\s*$", read_text(log, "the dc log"), re.M)
+        hits = re.findall(r"^vout_mid_v\s*=\s*(\S+)\s*$", read_text(log, "the dc log"), re.M)
         if not hits:
-            raise DatasheetError(f"{log}: the dc bench printed no vout_mid_mv")
-        code = int(conditions["code"])
-        outputs.setdefault(code, []).append(code_level(code)[1] + finite(log, hits[-1]) / 1e3)
+            raise DatasheetError(f"{log}: the dc bench printed no vout_mid_v")
+        outputs.setdefault(int(conditions["code"]), []).append(finite(log, hits[-1]))
     errors, margins = worst("dc.vout_err_pct", max), worst("loop.pm_deg", min)
     rejections = worst("psrr.psrr_10k_db", min)
     settles = [record for record in values if rows[record["row"]]["figure"] == "change.settle_down_us"]
@@ -558,8 +557,11 @@ def code_section(folder, values, rows, command):
     if missing or not settles:
         raise DatasheetError(f"the runs of {command} lack code figures (codes {missing or 'all'}, or the code change)")
 
+    labels = sorted({netlist_label(record, rows[record["row"]]["figure"]) for record in values
+                     if "code" in rows[record["row"]].get("at", {})})
     text = "\n## Output codes\n\n"
-    text += (f"Every figure of this table is from `{command}`, on the extracted core. The output is read at "
+    text += (f"Every figure of this table is from `{command}`, with the {' and '.join(labels)} netlist of the core. "
+             "The output is read at "
              "2.5 mA in every dc run of the code, over the corners, 2.2 and 3.6 V, and -40 and 125 C. The error "
              "is the worst over 0.1 to 5 mA from the same runs (code_vout), the phase margin the least at 0.1, 1 "
              "and 5 mA at every corner (code_phase_margin), and the rejection at 10 kHz the least at 5 mA at every "

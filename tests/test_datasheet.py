@@ -245,7 +245,8 @@ def project(tmp_path, noload=("2.272734e+01", "1.43e+01")):
                 handle.write(f"code_vout,tt code={code} vdd={vdd},{0.05 + 0.15 * (code == 7) * (vdd == 2.2)},%,configured\n")
                 folder = run / "spec" / "dc" / f"tt_code_{code}_vdd_{vdd}"
                 folder.mkdir(parents=True)
-                (folder / "run.log").write_text(f"vout_mid_mv = {-1.0 if vdd == 2.2 else 0.5}\n")
+                level = 18 / (20 if code == 4 else 23 - code if code > 4 else 15 - code)
+                (folder / "run.log").write_text(f"vout_mid_v = {level + (-1e-3 if vdd == 2.2 else 5e-4)}\n")
             handle.write(f"code_phase_margin,tt code={code} iload=0.0001,{51 + 3 * code},deg,configured\n")
             handle.write(f"code_psrr_10k,tt code={code} iload=0.005,{43 + code},dB,configured\n")
         for code, load, value in ((3, 0.0001, 6.1), (3, 0.005, 4.0), (2, 0.0001, 3.3), (2, 0.005, 3.5)):
@@ -294,6 +295,14 @@ def test_datasheet_from_cases(tmp_path):
     assert "| 100 | 20 | 0.900 | 0.8990 to 0.9005 | 0.05 % | 63 deg | 47 dB |" in text
     assert "| 111 | 16 | 1.125 | 1.1240 to 1.1255 | 0.2 % | 72 deg | 50 dB |" in text
     assert "settles within 1 % in at most 6.1 us (tt, 0.1 mA, code 3, code_change_settle_down)" in text
+    assert "with the extracted netlist of the core" in text
+
+
+def test_dc_log_without_output_fails(tmp_path, capsys):
+    arguments = project(tmp_path)
+    (tmp_path / "run" / "spec" / "dc" / "tt_code_5_vdd_2.2" / "run.log").write_text("vout_err_pct = 0.05\n")
+    assert datasheet.main(arguments) == 1
+    assert "printed no vout_mid_v" in capsys.readouterr().err
 
 
 def test_code_table_needs_every_code(tmp_path):

@@ -13,19 +13,19 @@ SNEL is an output-capacitor-less low-dropout regulator, a hard macro on IHP SG13
   │           │   │            │ │ │  forward   │                   │
   │           │   │            │ │ │ +gate hold │                   │
   └──┬──┬─────┘   └─┬──────┬───┘ │ └────────────┘                   │
-     │  └─ ready ───┼──────┼─────┘      ea ◄──── Cc 3.8 pF ─────────┤
+     │  └─ ready ───┼──────┼─────┘      ea ◄──── Cc 3.6 pF ─────────┤
      │vbp           │+     │-                                 Cout ═╡ 50 pF
      │             fb     vref                                      │
      │  ┌────────────┴─┐  tap12..tap20  ┌────────────────────┐      │
      └─►│ snel_select  │◄───────────────┤ snel_divider       │◄──── vsense
         │ detectors,   │                │ 30 rppd units,     │
-        │ decoder,     │                │ Cff 0.5 pF         │
+        │ decoder,     │                │ Cff 1.0 pF         │
         │ 8 tap        │                └────────────────────┘
         │ switches     │
         └──┬───┬───┬───┘
          vsel0 vsel1 vsel2
 ```
-The output is set by the 3-bit code on vsel0 to vsel2, pins from the chip's 1.2 V domain. The divider is one string of 30 equal rppd units from vsense to gnd, and the output select closes exactly one of eight hv NMOS switches from a tap of the string to fb, so every code is a ratio of whole units. An open pin reads low, and the all-low code gives 1.2 V. Each pin switches between 0.47 and 0.69 V over the corners (vsel_threshold, on the select block's schematic), so 1.2 V logic with 10 % tolerance reads correctly. The pins are static controls: a change of code breaks the old tap's switch at once and makes the new one over a few microseconds, and the output walks to the new level, as the Output codes table below gives.
+The output is set by the 3-bit code on vsel0 to vsel2, pins from the chip's 1.2 V domain. The divider is one string of 30 equal rppd units from vsense to gnd, and the output select closes exactly one of eight hv NMOS switches from a tap of the string to fb, so every code is a ratio of whole units. An open pin reads low, and the all-low code gives 1.2 V. Each pin switches between 0.47 and 0.69 V over the corners (vsel_threshold, on the schematics of the select block, its bias and the divider), so 1.2 V logic with 10 % tolerance reads correctly. The pins are static controls: a change of code breaks the old tap's switch at once and makes the new one over a few microseconds, and the output walks to the new level, as the Output codes table below gives.
 
 | vsel2 vsel1 vsel0 | 100 | 101 | 110 | 111 | 000 | 001 | 010 | 011 |
 |---|---|---|---|---|---|---|---|---|
