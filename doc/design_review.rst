@@ -176,7 +176,7 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - The operating-point section claimed that the schematic converges directly at tt, -40 C, 2.2 V. It converges there only by dynamic gmin stepping, and every extracted run there needed ngspice's transient fallback.
      - moderate
      - The bisect found the bias pair's 32 parallel fingers, and then a sensitivity to Sparse's pivot thresholds. The pair now has eight wide fingers (40/2 um devices of two 20 um fingers), and both configurations set pivtol=1e-18 and pivrel=1e-2 (doc/bench-failures.rst). Four attempts in all; the rest stands open in signoff/pending.
-     - ``signoff run`` of both configurations: no run needs the fallback (685 runs, with the output select); before the output select, make corners: none of 351 runs, and make mc: 4 of 3030 runs need it and one loop run at tt, -40 C, 3.6 V finds no operating point (doc/mismatch.md).
+     - ``signoff run`` of both configurations: no run needs the fallback (668 runs of the last CI run, with the output select); before the output select, make corners: none of 351 runs, and make mc: 4 of 3030 runs need it and one loop run at tt, -40 C, 3.6 V finds no operating point (doc/mismatch.md).
    * - 34
      - Each level detector pulls down in about 1 ns and rises on its 1 uA load in 24 to 36 ns, so a change from 010 to 001 passes through 011 (1.5 V) for that time.
      - moderate

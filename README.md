@@ -69,27 +69,27 @@ Every figure in this table is from `signoff run signoff/snel.toml`, which ended 
 | code_psrr_10k | rejection of a 10 kHz ripple on vin at 5 mA, every code | at least 40 dB | 43.73 dB | ss_cold, 5 mA, code 3 | extracted | met |
 | code_step_undershoot | drop below the settled level on the 0.1 to 5 mA load step, 1.5 and 0.9 V codes | at most 200 mV | 72.58 mV | fs_hot, code 3 | extracted | met |
 | code_step_overshoot | rise above the settled level on the 5 to 0.1 mA load step, 1.5 and 0.9 V codes | at most 200 mV | 89.77 mV | fs_hot, code 3 | extracted | met |
-| code_step_settle_up | time from the start of the 0.1 to 5 mA edge until vout stays within 1 % of the code's level of its settled level | at most 5 us | 1.018 us | fs_hot, code 3 | extracted | met |
-| code_step_settle_down | time from the start of the 5 to 0.1 mA edge until vout stays within 1 % of the code's level of its settled level | at most 5 us | 1.215 us | fs_hot, code 4 | extracted | met |
+| code_step_settle_up | time from the start of the 0.1 to 5 mA edge until vout stays within 1 % of the code's level around its settled level | at most 5 us | 1.018 us | fs_hot, code 3 | extracted | met |
+| code_step_settle_down | time from the start of the 5 to 0.1 mA edge until vout stays within 1 % of the code's level around its settled level | at most 5 us | 1.215 us | fs_hot, code 4 | extracted | met |
 | code_startup | time from the start of the input ramp until vout stays within 2 % of the code's level, 1.5 and 0.9 V codes | at most 50 us | 12.94 us | ss_cold, 2.2 V, 5 mA, code 3 | extracted | met |
 | code_startup_peak | highest vout during and after the input ramp above the code's level, 1.5 and 0.9 V codes | at most 0.12 V | 0.0319 V | sf_hot, 3.6 V, 0.1 mA, code 3 | extracted | met |
 | code_change_undershoot | drop below the lower of the old and new settled levels after a code change | at most 200 mV | 0.2972 mV | ff_hot, 0.1 mA, code 3 | extracted | met |
 | code_change_overshoot | rise above the higher of the old and new settled levels after a code change | at most 200 mV | 14.64 mV | ff_hot, 0.1 mA, code 2 | extracted | met |
-| code_change_settle_down | time from a code change downwards until vout stays within 1 % of the new code's level of its settled level | at most 20 us | 6.539 us | ss_cold, 5 mA, code 3 | extracted | met |
-| code_change_settle_up | time from a code change upwards until vout stays within 1 % of the new code's level of its settled level | at most 20 us | 5.876 us | ss_cold, 5 mA, code 3 | extracted | met |
+| code_change_settle_down | time from a code change downwards until vout stays within 1 % of the new code's level around its settled level | at most 20 us | 6.539 us | ss_cold, 5 mA, code 3 | extracted | met |
+| code_change_settle_up | time from a code change upwards until vout stays within 1 % of the new code's level around its settled level | at most 20 us | 5.876 us | ss_cold, 5 mA, code 3 | extracted | met |
 | vsel_threshold | level of a vsel pin at which its code takes effect, rising and falling, each pin | 0.3 to 0.8 V | 0.6924 V | ss_cold, pin 0 | schematic | met |
 | filter_noise | thermal noise density of one rhigh segment of the buffer's filter at 100 kHz over that of an ideal resistor of its value | 0.9 to 1.1  | 1 | tt | kit device | met |
 | model_psrr | \|PSRR at 1 MHz of the loop model - PSRR at 1 MHz of the transistors\| | at most 3 dB | 1.787 dB | ss_cold, 0.1 mA | model | met |
 
 These rows stand in signoff/pending, with the reasons given there:
 
-- vsel_threshold (met): vsel_threshold is met only on the select block's schematic with its bias, 0.47 to 0.69 V over the corners; a slow ramp of a vsel pin through the regulator stops ngspice in some runs, because the decoder's matrix fails at the pivot threshold that the extracted core needs, and three recorded attempts did not mend it (doc/bench-failures.rst)
+- vsel_threshold (met): vsel_threshold is met only on the schematics of the select block, its bias and the divider, 0.47 to 0.69 V over the corners; a slow ramp of a vsel pin through the regulator stops ngspice in some runs, because the decoder's matrix fails at the pivot threshold that the extracted core needs, and three recorded attempts did not mend it (doc/bench-failures.rst)
 <!-- end of results -->
 
 ### Output codes
 
 <!-- codes: written by make datasheet from doc/datasheet.md -->
-Every figure of this table is from `signoff run signoff/snel.toml`, on the extracted core. The output is read at 2.5 mA in every dc run of the code, over the corners, 2.2 and 3.6 V, and -40 and 125 C. The error is the worst over 0.1 to 5 mA from the same runs (code_vout), the phase margin the least at 0.1, 1 and 5 mA at every corner (code_phase_margin), and the rejection at 10 kHz the least at 5 mA at every corner (code_psrr_10k).
+Every figure of this table is from `signoff run signoff/snel.toml`, with the extracted netlist of the core. The output is read at 2.5 mA in every dc run of the code, over the corners, 2.2 and 3.6 V, and -40 and 125 C. The error is the worst over 0.1 to 5 mA from the same runs (code_vout), the phase margin the least at 0.1, 1 and 5 mA at every corner (code_phase_margin), and the rejection at 10 kHz the least at 5 mA at every corner (code_psrr_10k).
 
 | vsel2 vsel1 vsel0 | Tap | Code (V) | Output (V) | Worst error | Phase margin | PSRR at 10 kHz |
 |---|---|---|---|---|---|---|
@@ -105,7 +105,7 @@ Every figure of this table is from `signoff run signoff/snel.toml`, on the extra
 A code change breaks the old tap's switch at once and makes the new one over a few microseconds, so the output walks to the new code. A step down from 1.5 to 0.9 V at 0.1 mA, where only the load discharges Cout, settles within 1 % in at most 6.5 us (ss_cold, 0.1 mA, code 3, code_change_settle_down).
 <!-- end of codes -->
 
-The loop bench also prints the phase margin with the load sink off (pm_noload_deg), which no row judges. Over every code it falls to 7.85 deg at ff_hot (the datasheet gives each corner), so keep at least 0.1 mA of load. The quiescent current is specified at tt alone, at the default code, and it is 161.6 uA there. In the last make corners run, which was made before the output select and its 2 uA, it reached 219.7 uA at ff, 3.6 V and 125 C. startup_bias reads the branch current as the voltage on the reference rppd over its drawn 10736 Ohm, so it reads about 9 % high at ss_cold and 8 % low at ff_hot, where the resistor moves with its corner. No run of `signoff run` on either configuration needs ngspice's transient fallback to find its operating point (none of the 685 run logs of the last runs shows it). In the last make mc run, also made before the output select, 4 of 3030 runs still needed it and one loop run at -40 C and 3.6 V found no operating point; that run is listed in doc/mismatch.md and the open item in signoff/pending, and doc/bench-failures.rst tells what was tried.
+The loop bench also prints the phase margin with the load sink off (pm_noload_deg), which no row judges. Over every code it falls to 7.85 deg at ff_hot (the datasheet gives each corner), so keep at least 0.1 mA of load. The quiescent current is specified at tt alone, at the default code, and it is 161.6 uA there. In the last make corners run, which was made before the output select and its 2 uA, it reached 219.7 uA at ff, 3.6 V and 125 C. startup_bias reads the branch current as the voltage on the reference rppd over its drawn 10736 Ohm, so it reads about 9 % high at ss_cold and 8 % low at ff_hot, where the resistor moves with its corner. No run of `signoff run` on either configuration needs ngspice's transient fallback to find its operating point (none of the 668 run logs of the last CI run shows it). In the last make mc run, also made before the output select, 4 of 3030 runs still needed it and one loop run at -40 C and 3.6 V found no operating point; that run is listed in doc/mismatch.md and the open item in signoff/pending, and doc/bench-failures.rst tells what was tried.
 
 Five faults are planted by the sign-off, each in a copy of the project, and each must turn a passing row into a failing one. The circuit faults change the schematic and the drawing alike and redraw the GDS.
 
@@ -176,7 +176,7 @@ python3 -m pip install -r requirements.txt && make typ
 make test
 ```
 
-`make typ` draws the core and runs the DC sweep, loop gain, PSRR, load step and start-up of the whole regulator at tt, 3.3 V and 27 C and the default code through `signoff sim`, with the core extracted. `make test` runs the unit tests of the model, measurement, datasheet and layout-rule code, draws the core, and then runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. On a clean clone it took 10 min 7 s on the machine that the last results come from, which reports 8 CPUs. No GDS is committed, so every target that simulates draws the core first.
+`make typ` draws the core and runs the DC sweep, loop gain, PSRR, load step and start-up of the whole regulator at tt, 3.3 V and 27 C and the default code through `signoff sim`, with the core extracted. `make test` runs the unit tests of the model, measurement, datasheet and layout-rule code, draws the core, and then runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. On a clean clone it took 10 min 7 s and, for the same work in a later run, 16 min 8 s on the machine that the last results come from, which reports 8 CPUs and is shared, so its speed varies from run to run. No GDS is committed, so every target that simulates draws the core first.
 
 | Target | What it does |
 |---|---|
