@@ -3,6 +3,7 @@
 .include ../cells/snel_core.sp
 .include ../cells/snel.sp
 .include ../cells/snel_pass.sp
+.include ../cells/snel_cout.sp
 
 * supply feed and reference
 rsupply supply vin 0.5

@@ -1,7 +1,7 @@
 SNEL design review
 ==================
 
-The plan was reviewed before circuit work by reviewers who had only the specification and the plan. Finding 19 comes from a second reading of the plan, findings 20 to 28 from a second review of the first cut, its start-up hold and the drawn core, and findings 30 and 33 from a third review of the supply feed-forward and the operating point. Findings 29, 31, 32 and 34 of that review concern the programmable output. This table keeps each fault that held for the plan, how it was fixed, and the run that covers it. The figures of findings 1 to 18 are schematic figures of the first cut, from its ``signoff run signoff/snel.toml`` (three corners, 20 mismatch samples at tt), from the block benches run as ``signoff sim signoff/snel.toml ota bias buffer --corner tt,ss_cold,ff_hot``, or from the ``signoff sim`` call named in the row. The same runs now simulate the extracted core, and the README gives their figures. Findings 19 to 34 give figures of the extracted core unless the row says schematic.
+The plan was reviewed before circuit work by reviewers who had only the specification and the plan. Finding 19 comes from a second reading of the plan, findings 20 to 28 from a second review of the first cut, its start-up hold and the drawn core, and findings 30 and 33 from a third review of the supply feed-forward and the operating point. Findings 29, 31, 32 and 34 of that review concern the programmable output, and finding 38 of a fourth review the run time of the drawn macro. This table keeps each fault that held for the plan, how it was fixed, and the run that covers it. The figures of findings 1 to 18 are schematic figures of the first cut, from its ``signoff run signoff/snel.toml`` (three corners, 20 mismatch samples at tt), from the block benches run as ``signoff sim signoff/snel.toml ota bias buffer --corner tt,ss_cold,ff_hot``, or from the ``signoff sim`` call named in the row. The same runs now simulate the extracted core, and the README gives their figures. Findings 19 to 34 give figures of the extracted core unless the row says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,8 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - moderate
      - Break before make. A switch takes several microseconds to make, so a code that lasts tens of nanoseconds between the two detectors' edges never closes its switch. No Schmitt stage is used.
      - code_change_overshoot of the 010 to 001 change and back, 0.1 and 5 mA, every corner: at most 14.6 mV above the higher of the two levels. vsel_threshold: 0.47 to 0.69 V on the schematics of the select block, its bias and the divider (signoff/pending).
+   * - 38
+     - The extracted pass device is 250 single-finger devices beside the core's 114, about three times the cost of a transient time point, while CI must stay under 15 minutes on 8 cores.
+     - serious
+     - signoff/snel.toml simulates the pass device from a netlist whose 250 extracted fingers are merged into one device with every extracted capacitance kept (snel/fingers.py, the ``extracted`` key, doc/macro.rst). The step deck at tt took 33.3 s with 250 single fingers and 12.6 s with one device. AC rows run at every code, transient rows only at the codes that their rows name.
+     - CI_TIMES

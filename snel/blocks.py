@@ -14,7 +14,7 @@ from snel import model
 from snel.netlist import NetlistError, reference_source
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-NETLIST_CELLS = ("snel_core", "snel_pass")
+NETLIST_CELLS = ("snel_core", "snel_pass", "snel_cout")
 LOW_HZ, MID_HZ = 10.0, 1e6
 MIRROR_FIT_HZ = (1e3, 50e6)
 MIRROR_FIT_TOLERANCE = 0.03
@@ -28,7 +28,7 @@ FILTER_FIT_TOLERANCE = 1e-3
 # Regulator nodes read at the operating point
 OPERATING_POINT = {
     "vin": "vin", "vref": "vref", "vout": "vout", "vsense": "vsense", "sinkgate": "sinkgate",
-    "drain": "xdut.drain", "gate": "xdut.gate", "ea": "xdut.xcore.ea", "fb": "xdut.xcore.fb",
+    "gate": "xdut.gate", "ea": "xdut.xcore.ea", "fb": "xdut.xcore.fb",
     "vbp": "xdut.xcore.vbp", "ready": "xdut.xcore.ready",
 }
 
@@ -73,11 +73,31 @@ def read_ac(path, vectors):
     return frequency, {name: table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k, name in enumerate(vectors)}
 
 
+def run_code():
+    """Output code of the run, which a row's condition sets, else the default code."""
+    text = os.environ.get("SIGNOFF_CODE", "0")
+    try:
+        code = float(text)
+    except ValueError:
+        raise BlockError(f"the run's code {text} is no number") from None
+    if code not in range(8):
+        raise BlockError(f"the run's code {text} is no code from 0 to 7")
+    return int(code)
+
+
+def code_level(code):
+    """Exact output of a code, 0.6 V x 30 units over the tap's units above gnd."""
+    tap = 20 if code == 4 else 23 - code if code > 4 else 15 - code
+    return 0.6 * 30 / tap
+
+
 def fixture_lines():
-    """The benches' fixture, with the cells that the netlist brings left out."""
+    """The benches' fixture at the run's code, with the cells that the netlist brings left out."""
     lines = []
     with open(os.path.join(ROOT, "benches", "fixture.sp")) as handle:
         for line in handle.read().splitlines()[1:]:
+            if re.match(r"\.param code=", line):
+                line = f".param code={run_code()}"
             match = re.match(r"\.include\s+\.\./cells/(\w+)\.sp", line)
             if match and match.group(1) in NETLIST_CELLS:
                 continue
@@ -294,7 +314,7 @@ def buffer(run, point):
 
 def pass_device(run, point):
     """Pass device at the regulator's operating point."""
-    bias = {"vin": point["op.vin"], "gate": point["op.gate"], "vout": point["op.drain"]}
+    bias = {"vin": point["op.vin"], "gate": point["op.gate"], "vout": point["op.vout"]}
     drives = {"gate": ["gate"], "vout": ["vout"], "supply": ["vin"]}
     lines, currents = block_deck(run, "SNEL pass device at the loop's operating point", "snel_pass",
                                  ["vin", "gate", "vout"], bias, drives)
@@ -315,12 +335,16 @@ def divider(run, point):
     """Feedback divider with Cff and the closed tap switch at the regulator's operating point.
 
     The divider and the output select are taken from the core as they are wired there, with
-    every vsel pin low, which is the default code.
+    the vsel pins held at the run's code.
     """
     kept = [line for line in cell_lines("snel_core") if line.split()[-1] in ("snel_divider", "snel_select")]
     if len(kept) != 2:
         raise BlockError("cells/snel_core.sp gave no divider and output select")
-    kept = [re.sub(r"\bvsel[012]\b", "gnd", line) for line in kept]
+    code = run_code()
+    for bit in range(3):
+        level = "logic_high" if code >> bit & 1 else "gnd"
+        kept = [re.sub(rf"\bvsel{bit}\b", level, line) for line in kept]
+    kept.append("vlogic_high logic_high gnd 1.2")
     ports = ["vsense", "fb", "vin", "vbp", "gnd"]
     extra = [f".subckt snel_feedback {' '.join(ports)}", *kept, ".ends snel_feedback"]
     bias = {"vsense": point["op.vsense"], "fb": point["op.fb"], "vin": point["op.vin"], "vbp": point["op.vbp"]}
@@ -339,7 +363,7 @@ def wrapped(run, name, title, elements, ports, bias, drives):
 def loads(run, point):
     """Output capacitor and the wrapper's wire loads on vout and the pass gate."""
     kept = [line for line in cell_lines("snel") if set(line.split()[1:3]) <= {"vout", "gate", "gnd"}]
-    if not any("cap_cmim" in line for line in kept):
+    if not any(line.split()[-1] == "snel_cout" for line in kept):
         raise BlockError("cells/snel.sp gave no output capacitor")
     bias = {"vout": point["op.vout"], "gate": point["op.gate"]}
     return wrapped(run, "snel_loads", "SNEL output loads", kept, ["vout", "gate", "gnd"], bias, ["vout", "gate"])
@@ -407,7 +431,7 @@ def bench():
         raise BlockError(f"the run sets no {error.args[0]}") from None
     point, frequency, transistors, transistor_supply = regulator(run, iload)
     _, source = reference_source(os.path.join(ROOT, "benches", "fixture.sp"))
-    params = dict(point, temp=temperature, iload=iload)
+    params = dict(point, temp=temperature, iload=iload, level=code_level(run_code()))
     params["reference.r"] = source
     for simulate in (ota, buffer, pass_device, divider, loads, sink, miller):
         params.update(simulate(run, point))
@@ -426,7 +450,7 @@ def bench():
     figures["pm_transistor_deg"] = transistor_pm
     figures["ugf_transistor_hz"] = transistor_ugf
     figures["pm_error_deg"] = abs(figures["pm_deg"] - transistor_pm)
-    figures["vout_transistor_err_pct"] = 100 * abs(point["op.vout"] - model.TARGET) / model.TARGET
+    figures["vout_transistor_err_pct"] = 100 * abs(point["op.vout"] - params["level"]) / params["level"]
 
     # Compare the supply rejection
     model_rejection = -20 * np.log10(np.abs(model.supply_gain(params, frequency)))

@@ -3,6 +3,7 @@
 import argparse
 import csv
 import glob
+import hashlib
 import json
 import math
 import os
@@ -25,7 +26,7 @@ PORTS = {
 }
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-MODEL_HEADER = ["corner", "iload_a", "figure", "value", "unit", "netlist"]
+MODEL_HEADER = ["corner", "code", "iload_a", "figure", "value", "unit", "netlist"]
 
 # signoff calls a netlist that the configuration names "configured", and the regulator's
 # configuration names the extraction of the drawn core
@@ -80,12 +81,14 @@ MODEL_NAMES = {
     "noise_uvrms": "output noise",
 }
 
-# Double the pass device's active area for its n-well, guard ring and gate and drain buses,
-# which are not drawn yet
-PASS_OVERHEAD = 2.0
+# checks that a drawn cell's verdict names when they did not run
+DRAWN_CHECKS = ("drc", "lvs", "pex", "lef", "spec")
 
-KIT_RULES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout", "tech",
-                         "drc", "rule_decks", "sg13g2_tech_default.json")
+# band of the least supply rejection
+BAND_HZ = (10e3, 1e6)
+
+# largest distance of a printed output from its code's level
+OUTPUT_SPREAD = 0.1
 
 class DatasheetError(Exception):
     """An input that is missing or cannot be read."""
@@ -135,7 +138,7 @@ def read_csv(path, header, what):
 def finite(place, text):
     try:
         value = float(text)
-    except ValueError:
+    except (TypeError, ValueError):
         raise DatasheetError(f"{place}: value '{text}' is not a number") from None
     if not math.isfinite(value):
         raise DatasheetError(f"{place}: value '{text}' is not finite")
@@ -160,6 +163,9 @@ def read_model(path):
     records = []
     for number, record in read_csv(path, MODEL_HEADER, "the model's figures"):
         record["iload_a"] = finite(f"{path} line {number}", record["iload_a"])
+        if record["code"] not in [str(code) for code in range(8)]:
+            raise DatasheetError(f"{path} line {number}: code '{record['code']}' is no code from 0 to 7")
+        record["code"] = int(record["code"])
         record["value"] = finite(f"{path} line {number}", record["value"])
         if record["netlist"] not in MODEL_NETLISTS:
             raise DatasheetError(f"{path} line {number}: netlist '{record['netlist']}' is none of "
@@ -320,39 +326,72 @@ def instance_parameters(line):
     return {key.lower(): spice_number(value) for key, value in re.findall(r"(\w+)=(\S+)", line.split(";")[0])}
 
 
-def pass_area(path):
-    """Active area of the pass device (W L + AS + AD, in um2) and its finger count."""
-    active, fingers = 0.0, 0
-    for line in read_text(path, "the pass device").splitlines():
-        if re.match(r"^x\S*\s.*\bsg13_hv_pmos\b", line, re.I):
-            values = instance_parameters(line)
-            try:
-                active += (values["w"] * values["l"] + values["as"] + values["ad"]) * 1e12
-            except KeyError as error:
-                raise DatasheetError(f"{path}: the pass device lacks {error}") from None
-            fingers += int(values.get("ng", 1))
-    if not active:
-        raise DatasheetError(f"{path}: no sg13_hv_pmos in the pass device")
-    return active, fingers
+def lef_pins(path, name):
+    """The metal layers of each PIN of one macro in a LEF, and the macro's size in um."""
+    if not os.path.exists(path):
+        raise DatasheetError(f"{path} is missing: run make macro first, which writes the macro's LEF")
+    pins, size, inside, pin, found = {}, None, False, None, False
+    for number, line in enumerate(read_text(path, "the macro's LEF").splitlines(), 1):
+        words = line.replace(";", " ").split()
+        if not words:
+            continue
+        if words[0] == "MACRO":
+            inside = words[1:2] == [name]
+            found |= inside
+        elif not inside:
+            continue
+        elif pin is None and words[0] == "PIN" and len(words) > 1:
+            pin = words[1]
+            if pin in pins:
+                raise DatasheetError(f"{path} line {number}: a second PIN {pin} in MACRO {name}")
+            pins[pin] = []
+        elif pin is not None and words[:2] == ["END", pin]:
+            pin = None
+        elif pin is not None and words[0] == "LAYER" and len(words) > 1:
+            if words[1] not in pins[pin]:
+                pins[pin].append(words[1])
+        elif pin is None and words[0] == "SIZE":
+            if len(words) != 4 or words[2] != "BY":
+                raise DatasheetError(f"{path} line {number}: cannot read the SIZE of {name}")
+            size = finite(f"{path} line {number}", words[1]), finite(f"{path} line {number}", words[3])
+        elif pin is None and words[:2] == ["END", name]:
+            inside = False
+    if not found:
+        raise DatasheetError(f"{path}: no MACRO {name}")
+    if pin is not None:
+        raise DatasheetError(f"{path}: PIN {pin} of {name} has no END")
+    bare = [pin for pin, layers in pins.items() if not layers]
+    if bare:
+        raise DatasheetError(f"{path}: the PIN {', '.join(bare)} of {name} names no LAYER")
+    if size is None:
+        raise DatasheetError(f"{path}: MACRO {name} has no SIZE")
+    return pins, size
 
 
-def output_plates(path):
-    """The cap_cmim plates of the top cell as (count, width in um, length in um)."""
-    plates = []
-    for line in read_text(path, "the top cell").splitlines():
-        if re.match(r"^x\S*\s.*\bcap_cmim\b", line, re.I):
-            values = instance_parameters(line)
-            plates.append((values["w"] * 1e6, values["l"] * 1e6))
-    if not plates:
-        raise DatasheetError(f"{path}: no cap_cmim plate in the top cell")
-    return plates
+def port_layers(path, name, ports):
+    """The LEF's layers of each port, which must be the macro's pins one for one."""
+    pins, size = lef_pins(path, name)
+    missing = [port for port in ports if port not in pins]
+    if missing:
+        raise DatasheetError(f"{path}: the port {', '.join(missing)} of {name} has no PIN")
+    extra = [pin for pin in pins if pin not in ports]
+    if extra:
+        raise DatasheetError(f"{path}: the PIN {', '.join(extra)} of {name} is no port of the macro")
+    return {port: " and ".join(pins[port]) for port in ports}, size
 
 
-def metal5_enclosure(path):
-    rules = read_json(path, "the kit's rule values").get("drc_rules", {})
-    if "Mim_c" not in rules:
-        raise DatasheetError(f"{path}: no Metal5 enclosure of MIM (Mim_c)")
-    return float(rules["Mim_c"])
+def check_lef(path, report, command):
+    """Fail unless the LEF is the one that the macro's run checked."""
+    try:
+        with open(path, "rb") as handle:
+            digest = hashlib.sha256(handle.read()).hexdigest()
+    except OSError as error:
+        raise DatasheetError(f"cannot read the macro's LEF {path}: {error}") from None
+    checked = {os.path.abspath(key): value for key, value in report.get("inputs", {}).items()}
+    if os.path.abspath(path) not in checked:
+        raise DatasheetError(f"`{command}` checked no LEF at {path}")
+    if checked[os.path.abspath(path)] != digest:
+        raise DatasheetError(f"{path} differs from the LEF that `{command}` checked: rerun it")
 
 
 def report_of(folder, what):
@@ -365,19 +404,89 @@ def report_of(folder, what):
     return report
 
 
+def config_name(config, path):
+    return config.get("name", os.path.splitext(os.path.basename(path))[0])
+
+
+def run_verdict(report):
+    """A run's verdict, with the checks of a drawn cell that it left out."""
+    left = [check for check in report.get("not_run", []) if check in DRAWN_CHECKS]
+    return report["verdict"] + (f", with {join_words(left)} not run" if left else "")
+
+
+def join_words(words):
+    words = list(words)
+    return ", ".join(words[:-1]) + " and " + words[-1] if len(words) > 1 else "".join(words)
+
+
 def drawn_cells(config):
-    cells = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    """The [[cell]] entries that the regulator's configuration draws."""
+    cells = [cell for cell in config.get("cell", []) if cell.get("layout")]
     if not cells:
         raise DatasheetError("the regulator's configuration draws no cell")
     return cells
 
 
-def check_same_layout(report, core_report):
-    """Fail when the two runs read different drawings of the core."""
-    for path, digest in report.get("inputs", {}).items():
-        other = core_report.get("inputs", {}).get(path)
-        if path.endswith(".gds") and other and other != digest:
-            raise DatasheetError(f"the regulator and core runs read different versions of {path}: rerun both")
+def drawn_area(cell, report, run, command):
+    key = f"{cell}.area_um2"
+    if key not in report["figures"]:
+        raise DatasheetError(f"{run}/report.json has no figure {key}, so `{command}` did not check {cell}")
+    return finite(f"{run}/report.json {key}", report["figures"][key])
+
+
+def block_runs(paths, runs):
+    """The run of each cell that one of the block configurations draws, as (command, folder)."""
+    found = {}
+    for path in paths:
+        config = read_toml(path)
+        cells = config.get("library", {}).get("cells", [])
+        if not cells:
+            raise DatasheetError(f"{path} lists no cells in its library")
+        for cell in cells:
+            if cell in found:
+                raise DatasheetError(f"both `{found[cell][0]}` and `signoff run {path}` draw {cell}")
+            found[cell] = (f"signoff run {path}", os.path.join(runs, config_name(config, path)))
+    return found
+
+
+def check_same_layouts(reports):
+    """Fail when two runs read different drawings of one cell."""
+    seen = {}
+    for command, report in reports:
+        for path, digest in report.get("inputs", {}).items():
+            if not path.endswith(".gds"):
+                continue
+            first, known = seen.setdefault(path, (command, digest))
+            if known != digest:
+                raise DatasheetError(f"`{first}` and `{command}` read different versions of {path}: rerun both")
+
+
+def merged_fingers(path):
+    """The MOS devices of a netlist and the fingers that they hold between them."""
+    devices, fingers = 0, 0
+    for line in read_text(path, "the merged netlist").splitlines():
+        if re.match(r"^x\S*\s.*\bsg13_\w+mos\b", line, re.I):
+            devices += 1
+            fingers += int(instance_parameters(line).get("ng", 1))
+    return devices, fingers
+
+
+def drawn_sentence(cells):
+    """How the extracted netlist stands in for each drawn cell, from its [[cell]] entry."""
+    names = join_words(cell["name"] for cell in cells)
+    kinds = {cell.get("parasitics", "c") for cell in cells}
+    kept = "capacitance" if kinds == {"c"} else "resistance and capacitance" if kinds == {"rc"} else "parasitics"
+    text = f"An extracted figure simulates {names} from the extractions of their drawn layouts, with their wiring {kept}."
+    for cell in cells:
+        if not cell.get("extracted"):
+            continue
+        devices, fingers = merged_fingers(cell["extracted"])
+        if devices and fingers > devices:
+            text += (f" The netlist of {cell['name']} is {cell['extracted']}, in which its {fingers} extracted fingers "
+                     f"are merged into {devices} device{'s' * (devices > 1)} and every extracted capacitance is kept.")
+        else:
+            text += f" The netlist of {cell['name']} is {cell['extracted']}, which stands in for its extraction."
+    return text
 
 
 def noload_margins(folder, values, rows):
@@ -420,8 +529,9 @@ def model_range(records, figure, scale, unit):
 def model_tables(records, order):
     figures = {}
     for record in records:
-        figures.setdefault(record["figure"], {})[(record["corner"], record["iload_a"])] = record
-    points = sorted({(r["corner"], r["iload_a"]) for r in records}, key=lambda point: (order(point[0]), point[1]))
+        figures.setdefault(record["figure"], {})[(record["corner"], record["code"], record["iload_a"])] = record
+    points = sorted({(r["corner"], r["code"], r["iload_a"]) for r in records},
+                    key=lambda point: (point[1] != 0, point[1], order(point[0]), point[2]))
     grouped = [name for _, names in MODEL_GROUPS for name in names]
     groups = MODEL_GROUPS + [("Other figures", [name for name in figures if name not in grouped])]
     text = ""
@@ -429,15 +539,15 @@ def model_tables(records, order):
         names = [name for name in names if name in figures]
         if not names:
             continue
-        header = ["Corner", "Load"]
+        header = ["Corner", "Code", "Load"]
         for name in names:
             labels = sorted({record["netlist"] for record in figures[name].values()})
             header.append(f"{MODEL_NAMES.get(name, name)}, {' and '.join(labels)}")
         lines = []
-        for corner, load in points:
-            cells = [corner, f"{load * 1e3:g} mA"]
+        for corner, code, load in points:
+            cells = [corner, f"{code:03b}", f"{load * 1e3:g} mA"]
             for name in names:
-                record = figures[name].get((corner, load))
+                record = figures[name].get((corner, code, load))
                 cells.append(format_value(record["value"], record["unit"]) if record else "not given")
             lines.append(cells)
         text += f"\n{title}:\n\n" + table(lines, header)
@@ -452,9 +562,7 @@ def corner_order(corners):
 def results_section(summaries, command, verdict, drawn):
     text = "\n## Results\n\n"
     text += (f"Every figure in this table is from `{command}`, which ended SIGNOFF {verdict}. "
-             "The netlist column says which netlist gave the figure. An extracted figure simulates "
-             f"{' and '.join(cell for cell, _ in drawn)} from the extraction of its drawn layout, with the pass "
-             "device and the output capacitor from their hand-written netlists. The worst value, its place and the "
+             f"The netlist column says which netlist gave the figure. {drawn} The worst value, its place and the "
              "status are signoff's own, and the where column gives the corner and condition.\n\n")
     lines = []
     for summary in summaries:
@@ -471,29 +579,20 @@ def results_section(summaries, command, verdict, drawn):
     return text
 
 
-def area_section(drawn, command, core_report, pass_device, top, kit_rules):
-    active, fingers = pass_area(pass_device)
-    plates = output_plates(top)
-    enclosure = metal5_enclosure(kit_rules)
-    pass_estimate = active * PASS_OVERHEAD
-    plate_area = sum(width * length for width, length in plates)
-    plate_estimate = sum((width + 2 * enclosure) * (length + 2 * enclosure) for width, length in plates)
-    total = sum(area for _, area in drawn) + pass_estimate + plate_estimate
-    left = [check for check in core_report.get("not_run", []) if check in ("drc", "lvs", "pex", "spec")]
-
+def area_section(blocks, macro, size, layout, lef):
+    """The drawn area of each block and of the whole macro, each as (cell, area, command, verdict)."""
+    cell, area, _, _ = macro
+    total = sum(block[1] for block in blocks)
     text = "\n## Area\n\n"
-    text += (f"The drawn area is from `{command}`, which ended SIGNOFF {core_report['verdict']}"
-             + (f" with {', '.join(left)} not run" if left else "") + ". "
-             f"The pass device is estimated from {os.path.basename(pass_device)} as its active area "
-             f"(W L + AS + AD, {active:,.0f} um2 over {fingers} fingers) times {PASS_OVERHEAD:g} for its n-well, "
-             f"guard ring and buses. The output capacitor is estimated from the {len(plates)} cap_cmim plates in "
-             f"{os.path.basename(top)} ({plate_area:,.0f} um2), each grown by the kit's Metal5 enclosure "
-             f"of {enclosure:g} um (MIM.c).\n\n")
-    lines = [[cell, f"{area:,.0f}", "drawn"] for cell, area in drawn]
-    lines += [["pass device", f"{pass_estimate:,.0f}", "estimated"],
-              ["output capacitor", f"{plate_estimate:,.0f}", "estimated"],
-              ["total", f"{total:,.0f}", "estimated"]]
-    return text + table(lines, ["Part", "Area (um2)", "Source"])
+    text += (f"Every area is that of a drawn cell, as the LVS check of the run beside it gives it (CELL.area_um2). "
+             f"The last row is the whole macro, {cell}, whose LEF ({lef}) gives its size as {size[0]:g} by "
+             f"{size[1]:g} um. "
+             f"The blocks' own areas add up to {total:,.0f} um2, {100 * total / area:.1f} % of the macro's.\n\n")
+    lines = [[name, f"{value:,.0f}", f"`{command}`", verdict] for name, value, command, verdict in blocks + [macro]]
+    text += table(lines, ["Cell", "Area (um2)", "Run", "Verdict"])
+    text += (f"\nThe picture is of the macro's layout, {layout}, which layout/picture.py draws in make plots.\n\n"
+             "![Drawn SNEL macro](plots/macro_layout.png)\n")
+    return text
 
 
 def light_load_section(margins, values, rows, load, command, order):
@@ -529,6 +628,77 @@ def code_level(code):
     return tap, 0.6 * 30 / tap
 
 
+def code_prints(folder, bench, figure):
+    """What a bench printed in each run of a code, as lists of values by code."""
+    found = {}
+    for log in sorted(glob.glob(os.path.join(folder, "spec", bench, "*code_*", "run.log"))):
+        conditions = parse_where(folder_where(os.path.basename(os.path.dirname(log))))[1]
+        hits = re.findall(rf"^{figure}\s*=\s*(\S+)\s*$", read_text(log, f"the {bench} log"), re.M)
+        if not hits:
+            raise DatasheetError(f"{log}: the {bench} bench printed no {figure}")
+        found.setdefault(int(conditions["code"]), []).append(finite(log, hits[-1]))
+    return found
+
+
+def read_curve(path):
+    """A curve that wrdata wrote with its vector names, as (frequency, rejection) pairs."""
+    lines = read_text(path, "the psrr curve").splitlines()
+    if not lines or lines[0].split() != ["frequency", "rejection"]:
+        raise DatasheetError(f"{path}: the psrr curve must begin with the header frequency rejection")
+    points = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise DatasheetError(f"{path} line {number}: expected a frequency and a rejection, found {len(words)} fields")
+        points.append((finite(f"{path} line {number}", words[0]), finite(f"{path} line {number}", words[1])))
+    return points
+
+
+def least_rejection(folder, low, high):
+    """The least rejection between low and high over the psrr runs at the default code, as (dB, Hz, where)."""
+    curves = []
+    for path in sorted(glob.glob(os.path.join(folder, "spec", "psrr", "*", "psrr.txt"))):
+        where = folder_where(os.path.basename(os.path.dirname(path)))
+        if "code" not in parse_where(where)[1]:
+            curves.append((path, where))
+    if not curves:
+        raise DatasheetError(f"no psrr curve (psrr.txt) of a run at the default code under {folder}/spec/psrr")
+    least = None
+    for path, where in curves:
+        # Widen the band by a part in a million, so that a decade point that the sweep reaches with
+        # rounding still counts.
+        band = [(rejection, frequency) for frequency, rejection in read_curve(path)
+                if low * (1 - 1e-6) <= frequency <= high * (1 + 1e-6)]
+        if not band:
+            raise DatasheetError(f"{path}: the psrr curve has no point from {format_value(low, 'Hz')} "
+                                 f"to {format_value(high, 'Hz')}")
+        rejection, frequency = min(band)
+        if least is None or rejection < least[0]:
+            least = rejection, frequency, where
+    return least
+
+
+def rejection_section(folder, values, rows, command, crossover_range):
+    rejection, frequency, where = least_rejection(folder, *BAND_HZ)
+    labels = sorted({netlist_label(record, rows[record["row"]]["figure"]) for record in values
+                     if rows[record["row"]]["figure"].startswith("psrr.")
+                     and "code" not in parse_where(record["where"])[1]})
+    if not labels:
+        raise DatasheetError(f"the values table of `{command}` holds no psrr figure at the default code")
+    text = "\n## Supply rejection\n\n"
+    text += ("The curve is the rejection of ripple on vin at 5 mA, from the psrr bench at tt and ss_cold with the "
+             "extracted netlist (`make plots`). Below the filter's corner the loop gain sets the rejection, and above "
+             f"it the twin's feed-forward holds it through the crossover ({crossover_range}).\n\n"
+             "![PSRR at 5 mA](plots/psrr_5ma.png)\n\n")
+    text += (f"Between {format_value(BAND_HZ[0], 'Hz')} and {format_value(BAND_HZ[1], 'Hz')} the rejection is least "
+             f"at {format_value(frequency, 'Hz')} in the run at {describe_where(where)}, where it is {rejection:.3g} dB. "
+             f"This is read from the curves (psrr.txt) of every psrr run of `{command}` at the default code, "
+             f"with the {' and '.join(labels)} netlist, and no row judges it.\n")
+    return text
+
+
 def code_section(folder, values, rows, command):
     """One line per output code: its output over the runs, and its worst error, phase margin and PSRR."""
     def worst(figure, pick):
@@ -541,38 +711,43 @@ def code_section(folder, values, rows, command):
                 found[code] = pick(record["value"], found.get(code, record["value"]))
         return found
 
-    # read the output at 2.5 mA from each dc run of a code
-    outputs = {}
-    for log in sorted(glob.glob(os.path.join(folder, "spec", "dc", "*code_*", "run.log"))):
-        conditions = parse_where(folder_where(os.path.basename(os.path.dirname(log))))[1]
-        hits = re.findall(r"^vout_mid_v\s*=\s*(\S+)\s*$", read_text(log, "the dc log"), re.M)
-        if not hits:
-            raise DatasheetError(f"{log}: the dc bench printed no vout_mid_v")
-        outputs.setdefault(int(conditions["code"]), []).append(finite(log, hits[-1]))
+    # read the output at 2.5 mA and the rejection at 1 MHz, which no code row judges, from the logs
+    outputs = code_prints(folder, "dc", "vout_mid_v")
+    rejections_1m = code_prints(folder, "psrr", "psrr_1m_db")
     errors, margins = worst("dc.vout_err_pct", max), worst("loop.pm_deg", min)
     rejections = worst("psrr.psrr_10k_db", min)
     settles = [record for record in values if rows[record["row"]]["figure"] == "change.settle_down_us"]
     missing = [code for code in range(8) if code not in outputs or code not in errors or code not in margins
-               or code not in rejections]
+               or code not in rejections or code not in rejections_1m]
     if missing or not settles:
         raise DatasheetError(f"the runs of {command} lack code figures (codes {missing or 'all'}, or the code change)")
+
+    # Refuse an output far from its code's level. A dc bench that prints vout_mid_v as the offset
+    # from the level passes every other check.
+    stray = [f"{code:03b}" for code, found in outputs.items()
+             if any(abs(output / code_level(code)[1] - 1) > OUTPUT_SPREAD for output in found)]
+    if stray:
+        raise DatasheetError(f"the dc runs of `{command}` print a vout_mid_v more than {OUTPUT_SPREAD:.0%} from the "
+                             f"level of code {', '.join(stray)}: rerun them with benches/dc.sp as it is")
 
     labels = sorted({netlist_label(record, rows[record["row"]]["figure"]) for record in values
                      if "code" in rows[record["row"]].get("at", {})})
     text = "\n## Output codes\n\n"
-    text += (f"Every figure of this table is from `{command}`, with the {' and '.join(labels)} netlist of the core. "
+    text += (f"Every figure of this table is from `{command}`, with the {' and '.join(labels)} netlist. "
              "The output is read at "
              "2.5 mA in every dc run of the code, over the corners, 2.2 and 3.6 V, and -40 and 125 C. The error "
              "is the worst over 0.1 to 5 mA from the same runs (code_vout), the phase margin the least at 0.1, 1 "
              "and 5 mA at every corner (code_phase_margin), and the rejection at 10 kHz the least at 5 mA at every "
-             "corner (code_psrr_10k).\n\n")
+             "corner (code_psrr_10k). The rejection at 1 MHz is the least that the same psrr runs print "
+             "(psrr_1m_db), which no code row judges.\n\n")
     lines = []
     for code in sorted(range(8), key=lambda code: code_level(code)[1]):
         tap, level = code_level(code)
         lines.append([f"{code:03b}", str(tap), f"{level:.3f}", f"{min(outputs[code]):.4f} to {max(outputs[code]):.4f}",
-                      f"{errors[code]:.3g} %", f"{margins[code]:.3g} deg", f"{rejections[code]:.3g} dB"])
+                      f"{errors[code]:.3g} %", f"{margins[code]:.3g} deg", f"{rejections[code]:.3g} dB",
+                      f"{min(rejections_1m[code]):.3g} dB"])
     text += table(lines, ["vsel2 vsel1 vsel0", "Tap", "Code (V)", "Output (V)", "Worst error", "Phase margin",
-                          "PSRR at 10 kHz"])
+                          "PSRR at 10 kHz", "PSRR at 1 MHz"])
     light = [record for record in settles if math.isclose(parse_where(record["where"])[1].get("iload", 0), 1e-4)
              and int(parse_where(record["where"])[1]["code"]) == 3]
     if not light:
@@ -608,13 +783,15 @@ def copy_results(path, part, section, source):
 def write(options):
     corners, rows = load_config(options.config)
     config = read_toml(options.config)
-    name = config.get("name", os.path.splitext(os.path.basename(options.config))[0])
-    core_config = read_toml(options.core_config)
-    core_name = core_config.get("name", os.path.splitext(os.path.basename(options.core_config))[0])
-    run = options.run or os.path.join("build", "signoff", name)
-    core_run = options.core_run or os.path.join("build", "signoff", core_name)
+    name = config_name(config, options.config)
+    run = os.path.join(options.runs, name)
     command = f"signoff run {options.config}"
-    core_command = f"signoff run {options.core_config}"
+    macro_config = read_toml(options.macro_config)
+    macro_run = os.path.join(options.runs, config_name(macro_config, options.macro_config))
+    macro_command = f"signoff run {options.macro_config}"
+    library = macro_config.get("library", {})
+    if name not in library.get("cells", []) or not library.get("layout"):
+        raise DatasheetError(f"{options.macro_config} draws no {name}")
 
     # read what the runs left
     print(f"reading {run}", flush=True)
@@ -624,15 +801,35 @@ def write(options):
     if unknown:
         raise DatasheetError(f"{run}/spec/values.csv holds rows that {options.config} lacks: {', '.join(unknown)}")
     margins = noload_margins(run, values, rows)
-    print(f"reading {core_run}", flush=True)
-    core_report = report_of(core_run, core_command)
-    check_same_layout(report, core_report)
-    drawn = []
-    for cell in drawn_cells(config):
-        key = f"{cell}.area_um2"
-        if key not in core_report["figures"]:
-            raise DatasheetError(f"{core_run}/report.json has no figure {key}")
-        drawn.append((cell, float(core_report["figures"][key])))
+    drawn = drawn_cells(config)
+    unread = [cell["layout"] for cell in drawn if cell["layout"] not in report.get("inputs", {})]
+    if unread:
+        raise DatasheetError(f"`{command}` read no {join_words(unread)}, which {options.config} draws: rerun it")
+
+    # take each drawn block's area from its own run, and the macro's from the macro's run
+    runs = block_runs(options.blocks, options.runs)
+    reports, blocks = [(command, report)], []
+    for cell in drawn:
+        if cell["name"] not in runs:
+            raise DatasheetError(f"no configuration of {' '.join(options.blocks)} draws {cell['name']}")
+        block_command, block_run = runs[cell["name"]]
+        print(f"reading {block_run}", flush=True)
+        block_report = report_of(block_run, block_command)
+        reports.append((block_command, block_report))
+        blocks.append((cell["name"], drawn_area(cell["name"], block_report, block_run, block_command), block_command,
+                       run_verdict(block_report)))
+    print(f"reading {macro_run}", flush=True)
+    macro_report = report_of(macro_run, macro_command)
+    reports.append((macro_command, macro_report))
+    check_same_layouts(reports)
+    macro = (name, drawn_area(name, macro_report, macro_run, macro_command), macro_command,
+             run_verdict(macro_report))
+
+    # read the pins from the LEF that the macro's run checked
+    print(f"reading {options.lef}", flush=True)
+    ports = subcircuit_ports(options.top, name)
+    layers, size = port_layers(options.lef, name, ports)
+    check_lef(options.lef, macro_report, macro_command)
     print(f"reading {options.model}", flush=True)
     model = read_model(options.model)
     pending = read_pending(options.pending)
@@ -648,7 +845,6 @@ def write(options):
     crossover_range = model_range(model, "ugf_transistor_hz", 1e-6, "MHz")
 
     # describe the macro
-    ports = subcircuit_ports(options.top, name)
     supply, temperature, load = operating_conditions(corners, rows)
     reference, source = reference_source(options.fixture)
     text = f"# {name.upper()} datasheet\n\n"
@@ -662,7 +858,10 @@ def write(options):
              f"above the filter's corner ({corner_range}) the twin feeds the supply ripple forward into the pass "
              "gate, which then follows vin. You supply the reference and tie vsense to vout at the load.\n\n")
     text += "## Ports\n\n"
-    text += table([[port, *PORTS[port]] for port in ports], ["Port", "Direction", "Description"])
+    text += (f"The layer of each port is that of its PIN in the macro's LEF, {options.lef}, which "
+             f"`{macro_command}` checked.\n\n")
+    text += table([[port, PORTS[port][0], layers[port], PORTS[port][1]] for port in ports],
+                  ["Port", "Direction", "Layer", "Description"])
     text += "\n## Operating conditions\n\n"
     text += (f"The rows below are judged over these conditions, which are the ranges of the corners and loads in "
              f"{options.config}. The reference is applied as the testbench applies it "
@@ -679,16 +878,13 @@ def write(options):
                   ["Corner", "Process", "Supply", "Temperature", "Passives"])
 
     # add the figures
-    text += results_section(summaries, command, report["verdict"], drawn)
+    results = results_section(summaries, command, report["verdict"], drawn_sentence(drawn))
+    text += results
     codes = code_section(run, values, rows, command)
     text += codes
-    text += area_section(drawn, core_command, core_report, options.pass_device, options.top, options.kit_rules)
+    text += area_section(blocks, macro, size, library["layout"].format(cell=name), options.lef)
     text += light_load_section(margins, values, rows, load[0], command, corner_order(corners))
-    text += "\n## Supply rejection\n\n"
-    text += ("The curve is the rejection of ripple on vin at 5 mA, from the psrr bench at tt and ss_cold on the "
-             "extracted core (`make plots`). Below the filter's corner the loop gain sets the rejection, and above "
-             f"it the twin's feed-forward holds it through the crossover ({crossover_range}).\n\n"
-             "![PSRR at 5 mA](plots/psrr_5ma.png)\n")
+    text += rejection_section(run, values, rows, command, crossover_range)
     text += "\n## Loop model\n\n"
     text += (f"These figures are from {options.model}, which `make model` writes. The model figures are "
              "predictions of the loop model from operating points at each corner and load, and the extracted "
@@ -698,8 +894,7 @@ def write(options):
     with open(options.out, "w") as handle:
         handle.write(text)
     if options.readme:
-        copy_results(options.readme, "results", results_section(summaries, command, report["verdict"], drawn),
-                     options.out)
+        copy_results(options.readme, "results", results, options.out)
         copy_results(options.readme, "codes", codes, options.out)
     open_rows = sum(summary["status"] == "pending" for summary in summaries)
     print(f"wrote {options.out}: {len(summaries)} rows, {open_rows} pending, {len(model)} model figures", flush=True)
@@ -708,15 +903,16 @@ def write(options):
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--config", default="signoff/snel.toml")
-    parser.add_argument("--core-config", default="signoff/core.toml")
-    parser.add_argument("--run", help="the folder of the regulator's signoff run (default build/signoff/NAME)")
-    parser.add_argument("--core-run", help="the folder of the core's signoff run (default build/signoff/NAME)")
+    parser.add_argument("--blocks", nargs="+", default=["signoff/core.toml", "signoff/pass.toml", "signoff/cout.toml"],
+                        help="the configurations that draw the blocks, one run each")
+    parser.add_argument("--macro-config", default="signoff/macro.toml")
+    parser.add_argument("--runs", default=os.path.join("build", "signoff"),
+                        help="the folder that holds each configuration's run folder, named after it")
+    parser.add_argument("--lef", default="build/lef/snel.lef")
     parser.add_argument("--model", default="doc/model.csv")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--top", default="cells/snel.sp")
-    parser.add_argument("--pass-device", default="cells/snel_pass.sp")
     parser.add_argument("--fixture", default="benches/fixture.sp")
-    parser.add_argument("--kit-rules", default=KIT_RULES)
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--readme", help="also copy the results table into this README, between its markers")
     options = parser.parse_args(arguments)

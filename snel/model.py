@@ -246,7 +246,7 @@ def predict(params, frequency=None):
         "psrr_10k_db": float(-20 * np.log10(abs(supply_gain(params, [10e3])[0]))),
         "psrr_1m_db": float(-20 * np.log10(abs(supply_gain(params, [1e6])[0]))),
         "vout_v": vout,
-        "vout_err_pct": 100 * abs(vout - TARGET) / TARGET,
+        "vout_err_pct": 100 * abs(vout - params.get("level", TARGET)) / params.get("level", TARGET),
         "noise_uvrms": 1e6 * output_noise(params),
     }
     figures.update(singularities(params))

@@ -1,5 +1,6 @@
 """Tests of the datasheet generator."""
 
+import hashlib
 import json
 import pathlib
 import shutil
@@ -16,8 +17,23 @@ CONFIG = """
 name = "snel"
 
 [[cell]]
+name = "snel_pass"
+layout = "build/gds/snel_pass.gds"
+parasitics = "c"
+extracted = "EXTRACTED"
+
+[[cell]]
+name = "snel_cout"
+layout = "build/gds/snel_cout.gds"
+
+[[cell]]
 name = "snel_core"
 layout = "build/gds/snel_core.gds"
+parasitics = "c"
+
+[[cell]]
+name = "snel_bias"
+layout = ""
 
 [[corner]]
 name = "tt"
@@ -224,9 +240,10 @@ def test_missing_model_names_make_model(tmp_path):
 
 
 @pytest.mark.parametrize("line, message", [
-    ("tt,0.0001,pm_deg,63.1,deg,guess", "is none of"),
-    ("tt,light,pm_deg,63.1,deg,model", "is not a number"),
-    ("tt,0.0001,pm deg,63.1,deg,model", "plain names"),
+    ("tt,0,0.0001,pm_deg,63.1,deg,guess", "is none of"),
+    ("tt,0,light,pm_deg,63.1,deg,model", "is not a number"),
+    ("tt,0,0.0001,pm deg,63.1,deg,model", "plain names"),
+    ("tt,9,0.0001,pm_deg,63.1,deg,model", "no code"),
 ])
 def test_garbled_model_fails(tmp_path, line, message):
     (tmp_path / "model.csv").write_text(",".join(datasheet.MODEL_HEADER) + "\n" + line + "\n")
@@ -234,9 +251,27 @@ def test_garbled_model_fails(tmp_path, line, message):
         datasheet.read_model(tmp_path / "model.csv")
 
 
+LAYOUTS = {"snel_pass": "0123", "snel_cout": "4567", "snel_core": "89ab"}
+BLOCKS = {"core": ("snel_core", 31238.5815, "PARTIAL", ["lock", "pex", "lef", "spec"]),
+          "pass": ("snel_pass", 4958.012, "PASS", []),
+          "cout": ("snel_cout", 36311.29, "PASS", [])}
+
+
+def write_report(folder, content):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.json").write_text(json.dumps(content))
+
+
+def edit_report(folder, change):
+    content = json.loads((folder / "report.json").read_text())
+    change(content)
+    (folder / "report.json").write_text(json.dumps(content))
+
+
 def project(tmp_path, noload=("2.272734e+01", "1.43e+01")):
     """Lay out the runs and files that the generator reads, from the cases and the project's cells."""
-    run = tmp_path / "run"
+    runs = tmp_path / "runs"
+    run = runs / "snel"
     (run / "spec").mkdir(parents=True)
     shutil.copy(CASES / "values.csv", run / "spec" / "values.csv")
     with open(run / "spec" / "values.csv", "a") as handle:
@@ -249,28 +284,49 @@ def project(tmp_path, noload=("2.272734e+01", "1.43e+01")):
                 (folder / "run.log").write_text(f"vout_mid_v = {level + (-1e-3 if vdd == 2.2 else 5e-4)}\n")
             handle.write(f"code_phase_margin,tt code={code} iload=0.0001,{51 + 3 * code},deg,configured\n")
             handle.write(f"code_psrr_10k,tt code={code} iload=0.005,{43 + code},dB,configured\n")
+
+            # the code runs' curves dip lower than any at the default code, and must be left out
+            for corner, shift in (("tt", 0.0), ("ff_hot", -2.5)):
+                folder = run / "spec" / "psrr" / f"{corner}_code_{code}_iload_0.005"
+                folder.mkdir(parents=True)
+                (folder / "run.log").write_text(f"psrr_10k_db = {43 + code}\npsrr_1m_db = {38 - 0.5 * code + shift}\n")
+                (folder / "psrr.txt").write_text(" frequency rejection\n 2e5 10.0\n")
         for code, load, value in ((3, 0.0001, 6.1), (3, 0.005, 4.0), (2, 0.0001, 3.3), (2, 0.005, 3.5)):
             handle.write(f"code_change_settle_down,tt code={code} iload={load},{value},us,configured\n")
-    gds = {"build/gds/snel_core.gds": "0123"}
-    (run / "report.json").write_text(json.dumps({"verdict": "OPEN", "figures": {}, "inputs": gds,
-                                                 "checks": {"spec": SPEC_CHECK}}))
+    for corner, load, shift in (("tt", 0.005, 0.0), ("tt", 0.0001, 1.0), ("ff_hot", 0.005, 2.0)):
+        folder = run / "spec" / "psrr" / f"{corner}_iload_{load}"
+        folder.mkdir(parents=True)
+        lines = (CASES / "psrr.txt").read_text().splitlines()
+        curve = [lines[0]] + [f"{line.split()[0]} {float(line.split()[1]) + shift}" for line in lines[1:]]
+        (folder / "psrr.txt").write_text("\n".join(curve) + "\n")
+    gds = {f"build/gds/{cell}.gds": digest for cell, digest in LAYOUTS.items()}
+    write_report(run, {"verdict": "OPEN", "figures": {}, "inputs": gds, "checks": {"spec": SPEC_CHECK}})
     for corner, value in zip(("tt", "ff_hot"), noload):
         folder = run / "spec" / "loop" / f"{corner}_iload_0.0001"
         folder.mkdir(parents=True)
         (folder / "run.log").write_text(LOOP_LOG.format(value=value))
-    core = tmp_path / "core"
-    core.mkdir()
-    (core / "report.json").write_text(json.dumps({"verdict": "PASS", "not_run": [], "inputs": gds,
-                                                  "figures": {"snel_core.area_um2": 23600.953}}))
-    (tmp_path / "snel.toml").write_text(CONFIG)
-    (tmp_path / "core.toml").write_text('name = "core"\n')
+
+    # one configuration and run for each drawn block, and for the macro with its LEF
+    for name, (cell, area, verdict, not_run) in BLOCKS.items():
+        (tmp_path / f"{name}.toml").write_text(f'[library]\ncells = ["{cell}"]\nlayout = "build/gds/{{cell}}.gds"\n')
+        write_report(runs / name, {"verdict": verdict, "not_run": not_run, "figures": {f"{cell}.area_um2": area},
+                                   "inputs": {f"build/gds/{cell}.gds": LAYOUTS[cell], f"cells/{cell}.sp": "cdef"}})
+    lef = tmp_path / "snel.lef"
+    shutil.copy(CASES / "snel.lef", lef)
+    (tmp_path / "macro.toml").write_text('[library]\ncells = ["snel"]\nlayout = "build/gds/{cell}.gds"\n'
+                                         f'lef = ["{lef}"]\n')
+    write_report(runs / "macro", {"verdict": "PASS", "not_run": [], "figures": {"snel.area_um2": 73080.0},
+                                  "inputs": {"build/gds/snel.gds": "fedc",
+                                             str(lef): hashlib.sha256(lef.read_bytes()).hexdigest()}})
+
+    (tmp_path / "snel.toml").write_text(CONFIG.replace("EXTRACTED", str(CASES / "snel_pass_merged.spice")))
     (tmp_path / "pending").write_text(PENDING)
-    (tmp_path / "rules.json").write_text(json.dumps({"drc_rules": {"Mim_c": 0.6}}))
-    return ["--config", str(tmp_path / "snel.toml"), "--core-config", str(tmp_path / "core.toml"),
-            "--run", str(run), "--core-run", str(core), "--model", str(CASES / "model.csv"),
-            "--pending", str(tmp_path / "pending"), "--top", str(ROOT / "cells" / "snel.sp"),
-            "--pass-device", str(ROOT / "cells" / "snel_pass.sp"), "--fixture", str(ROOT / "benches" / "fixture.sp"),
-            "--kit-rules", str(tmp_path / "rules.json"), "--out", str(tmp_path / "datasheet.md")]
+    return ["--config", str(tmp_path / "snel.toml"),
+            "--blocks", *(str(tmp_path / f"{name}.toml") for name in BLOCKS),
+            "--macro-config", str(tmp_path / "macro.toml"), "--runs", str(runs), "--lef", str(lef),
+            "--model", str(CASES / "model.csv"), "--pending", str(tmp_path / "pending"),
+            "--top", str(ROOT / "cells" / "snel.sp"), "--fixture", str(ROOT / "benches" / "fixture.sp"),
+            "--out", str(tmp_path / "datasheet.md")]
 
 
 def test_datasheet_from_cases(tmp_path):
@@ -285,31 +341,126 @@ def test_datasheet_from_cases(tmp_path):
     assert "- model_pm (pending): no figure yet" in text
     assert "| 2.2 to 3.6 V |" in text and "| 0.1 to 5 mA |" in text and "| -40 to 125 C |" in text
     assert "| 0.6 V through 10 kOhm |" in text
-    assert "| snel_core | 23,601 | drawn |" in text
-    assert "| output capacitor | 34,532 | estimated |" in text
     assert "It falls to 14.3 deg at ff_hot" in text
     assert "| ff_hot | 14.3 deg | 58.2 deg |" in text
     assert "phase margin, extracted" in text and "phase margin, model" in text
     assert "above the filter's corner (32.8 to 47 kHz over the corners in make model)" in text
     assert "through the crossover (2.47 to 2.76 MHz over the corners in make model)" in text
-    assert "| 100 | 20 | 0.900 | 0.8990 to 0.9005 | 0.05 % | 63 deg | 47 dB |" in text
-    assert "| 111 | 16 | 1.125 | 1.1240 to 1.1255 | 0.2 % | 72 deg | 50 dB |" in text
     assert "settles within 1 % in at most 6.1 us (tt, 0.1 mA, code 3, code_change_settle_down)" in text
-    assert "with the extracted netlist of the core" in text
+    assert "Every figure of this table is from `signoff run" in text and "`, with the extracted netlist." in text
+
+
+def test_drawn_cells_are_named_from_the_configuration(tmp_path):
+    assert datasheet.main(project(tmp_path)) == 0
+    text = (tmp_path / "datasheet.md").read_text()
+    assert ("An extracted figure simulates snel_pass, snel_cout and snel_core from the extractions of their drawn "
+            "layouts, with their wiring capacitance.") in text
+    assert (f"The netlist of snel_pass is {CASES / 'snel_pass_merged.spice'}, in which its 250 extracted fingers are "
+            "merged into 1 device and every extracted capacitance is kept.") in text
+    assert "hand-written" not in text and "snel_bias" not in text
+
+
+def test_ports_carry_their_lef_layers(tmp_path):
+    assert datasheet.main(project(tmp_path)) == 0
+    text = (tmp_path / "datasheet.md").read_text()
+    assert "| Port | Direction | Layer | Description |" in text
+    assert "| vin | supply | Metal4 | input supply, which also feeds the pass device |" in text
+    assert "| vout | output | Metal4 and Metal5 |" in text
+    assert "| vsel2 | input | Metal2 |" in text
+    assert f"`signoff run {tmp_path / 'macro.toml'}` checked" in text
+
+
+def test_areas_come_from_each_run(tmp_path):
+    assert datasheet.main(project(tmp_path)) == 0
+    text = (tmp_path / "datasheet.md").read_text()
+    assert f"| snel_core | 31,239 | `signoff run {tmp_path / 'core.toml'}` | PARTIAL, with pex, lef and spec not run |" in text
+    assert f"| snel_pass | 4,958 | `signoff run {tmp_path / 'pass.toml'}` | PASS |" in text
+    assert f"| snel_cout | 36,311 | `signoff run {tmp_path / 'cout.toml'}` | PASS |" in text
+    assert f"| snel | 73,080 | `signoff run {tmp_path / 'macro.toml'}` | PASS |" in text
+    assert "The last row is the whole macro, snel, whose LEF" in text and "gives its size as 290 by 252 um" in text
+    assert "add up to 72,508 um2, 99.2 % of the macro's" in text
+    assert "![Drawn SNEL macro](plots/macro_layout.png)" in text
+    assert "estimated" not in text
+
+
+def test_code_table_has_the_rejection_at_1mhz(tmp_path):
+    assert datasheet.main(project(tmp_path)) == 0
+    text = (tmp_path / "datasheet.md").read_text()
+    assert "| PSRR at 10 kHz | PSRR at 1 MHz |" in text
+    assert "| 100 | 20 | 0.900 | 0.8990 to 0.9005 | 0.05 % | 63 deg | 47 dB | 33.5 dB |" in text
+    assert "| 111 | 16 | 1.125 | 1.1240 to 1.1255 | 0.2 % | 72 deg | 50 dB | 32 dB |" in text
+
+
+def test_least_rejection_in_the_band(tmp_path):
+    assert datasheet.main(project(tmp_path)) == 0
+    text = (tmp_path / "datasheet.md").read_text()
+    assert ("Between 10 kHz and 1 MHz the rejection is least at 200 kHz in the run at tt, 5 mA, where it is 39.2 dB."
+            in text)
+    assert f"every psrr run of `signoff run {tmp_path / 'snel.toml'}` at the default code, with the schematic netlist" in text
+
+
+def test_band_edges_count():
+    points = [(1e3, 10.0), (9.9999999999e3, 30.0), (1e5, 40.0), (1e6, 35.0), (1.1e6, 5.0)]
+    assert min((r, f) for f, r in points if 1e4 * (1 - 1e-6) <= f <= 1e6 * (1 + 1e-6)) == (30.0, 9.9999999999e3)
 
 
 def test_dc_log_without_output_fails(tmp_path, capsys):
     arguments = project(tmp_path)
-    (tmp_path / "run" / "spec" / "dc" / "tt_code_5_vdd_2.2" / "run.log").write_text("vout_err_pct = 0.05\n")
+    (tmp_path / "runs" / "snel" / "spec" / "dc" / "tt_code_5_vdd_2.2" / "run.log").write_text("vout_err_pct = 0.05\n")
     assert datasheet.main(arguments) == 1
     assert "printed no vout_mid_v" in capsys.readouterr().err
 
 
+def test_dc_log_with_an_offset_fails(tmp_path, capsys):
+    arguments = project(tmp_path)
+    (tmp_path / "runs" / "snel" / "spec" / "dc" / "tt_code_3_vdd_2.2" / "run.log").write_text("vout_mid_v = -1.3e-3\n")
+    assert datasheet.main(arguments) == 1
+    assert "more than 10% from the level of code 011" in capsys.readouterr().err
+
+
+def test_psrr_log_without_1mhz_fails(tmp_path, capsys):
+    arguments = project(tmp_path)
+    (tmp_path / "runs" / "snel" / "spec" / "psrr" / "ff_hot_code_6_iload_0.005" / "run.log").write_text(
+        "psrr_10k_db = 49\n")
+    assert datasheet.main(arguments) == 1
+    assert "printed no psrr_1m_db" in capsys.readouterr().err
+
+
 def test_code_table_needs_every_code(tmp_path):
     arguments = project(tmp_path)
-    shutil.rmtree(tmp_path / "run" / "spec" / "dc" / "tt_code_5_vdd_2.2")
-    shutil.rmtree(tmp_path / "run" / "spec" / "dc" / "tt_code_5_vdd_3.6")
+    shutil.rmtree(tmp_path / "runs" / "snel" / "spec" / "dc" / "tt_code_5_vdd_2.2")
+    shutil.rmtree(tmp_path / "runs" / "snel" / "spec" / "dc" / "tt_code_5_vdd_3.6")
     assert datasheet.main(arguments) == 1
+
+
+def test_missing_psrr_curves_fail(tmp_path, capsys):
+    arguments = project(tmp_path)
+    for folder in ("tt_iload_0.005", "tt_iload_0.0001", "ff_hot_iload_0.005"):
+        (tmp_path / "runs" / "snel" / "spec" / "psrr" / folder / "psrr.txt").unlink()
+    assert datasheet.main(arguments) == 1
+    assert "no psrr curve (psrr.txt) of a run at the default code" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("curve, message", [
+    ("1e5 41.0\n", "must begin with the header"),
+    (" frequency rejection\n 1e5 41.0 0\n", "expected a frequency and a rejection"),
+    (" frequency rejection\n 1e5 nan\n", "is not finite"),
+    (" frequency rejection\n 1e3 41.0\n 2e7 20.0\n", "has no point from 10 kHz to 1 MHz"),
+])
+def test_garbled_psrr_curve_fails(tmp_path, capsys, curve, message):
+    arguments = project(tmp_path)
+    (tmp_path / "runs" / "snel" / "spec" / "psrr" / "ff_hot_iload_0.005" / "psrr.txt").write_text(curve)
+    assert datasheet.main(arguments) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_unreadable_psrr_curve_fails(tmp_path, capsys):
+    arguments = project(tmp_path)
+    curve = tmp_path / "runs" / "snel" / "spec" / "psrr" / "tt_iload_0.005" / "psrr.txt"
+    curve.unlink()
+    curve.mkdir()
+    assert datasheet.main(arguments) == 1
+    assert "cannot read the psrr curve" in capsys.readouterr().err
 
 
 def test_missing_model_stops_the_datasheet(tmp_path, capsys):
@@ -328,12 +479,93 @@ def test_loop_log_without_noload_margin_fails(tmp_path, capsys):
 
 def test_different_layouts_fail(tmp_path, capsys):
     arguments = project(tmp_path)
-    report = tmp_path / "core" / "report.json"
-    content = json.loads(report.read_text())
-    content["inputs"] = {"build/gds/snel_core.gds": "4567"}
-    report.write_text(json.dumps(content))
+    edit_report(tmp_path / "runs" / "core", lambda content: content["inputs"].update({"build/gds/snel_core.gds": "4567"}))
     assert datasheet.main(arguments) == 1
-    assert "different versions" in capsys.readouterr().err
+    assert "read different versions of build/gds/snel_core.gds" in capsys.readouterr().err
+
+
+def test_run_before_a_drawn_block_fails(tmp_path, capsys):
+    arguments = project(tmp_path)
+    edit_report(tmp_path / "runs" / "snel", lambda content: content["inputs"].pop("build/gds/snel_cout.gds"))
+    assert datasheet.main(arguments) == 1
+    assert "read no build/gds/snel_cout.gds" in capsys.readouterr().err
+
+
+def test_block_without_its_run_fails(tmp_path, capsys):
+    arguments = project(tmp_path)
+    (tmp_path / "runs" / "pass" / "report.json").unlink()
+    assert datasheet.main(arguments) == 1
+    assert f"run `signoff run {tmp_path / 'pass.toml'}` first" in capsys.readouterr().err
+
+
+def test_block_without_area_fails(tmp_path, capsys):
+    arguments = project(tmp_path)
+    edit_report(tmp_path / "runs" / "cout", lambda content: content.update({"figures": {}}))
+    assert datasheet.main(arguments) == 1
+    assert "has no figure snel_cout.area_um2" in capsys.readouterr().err
+
+
+def test_drawn_cell_without_a_block_configuration_fails(tmp_path, capsys):
+    arguments = project(tmp_path)
+    del arguments[arguments.index("--blocks") + 2]
+    assert datasheet.main(arguments) == 1
+    assert "draws snel_pass" in capsys.readouterr().err
+
+
+def test_missing_lef_fails(tmp_path, capsys):
+    arguments = project(tmp_path)
+    (tmp_path / "snel.lef").unlink()
+    assert datasheet.main(arguments) == 1
+    assert "snel.lef is missing: run make macro first" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("  END vsel2\n", "  END vsel2\n  PIN vbias\n    PORT\n      LAYER Metal3 ;\n    END\n  END vbias\n",
+     "the PIN vbias of snel is no port"),
+    ("      LAYER Metal2 ;\n        RECT 0.000 97.000", "        RECT 0.000 97.000", "the PIN vsel2 of snel names no LAYER"),
+    ("MACRO snel\n", "MACRO snel_top\n", "no MACRO snel"),
+    ("  SIZE 290.000 BY 252.000 ;\n", "", "has no SIZE"),
+])
+def test_lef_pins_must_be_the_ports(tmp_path, capsys, old, new, message):
+    arguments = project(tmp_path)
+    lef = tmp_path / "snel.lef"
+    text = lef.read_text()
+    assert old in text
+    lef.write_text(text.replace(old, new))
+    assert datasheet.main(arguments) == 1
+    assert message in capsys.readouterr().err
+
+
+def test_port_without_a_pin_fails(tmp_path, capsys):
+    arguments = project(tmp_path)
+    lef = tmp_path / "snel.lef"
+    text = lef.read_text()
+    start, end = text.index("  PIN vsel2\n"), text.index("  END vsel2\n") + len("  END vsel2\n")
+    lef.write_text(text[:start] + text[end:])
+    assert datasheet.main(arguments) == 1
+    assert "the port vsel2 of snel has no PIN" in capsys.readouterr().err
+
+
+def test_lef_that_the_macro_run_did_not_check_fails(tmp_path, capsys):
+    arguments = project(tmp_path)
+    lef = tmp_path / "snel.lef"
+    lef.write_text(lef.read_text().replace("RECT 0.000 97.000", "RECT 0.000 96.000"))
+    assert datasheet.main(arguments) == 1
+    assert "differs from the LEF that" in capsys.readouterr().err
+
+
+def test_macro_run_without_the_lef_fails(tmp_path, capsys):
+    arguments = project(tmp_path)
+    edit_report(tmp_path / "runs" / "macro", lambda content: content["inputs"].pop(str(tmp_path / "snel.lef")))
+    assert datasheet.main(arguments) == 1
+    assert "checked no LEF at" in capsys.readouterr().err
+
+
+def test_lef_pins_of_the_case():
+    pins, size = datasheet.lef_pins(CASES / "snel.lef", "snel")
+    assert size == (290.0, 252.0)
+    assert pins["vout"] == ["Metal4", "Metal5"] and pins["vsel0"] == ["Metal2"]
+    assert sorted(pins) == sorted(datasheet.PORTS)
 
 
 def test_results_go_between_the_readme_markers(tmp_path):

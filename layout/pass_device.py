@@ -1,0 +1,197 @@
+"""SNEL pass device layout."""
+
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import buffer  # noqa: E402
+import parts  # noqa: E402
+
+NAME = "snel_pass"
+
+# Rows of one PCell each, sized from the schematic
+SCHEMATIC = parts.schematic_sizes(NAME)["xpass"]
+ROW_FINGERS = 50
+ROWS = SCHEMATIC["ng"] // ROW_FINGERS
+FINGER = SCHEMATIC["w"] / SCHEMATIC["ng"]
+LENGTH = SCHEMATIC["l"]
+
+# Floorplan (um)
+EDGE_BAR = 12.0
+ROW_INSET = 2.5
+WELL_MARGIN = 0.62
+BAR_REACH = 0.28 + 0.5
+TAP_GAP = 0.5
+ROW_PITCH = FINGER + 2 * (BAR_REACH + TAP_GAP) + buffer.TAP
+GATE_WIRE = 0.8
+GATE_OFFSET = 1.0
+GATE_PAD = 2.0
+BAND_GAP = 0.6
+BAND_OVERHANG = 0.2
+BOTTOM_BAND_CLEAR = 0.1
+
+# Straps over the strips
+STRIP_METAL1 = 0.29
+STRIP_METAL2 = 0.4
+VIA = 0.19
+VIA_SPACE = 0.22
+ARRAY_PITCH = 0.48
+VIA_MARGIN = 0.1
+
+# Strap resistance by hand, at 88 mOhm per square on Metal2 to Metal4 and 9
+# Ohm per via. Each path runs on five bands of Metal3 over Metal4, 6 um wide
+# and 47 um long: 0.35 Ohm end to end, 0.17 Ohm to the far finger for
+# current drawn evenly, 0.036 Ohm for five. Via2 (1400 a path), Via1 (3000),
+# contacts (3600) and the Metal2 strips add 0.02 Ohm, and an edge bar fed
+# from one end 0.12 Ohm, so 0.18 Ohm a path and 0.22 Ohm at the slow sheet
+# limits. A band has 12 um of Metal3 and Metal4, enough for all 20 mA.
+
+
+def via_column(sheet, cell, layer, x, y1, y2):
+    """Fill a one-via-wide column between y1 and y2 at x with vias at their least space."""
+    pitch = VIA + VIA_SPACE
+    count = int((y2 - y1 - 2 * VIA_MARGIN + VIA_SPACE) / pitch + 1e-6)
+    if count < 1:
+        raise ValueError(f"no room for a {layer} column between {y1:.2f} and {y2:.2f}")
+    first = (y1 + y2 - count * pitch + VIA_SPACE) / 2
+    for index in range(count):
+        low = first + index * pitch
+        sheet.box(cell, layer, x - VIA / 2, low, x + VIA / 2, low + VIA)
+    return count
+
+
+def via_row(sheet, cell, layer, y, x1, x2):
+    """Fill a one-via-tall row between x1 and x2 at y."""
+    pitch = VIA + VIA_SPACE
+    count = int((x2 - x1 - 2 * VIA_MARGIN + VIA_SPACE) / pitch + 1e-6)
+    if count < 1:
+        raise ValueError(f"no room for a {layer} row between {x1:.2f} and {x2:.2f}")
+    first = (x1 + x2 - count * pitch + VIA_SPACE) / 2
+    for index in range(count):
+        low = first + index * pitch
+        sheet.box(cell, layer, low, y - VIA / 2, low + VIA, y + VIA / 2)
+    return count
+
+
+def via_grid(sheet, cell, layer, x1, y1, x2, y2):
+    """Fill a box with vias on one lattice for the whole cell.
+
+    Grids in touching boxes then keep the array space between them too.
+    """
+    count = 0
+    first_x = math.ceil((x1 + VIA_MARGIN) / ARRAY_PITCH)
+    first_y = math.ceil((y1 + VIA_MARGIN) / ARRAY_PITCH)
+    column = first_x
+    while column * ARRAY_PITCH + VIA <= x2 - VIA_MARGIN + 1e-9:
+        row = first_y
+        while row * ARRAY_PITCH + VIA <= y2 - VIA_MARGIN + 1e-9:
+            x, y = column * ARRAY_PITCH, row * ARRAY_PITCH
+            sheet.box(cell, layer, x, y, x + VIA, y + VIA)
+            count += 1
+            row += 1
+        column += 1
+    return count
+
+
+def stacked_plates(sheet, cell, x1, y1, x2, y2):
+    """Draw one strap on Metal3 and Metal4 alike."""
+    sheet.box(cell, "Metal3", x1, y1, x2, y2)
+    sheet.box(cell, "Metal4", x1, y1, x2, y2)
+
+
+def draw(sheet):
+    cell = buffer.new_cell(sheet, NAME)
+    if ROWS * ROW_FINGERS != SCHEMATIC["ng"]:
+        raise ValueError(f"{SCHEMATIC['ng']} fingers do not fill rows of {ROW_FINGERS}")
+
+    # Stack the rows between tap strips, the lowest tap one well margin up
+    left = EDGE_BAR + ROW_INSET
+    first_tap = WELL_MARGIN
+    bases = [first_tap + buffer.TAP + TAP_GAP + BAR_REACH + k * ROW_PITCH for k in range(ROWS)]
+    taps = [first_tap + k * ROW_PITCH for k in range(ROWS + 1)]
+    rows = [parts.Mos(sheet, cell, "pmos", FINGER * ROW_FINGERS, LENGTH, ROW_FINGERS, left, y) for y in bases]
+    right = rows[0].right
+    height = taps[-1] + buffer.TAP + WELL_MARGIN
+    width = right + ROW_INSET + EDGE_BAR
+
+    # Draw the well ties, run left under the vin bar
+    for y in taps:
+        buffer.tap_strip(sheet, cell, WELL_MARGIN, y, right, y + buffer.TAP, "n")
+        sheet.box(cell, "Metal2", WELL_MARGIN, y, EDGE_BAR - WELL_MARGIN, y + buffer.TAP)
+        for layer in ("Via1", "Via2"):
+            via_row(sheet, cell, layer, y + buffer.TAP / 2, WELL_MARGIN, EDGE_BAR - WELL_MARGIN)
+    sheet.box(cell, "NWell", 0.0, 0.0, right + WELL_MARGIN, height)
+    sheet.box(cell, "ThickGateOx", 0.0, 0.0, right + WELL_MARGIN, height)
+
+    # Strap the gates above and below every row, to wires beside the rows
+    wires = {"left": left - GATE_OFFSET, "right": right + GATE_OFFSET}
+    bars = []
+    for mos in rows:
+        for side in ("bottom", "top"):
+            x1, y1, x2, y2 = mos.gate_strap(side)
+            sheet.box(cell, "Metal1", wires["left"] - GATE_WIRE / 2, y1, wires["right"] + GATE_WIRE / 2, y2)
+            for x in wires.values():
+                via_row(sheet, cell, "Via1", (y1 + y2) / 2, x - GATE_WIRE / 2, x + GATE_WIRE / 2)
+            bars.append((x1, y1, x2, y2))
+    for x in wires.values():
+        sheet.box(cell, "Metal2", x - GATE_WIRE / 2, bars[0][1], x + GATE_WIRE / 2, bars[-1][3])
+
+    # Widen every source and drain strip and lift it to Metal2
+    for mos in rows:
+        for x in mos.strips:
+            sheet.box(cell, "Metal1", x - STRIP_METAL1 / 2, mos.bottom, x + STRIP_METAL1 / 2, mos.top)
+            sheet.box(cell, "Metal2", x - STRIP_METAL2 / 2, mos.bottom, x + STRIP_METAL2 / 2, mos.top)
+            via_column(sheet, cell, "Via1", x, mos.bottom, mos.top)
+
+    # Run a source band (lower half) and a drain band (upper half) over each row
+    for index, mos in enumerate(rows):
+        middle = (mos.bottom + mos.top) / 2
+        source = (mos.bottom + BOTTOM_BAND_CLEAR if index == 0 else taps[index] + buffer.TAP,
+                  middle - BAND_GAP / 2)
+        drain = (middle + BAND_GAP / 2, taps[index + 1])
+        stacked_plates(sheet, cell, 0.0, source[0], right + BAND_OVERHANG, source[1])
+        via_grid(sheet, cell, "Via3", EDGE_BAR, source[0], right + BAND_OVERHANG, source[1])
+        stacked_plates(sheet, cell, left - BAND_OVERHANG, drain[0], width, drain[1])
+        via_grid(sheet, cell, "Via3", left - BAND_OVERHANG, drain[0], width - EDGE_BAR, drain[1])
+        for j, x in enumerate(mos.strips):
+            low, high = source if j % 2 == 0 else drain
+            via_column(sheet, cell, "Via2", x, max(low, mos.bottom), min(high, mos.top))
+
+    # Draw the edge bars
+    for x1 in (0.0, width - EDGE_BAR):
+        stacked_plates(sheet, cell, x1, 0.0, x1 + EDGE_BAR, height)
+        via_grid(sheet, cell, "Via3", x1, 0.0, x1 + EDGE_BAR, height)
+    pins = {"vin": ("Metal4", (0.0, 0.0, EDGE_BAR, height)),
+            "vout": ("Metal4", (width - EDGE_BAR, 0.0, width, height))}
+
+    # Take the gate from the lowest bar straight down to the bottom edge
+    x1, y1, x2, y2 = bars[0]
+    centre = (x1 + x2) / 2
+    for layer, metal in (("Via1", "Metal2"), ("Via2", "Metal3"), ("Via3", None)):
+        via_row(sheet, cell, layer, (y1 + y2) / 2, centre - GATE_PAD / 2, centre + GATE_PAD / 2)
+        if metal:
+            sheet.box(cell, metal, centre - GATE_PAD / 2, y1, centre + GATE_PAD / 2, y2)
+    gate = (centre - GATE_PAD / 2, 0.0, centre + GATE_PAD / 2, y2)
+    sheet.box(cell, "Metal4", *gate)
+    pins["gate"] = ("Metal4", gate)
+    return cell, pins
+
+
+def main(argv):
+    path = argv[1] if len(argv) > 1 else os.path.join("build", "gds", f"{NAME}.gds")
+    sheet = parts.Sheet(NAME)
+    cell, pins = draw(sheet)
+    for net, (layer, box) in pins.items():
+        sheet.label(layer, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    sheet.save(path)
+    size = cell.dbbox()
+    print(f"{NAME}: {size.width():.2f} x {size.height():.2f} um, {ROWS} rows of {ROW_FINGERS} fingers, wrote {path}")
+    for net in sorted(pins):
+        layer, box = pins[net]
+        print(f"  {net}: {layer} " + " ".join(f"{value:.2f}" for value in box))
+
+
+if __name__ == "__main__":
+    main(sys.argv)

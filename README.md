@@ -6,7 +6,7 @@ SNEL is an output-capacitor-less low-dropout regulator, a hard macro on IHP SG13
  vin ──┬────────────────┬────────────────┬─────────────────┐
        │                │                │                 │
   ┌────┴──────┐   ┌─────┴──────┐   ┌─────┴──────┐   ┌──────┴────┐
-  │ snel_bias │vbp│  snel_ota  │ea │ snel_buffer│gate│ snel_pass │drain
+  │ snel_bias │vbp│  snel_ota  │ea │ snel_buffer│gate│ snel_pass │
   │ β-mult.   ├──►│ current-   ├──►│ PMOS       ├───►│ PMOS      ├──┬──── vout
   │ +start-up │   │ mirror OTA │   │ follower   │    │ 2.5 mm    │  │
   │ +ready    ├──►│ +ea hold   │ ┌►│ +twin feed │    └───────────┘  │
@@ -14,7 +14,7 @@ SNEL is an output-capacitor-less low-dropout regulator, a hard macro on IHP SG13
   │           │   │            │ │ │ +gate hold │                   │
   └──┬──┬─────┘   └─┬──────┬───┘ │ └────────────┘                   │
      │  └─ ready ───┼──────┼─────┘      ea ◄──── Cc 3.6 pF ─────────┤
-     │vbp           │+     │-                                 Cout ═╡ 50 pF
+     │vbp           │+     │-                            snel_cout ═╡ 50 pF
      │             fb     vref                                      │
      │  ┌────────────┴─┐  tap12..tap20  ┌────────────────────┐      │
      └─►│ snel_select  │◄───────────────┤ snel_divider       │◄──── vsense
@@ -32,7 +32,7 @@ The output is set by the 3-bit code on vsel0 to vsel2, pins from the chip's 1.2 
 | tap, units above gnd | 20 | 18 | 17 | 16 | 15 | 14 | 13 | 12 |
 | vout (V), 0.6 V x 30 / tap | 0.900 | 1.000 | 1.059 | 1.125 | 1.200 | 1.286 | 1.385 | 1.500 |
 
-The core (bias, OTA, buffer, Cc, divider and output select) is `snel_core`, which is drawn and simulated from its extraction. The pass device and the output capacitor sit beside it in the top cell `snel` and stay schematic, with junction areas and estimated wire loads. You tie vsense to vout at the load, which gives the regulator a Kelvin sense.
+The core (bias, OTA, buffer, Cc, divider and output select) is `snel_core`. It is drawn, as are the pass device `snel_pass` and the output capacitor `snel_cout`, and the three are assembled into the hard macro `snel`, 291.6 x 253.0 um, with its LEF, an xschem symbol and a SystemVerilog black box (doc/macro.rst). Every row is simulated with the three blocks extracted. You tie vsense to vout at the load, which gives the regulator a Kelvin sense.
 
 Until the bias carries current, ea and the pass gate are held at vin, so the output cannot follow a fast input ramp before the loop runs. The node ready drives both holds. It is pulled low from vin near 1 V and released by a copy of the bias current.
 
@@ -145,13 +145,28 @@ The plots come from `make plots`, which reruns the loop bench at tt and ff_hot, 
 
 ## Loop model
 
-`make model` runs the model bench of signoff/snel.toml at every corner, at 0.1 and 5 mA, and writes [doc/model.md](doc/model.md), doc/model.csv and the Bode plot below. At each corner and load the bench finds the operating point of the regulator with its extracted core, then simulates the schematic OTA, buffer, divider and pass device, the output capacitor, the load sink and the Miller capacitor at that point, and reads the wire capacitance of the extraction. snel/model.py solves the loop (ea, gate and vout, times the divider and the OTA's mirror term) from those admittances and compares its phase margin and its PSRR at 1 MHz with those of the transistors, simulated in the same run. The buffer's out row holds the twin's feed-forward as a high-pass, g + g_feed (s/w_f)/(1 + s/w_f) + sC, whose corner the bench fits to the buffer's admittances. It also gives the four named singularities (the dominant pole 1/(gm_p Ro_p Ro_a Cc), the output pole gm_p/Cout, the gate pole gm_buf/Cgate and the right-half-plane zero gm_p/Cc), the loop gain, PSRR at 10 kHz and 1 MHz, the static error and the output noise. The model_pm and model_psrr rows of signoff judge the differences, which the values table labels schematic because the block cells are listed schematics.
+`make model` runs the model bench of signoff/snel.toml at every corner, at 0.1 and 5 mA, at the default code and at the 1.5 and 0.9 V codes, and writes [doc/model.md](doc/model.md), doc/model.csv and the Bode plot below. At each corner, code and load the bench finds the operating point of the regulator with its drawn blocks extracted, then simulates the schematic OTA, buffer and divider with the output select at that code, the extracted pass device and output capacitor, the load sink and the Miller capacitor at that point, and reads the wire capacitance of the core's extraction. snel/model.py solves the loop (ea, gate and vout, times the divider and the OTA's mirror term) from those admittances and compares its phase margin and its PSRR at 1 MHz with those of the transistors, simulated in the same run. The buffer's out row holds the twin's feed-forward as a high-pass, g + g_feed (s/w_f)/(1 + s/w_f) + sC, whose corner the bench fits to the buffer's admittances. It also gives the four named singularities (the dominant pole 1/(gm_p Ro_p Ro_a Cc), the output pole gm_p/Cout, the gate pole gm_buf/Cgate and the right-half-plane zero gm_p/Cc), the loop gain, PSRR at 10 kHz and 1 MHz, the static error and the output noise. The model_pm, code_model_pm and model_psrr rows of signoff judge the differences, which the values table labels schematic because the block cells are listed schematics.
 
 ![Loop gain, model against extracted transistors](doc/plots/model_bode.png)
 
+## Drawn macro
+
+The macro snel is 291.6 x 253.0 um (73,753 um2, from `signoff run signoff/macro.toml`). `layout/macro.py` places the core at the bottom, the pass device above the core's gate pin and the eight Cout plates over the pass device, clear of the core, and joins them with 12 um straps of Metal4 for vin, vout and gnd (24 mA). Every port is labelled at the macro's edge: vin at the top, vout at the right, gnd, vref and vsense at the bottom, and the code pins at the left. doc/macro.rst gives the floorplan, the straps and the netlists that are simulated.
+
+| Configuration | Cell | Checks | Its own rows |
+|---|---|---|---|
+| signoff/core.toml | snel_core | DRC, LVS, extraction | output error in the regulator, tie distance, wide-line slack |
+| signoff/pass.toml | snel_pass | DRC, LVS, extraction | source-gate voltage at 5 mA with 1.2 V on the drain, at most 1.0 V |
+| signoff/cout.toml | snel_cout | DRC, LVS, extraction | capacitance at tt, at least 49 pF |
+| signoff/macro.toml | snel | DRC, LVS, extraction, LEF | phase margin at 0.1, 1 and 5 mA on the whole extraction, tie distance, wide-line slack |
+
+`make macro` writes the GDS and the LEF (build/gds/snel.gds and build/lef/snel.lef, written by Magic with `lef write -hide`, class BLOCK, the ports as its only pins). cells/snel.sym is the xschem symbol and cells/snel.sv the SystemVerilog black box for a chip's top-level netlist, both with the ports of `.subckt snel` in its order, which tests/test_views.py checks by netlisting a schematic that places the symbol with xschem and reading the black box with Yosys.
+
+![Drawn macro](doc/plots/macro_layout.png)
+
 ## Drawn core
 
-snel_core is drawn by `layout/core.py` with klayout.db and the kit's PCells, 276.6 x 113.0 um (31,239 um2, from `signoff run signoff/core.toml`). The pass device and the 50 pF Cout, about 33,300 um2 of cap_cmim, stay outside it. Each group is a module of its own, placed and joined on Metal2 to Metal4 by core.py. The output select sits at the left edge, where vsel0 to vsel2 leave the core, and its tap pads face the divider's across a channel of Metal3 columns.
+snel_core is drawn by `layout/core.py` with klayout.db and the kit's PCells, 276.6 x 113.0 um (31,239 um2, from `signoff run signoff/core.toml`). Each group is a module of its own, placed and joined on Metal2 to Metal4 by core.py. The output select sits at the left edge, where vsel0 to vsel2 leave the core, and its tap pads face the divider's across a channel of Metal3 columns.
 
 | Group | Module | Arrangement |
 |---|---|---|
@@ -169,19 +184,20 @@ The divider's centroid holds only at tap 15. At the other taps a linear gradient
 
 ## Getting started
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout with its Python module, Magic, Netgen and the sign-off command `signoff`, which the machine image provides, plus Python 3 with pip. Then these two commands set up the Python packages and run the regulator at tt, and run every test that CI runs:
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45, KLayout with its Python module, Magic, Netgen, xschem, Yosys and the sign-off command `signoff`, which the machine image provides, plus Python 3 with pip. Then these two commands set up the Python packages and run the regulator at tt, and run every test that CI runs:
 
 ```
 python3 -m pip install -r requirements.txt && make typ
 make test
 ```
 
-`make typ` draws the core and runs the DC sweep, loop gain, PSRR, load step and start-up of the whole regulator at tt, 3.3 V and 27 C and the default code through `signoff sim`, with the core extracted. `make test` runs the unit tests of the model, measurement, datasheet and layout-rule code, draws the core, and then runs `signoff run` on each configuration in signoff/ and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. On a clean clone it took 10 min 7 s and, for the same work in a later run, 16 min 8 s on the machine that the last results come from, which reports 8 CPUs and is shared, so its speed varies from run to run. No GDS is committed, so every target that simulates draws the core first.
+`make typ` draws the core, the pass device and Cout and runs the DC sweep, loop gain, PSRR, load step and start-up of the whole regulator at tt, 3.3 V and 27 C and the default code through `signoff sim`, with the three blocks extracted. `make test` runs the unit tests of the model, measurement, datasheet, layout-rule and netlist code and of the symbol and black box, draws the blocks and the macro, and then runs `signoff run` on each configuration in signoff/, printing the time of each, and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. On a clean clone it took 10 min 7 s and, for the same work in a later run, 16 min 8 s on the machine that the last results come from, which reports 8 CPUs and is shared, so its speed varies from run to run. No GDS is committed, so every target that simulates draws the blocks first.
 
 | Target | What it does |
 |---|---|
-| `make gds` | draws build/gds/snel_core.gds from layout/core.py |
-| `make layout` | draws the core and runs `signoff run signoff/core.toml` (DRC, LVS, extraction, the core's rows and its layout fault) |
+| `make gds` | draws the core, the pass device and Cout (build/gds/) and merges the pass device's extracted fingers |
+| `make macro` | assembles build/gds/snel.gds and writes build/lef/snel.lef |
+| `make layout` | draws everything and runs `signoff run` on core.toml, pass.toml, cout.toml and macro.toml (DRC, LVS, extraction, the LEF and their rows) |
 | `make crossings`, `make corners`, `make mc` | the sweeps above, which rewrite their records in doc/ (about 1, 5 and 10 minutes on 8 cores) |
 | `make model` | the loop model at every corner, 0.1 and 5 mA: doc/model.md, doc/model.csv and doc/plots/model_bode.png (under a minute) |
 | `make plots` | the plots in doc/plots/, from fresh runs of the benches and the GDS |
@@ -204,13 +220,13 @@ make test
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit per block, and the core and top cells |
-| benches/ | ngspice decks, one per row group (dc, loop, step, psrr, startup, line, change, detect, iq, noise, rhigh), the shared fixture, and the block benches (bias, ota, buffer, loop_fb) |
-| layout/ | the drawing of the core (core.py with one module per group, parts.py), the rule measurements (rules.py) and the layout picture |
-| signoff/ | the configurations of the regulator (snel.toml) and the drawn core (core.toml), the copy of the locked limits, and pending |
+| cells/ | one hand-written SPICE subcircuit per block, the core and top cells, the xschem symbol snel.sym and the black box snel.sv |
+| benches/ | ngspice decks, one per row group (dc, loop, step, psrr, startup, line, change, detect, iq, noise, rhigh, pass_vsg, cout_cap), the shared fixture, and the block benches (bias, ota, buffer, loop_fb) |
+| layout/ | the drawing of the core (core.py with one module per group, parts.py), the pass device (pass_device.py), Cout (cout.py) and the macro (macro.py), the LEF writer (lef.py), the rule measurements (rules.py) and the layout picture |
+| signoff/ | the configurations of the regulator (snel.toml), the drawn core, pass device, Cout and macro (core.toml, pass.toml, cout.toml, macro.toml), the copy of the locked limits, and pending |
 | sweeps/ | the configurations of the crossings, corners and mismatch sweeps, which add corners and rows to snel.toml |
-| snel/ | the loop model (model.py) and its block simulations (blocks.py, the model bench) and record (report.py), and the measurement, sweep, plotting and datasheet code, in Python |
-| tests/ | unit tests, their test inputs in tests/cases/, and the patches of the planted faults in tests/faults/ |
+| snel/ | the loop model (model.py) and its block simulations (blocks.py, the model bench) and record (report.py), the pass device's merged-finger netlist (fingers.py), and the measurement, sweep, plotting and datasheet code, in Python |
+| tests/ | unit tests, their test inputs in tests/cases/ (among them the schematic that places the symbol), and the patches of the planted faults in tests/faults/ |
 | doc/ | the datasheet, the design review table, design failure notes, the model and sweep records, and plots |
 
 The block benches are not judged by any row. Run them with `signoff sim signoff/snel.toml bias ota buffer --corner tt,ss_cold,ff_hot`.
