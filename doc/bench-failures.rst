@@ -83,3 +83,10 @@ The first detector bench ramped one vsel pin from 0 to 1.2 V and back over 1 ms 
 The current limits now take their gate from a diode of their own (limit_bias), fed from one copy of vbp, and the detector loads stay on vbp. The same ramp then converged in 14 of 15 runs, and an extracted start-up run at fs_hot, 3.6 V, 0.1 mA, which had stopped in the same way at 4.2 us into the input ramp, converged too in a copy of its netlist with the same change. A second such line for the detector loads moved the failures to other runs (3 of 15) and was not kept.
 
 On the select block with its bias alone, the failure that is left follows Sparse's relative pivot threshold: the ramp converges with ngspice's default of 1e-3 and stops with the 1e-2 that the extracted core needs (see "Operating point of the extracted core"). With slices 14, 16, 17 and 18 all in place it stops, and with any one of them removed it converges, so it is the size of the decoder's matrix, not one device. Three attempts are recorded here: the ramp through the regulator, the same ramp with the local limit line, and a DC sweep through the regulator, which lost one run and read a rising threshold of 0.30 V where the falling one was 0.60 V, a wrong branch of the operating point. The detector bench therefore sweeps the pin at DC, up and then down, on the select block with its bias and the divider, and reads the pin's level where the detector's bit crosses half of vin. Those are schematic figures. The row stands open in signoff/pending until it runs in the extracted regulator.
+
+Start-up of the planted start fault with the drawn blocks
+----------------------------------------------------------
+
+Once snel.toml simulated the drawn pass device and Cout, the planted fault with the start device's gate on gnd was no longer caught. Its start-up run at tt, 2.2 V, 0.1 mA stopped at 8.49 us with "timestep too small, trouble with node vin", where the bias starts from leakage and the pass device turns on hard into Cout. signoff takes a run that stops as no catch, although the two runs at ss_cold, 2.2 V still read 8.8e-6 uA. The unfaulted start-up runs all finished.
+
+The stop is a narrow one. Each small change to the netlist let the run finish (the substrate tie of Cout at 1 Ohm instead of 1 mOhm, the pass device with pre_layout=0, its wiring capacitance left out), and so did chgtol=1e-16 or trtol=5. Newton iteration limits (itl4 of 40 and 100) and abstol=1e-14 did not help. All five configurations now set vntol=1e-7, a tenth of ngspice's default voltage tolerance, which lets all 20 start-up runs of the fault finish in a copy of their decks. The unfaulted run at the same condition took 8.4 and 9.4 s with it against 7.9 and 9.1 s without.

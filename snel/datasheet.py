@@ -595,6 +595,28 @@ def area_section(blocks, macro, size, layout, lef):
     return text
 
 
+def drawn_rows_section(runs, pending):
+    """The rows of the block and macro configurations, each from its own run, as signoff judged them."""
+    text = "\n## Drawn blocks\n\n"
+    text += ("Each drawn block and the whole macro have a configuration of their own, which checks DRC, LVS and "
+             "extraction (and for the macro its LEF) and holds the rows below on the extracted cell. Every figure "
+             "is from the run named beside it.\n\n")
+    lines = []
+    for command, folder, path in runs:
+        name = config_name(read_toml(path), path)
+        _, rows = load_config(path)
+        values = read_values(os.path.join(folder, "spec", "values.csv"))
+        verdicts = row_verdicts(report_of(folder, command), command)
+        for row_name, row in rows.items():
+            summary = row_summary(row_name, row, [r for r in values if r["row"] == row_name],
+                                  pending_reason(pending, name, row_name), verdicts.get(row_name))
+            shown = format_value(summary["worst"], summary["unit"]) if summary["worst"] is not None else "pending"
+            where = describe_where(summary["where"]) if summary["where"] else ""
+            lines.append([row_name, summary["about"], summary["limit"], shown, where, f"`{command}`",
+                          summary["status"]])
+    return text + table(lines, ["Row", "Description", "Limit", "Worst", "Where", "Run", "Status"])
+
+
 def light_load_section(margins, values, rows, load, command, order):
     no_load, light = {}, {}
     for where, value in margins:
@@ -808,7 +830,7 @@ def write(options):
 
     # take each drawn block's area from its own run, and the macro's from the macro's run
     runs = block_runs(options.blocks, options.runs)
-    reports, blocks = [(command, report)], []
+    reports, blocks, drawn_runs = [(command, report)], [], []
     for cell in drawn:
         if cell["name"] not in runs:
             raise DatasheetError(f"no configuration of {' '.join(options.blocks)} draws {cell['name']}")
@@ -818,12 +840,14 @@ def write(options):
         reports.append((block_command, block_report))
         blocks.append((cell["name"], drawn_area(cell["name"], block_report, block_run, block_command), block_command,
                        run_verdict(block_report)))
+        drawn_runs.append((block_command, block_run, block_command.split()[-1]))
     print(f"reading {macro_run}", flush=True)
     macro_report = report_of(macro_run, macro_command)
     reports.append((macro_command, macro_report))
     check_same_layouts(reports)
     macro = (name, drawn_area(name, macro_report, macro_run, macro_command), macro_command,
              run_verdict(macro_report))
+    drawn_runs.append((macro_command, macro_run, options.macro_config))
 
     # read the pins from the LEF that the macro's run checked
     print(f"reading {options.lef}", flush=True)
@@ -883,6 +907,7 @@ def write(options):
     codes = code_section(run, values, rows, command)
     text += codes
     text += area_section(blocks, macro, size, library["layout"].format(cell=name), options.lef)
+    text += drawn_rows_section(drawn_runs, pending)
     text += light_load_section(margins, values, rows, load[0], command, corner_order(corners))
     text += rejection_section(run, values, rows, command, crossover_range)
     text += "\n## Loop model\n\n"

@@ -268,6 +268,22 @@ def edit_report(folder, change):
     (folder / "report.json").write_text(json.dumps(content))
 
 
+def block_row(cell):
+    return (f'[[spec]]\nname = "{cell}_row"\nfigure = "bench.{cell}_v"\nmax = 1.0\nunit = "V"\n'
+            f'about = "a figure of {cell} alone"\n')
+
+
+def write_block_values(folder, cell):
+    (folder / "spec").mkdir(parents=True, exist_ok=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n"
+                                                f"{cell}_row,tt,0.85,V,layout\n{cell}_row,ss_cold,0.96,V,layout\n")
+
+
+def block_check(cell):
+    return {"status": "pass", "items": [{"name": f"{cell}_row", "status": "pass",
+                                         "text": "0.96 V (at most 1) at ss_cold; 2 values from 0.85 to 0.96"}]}
+
+
 def project(tmp_path, noload=("2.272734e+01", "1.43e+01")):
     """Lay out the runs and files that the generator reads, from the cases and the project's cells."""
     runs = tmp_path / "runs"
@@ -308,16 +324,21 @@ def project(tmp_path, noload=("2.272734e+01", "1.43e+01")):
 
     # one configuration and run for each drawn block, and for the macro with its LEF
     for name, (cell, area, verdict, not_run) in BLOCKS.items():
-        (tmp_path / f"{name}.toml").write_text(f'[library]\ncells = ["{cell}"]\nlayout = "build/gds/{{cell}}.gds"\n')
+        (tmp_path / f"{name}.toml").write_text(f'[library]\ncells = ["{cell}"]\nlayout = "build/gds/{{cell}}.gds"\n'
+                                               + block_row(cell))
+        write_block_values(runs / name, cell)
         write_report(runs / name, {"verdict": verdict, "not_run": not_run, "figures": {f"{cell}.area_um2": area},
-                                   "inputs": {f"build/gds/{cell}.gds": LAYOUTS[cell], f"cells/{cell}.sp": "cdef"}})
+                                   "inputs": {f"build/gds/{cell}.gds": LAYOUTS[cell], f"cells/{cell}.sp": "cdef"},
+                                   "checks": {"spec": block_check(cell)}})
     lef = tmp_path / "snel.lef"
     shutil.copy(CASES / "snel.lef", lef)
     (tmp_path / "macro.toml").write_text('[library]\ncells = ["snel"]\nlayout = "build/gds/{cell}.gds"\n'
-                                         f'lef = ["{lef}"]\n')
+                                         f'lef = ["{lef}"]\n' + block_row("snel"))
+    write_block_values(runs / "macro", "snel")
     write_report(runs / "macro", {"verdict": "PASS", "not_run": [], "figures": {"snel.area_um2": 73080.0},
                                   "inputs": {"build/gds/snel.gds": "fedc",
-                                             str(lef): hashlib.sha256(lef.read_bytes()).hexdigest()}})
+                                             str(lef): hashlib.sha256(lef.read_bytes()).hexdigest()},
+                                  "checks": {"spec": block_check("snel")}})
 
     (tmp_path / "snel.toml").write_text(CONFIG.replace("EXTRACTED", str(CASES / "snel_pass_merged.spice")))
     (tmp_path / "pending").write_text(PENDING)
@@ -594,3 +615,13 @@ def test_model_range_needs_its_figure():
     assert datasheet.model_range(records, "ugf_transistor_hz", 1e-6, "MHz") == "2.5 to 2.5 MHz over the corners in make model"
     with pytest.raises(DatasheetError, match="no filter_hz"):
         datasheet.model_range(records, "filter_hz", 1e-3, "kHz")
+
+
+def test_block_rows_come_from_their_own_runs(tmp_path):
+    arguments = project(tmp_path)
+    assert datasheet.main(arguments) == 0
+    text = (tmp_path / "datasheet.md").read_text()
+    section = text.split("## Drawn blocks")[1].split("\n## ")[0]
+    for cell, config in (("snel_pass", "pass"), ("snel_cout", "cout"), ("snel", "macro")):
+        line = next(line for line in section.splitlines() if line.startswith(f"| {cell}_row "))
+        assert "0.96 V" in line and "ss_cold" in line and f"{config}.toml" in line and "met" in line
