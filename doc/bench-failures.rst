@@ -48,7 +48,7 @@ These attempts followed, each judged on the extracted core:
 3. Sparse's absolute pivot threshold was lowered from 1e-13 to 1e-18 (``pivtol=1e-18``). The failing sf_hot deck printed "singular matrix" for series nodes of the divider before it fell back, so Sparse was refusing pivots that are small but real. The ten failing decks of attempt 2 all converged with it, to the same output error as their fallback runs, and the next ``signoff run`` of both configurations needed the fallback in none of its 250 runs. make mc still needed it in 7 of 3030 runs, and 4 of them found no operating point (one PSRR run at 27 C, 3.3 V, and three loop runs at -40 C, 3.6 V). Those decks printed "singular matrix" at a series node of the rhigh filter.
 4. Sparse's relative pivot threshold was raised from 1e-3 to 1e-2 (``pivrel=1e-2``) beside the lower absolute one, so each pivot is at least a hundredth of the largest entry of its column. All 17 failing decks of attempts 2 and 3 converged without the fallback. KLU converged the same 17 decks too, but the kit's set-up turns KLU off and the noise benches need Sparse. gminsteps=100 mended none of them and gmin=1e-11 two.
 
-The result depends on the matrix and its ordering: in one failing deck, removing the wire capacitors on the resistor body nets, which carry nothing at DC but change the sparse pattern, also removed the fallback. That is why a finger count alone did not hold, and why the pair's eight wide fingers and both pivot thresholds are kept together, in the [spice] options of both configurations. With them, ``signoff run`` of both configurations needed the fallback in none of its 250 runs and make corners in none of its 351. make mc still needed it in 4 of 3030 runs, and one of them, a loop run at tt, -40 C, 3.6 V (sample 160), found no operating point. Those decks again print "singular matrix" at series nodes of the divider and the filter, so the resistor chains are where Newton iteration loses its way. The count stands open in signoff/pending.
+The result depends on the matrix and its ordering: in one failing deck, removing the wire capacitors on the resistor body nets, which carry nothing at DC but change the sparse pattern, also removed the fallback. That is why a finger count alone did not hold, and why the pair's eight wide fingers and both pivot thresholds are kept together, in the [spice] options of both configurations. With them, ``signoff run`` of both configurations needed the fallback in none of its 250 runs and make corners in none of its 351. make mc still needed it in 4 of 3030 runs, and one of them, a loop run at tt, -40 C, 3.6 V (sample 160), found no operating point. Those decks again print "singular matrix" at series nodes of the divider and the filter, so the resistor chains are where Newton iteration loses its way. The count stood open in signoff/pending until the macro was drawn. make mc with the drawn pass device and Cout extracted, the output select in the core and vntol=1e-7 needed the fallback in none of its 3230 runs, and every run gave its figures (doc/mismatch.md).
 
 Mirror fit of the loop model
 ----------------------------

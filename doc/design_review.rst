@@ -175,8 +175,8 @@ The plan was reviewed before circuit work by reviewers who had only the specific
    * - 33
      - The operating-point section claimed that the schematic converges directly at tt, -40 C, 2.2 V. It converges there only by dynamic gmin stepping, and every extracted run there needed ngspice's transient fallback.
      - moderate
-     - The bisect found the bias pair's 32 parallel fingers, and then a sensitivity to Sparse's pivot thresholds. The pair now has eight wide fingers (40/2 um devices of two 20 um fingers), and both configurations set pivtol=1e-18 and pivrel=1e-2 (doc/bench-failures.rst). Four attempts in all; the rest stands open in signoff/pending.
-     - ``signoff run`` of both configurations: no run needs the fallback (668 runs of the last CI run, with the output select); before the output select, make corners: none of 351 runs, and make mc: 4 of 3030 runs need it and one loop run at tt, -40 C, 3.6 V finds no operating point (doc/mismatch.md).
+     - The bisect found the bias pair's 32 parallel fingers, and then a sensitivity to Sparse's pivot thresholds. The pair now has eight wide fingers (40/2 um devices of two 20 um fingers), and every configuration sets pivtol=1e-18 and pivrel=1e-2 (doc/bench-failures.rst). Four attempts in all.
+     - ``signoff run`` of every configuration: no run needs the fallback (704 runs of the last CI run, with the drawn blocks extracted). make mc with the drawn blocks: none of 3230 runs needs it, and none is lost (doc/mismatch.md). Before the output select, make corners: none of 351 runs.
    * - 34
      - Each level detector pulls down in about 1 ns and rises on its 1 uA load in 24 to 36 ns, so a change from 010 to 001 passes through 011 (1.5 V) for that time.
      - moderate
@@ -186,4 +186,4 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - The extracted pass device is 250 single-finger devices beside the core's 114, about three times the cost of a transient time point, while CI must stay under 15 minutes on 8 cores.
      - serious
      - signoff/snel.toml simulates the pass device from a netlist whose 250 extracted fingers are merged into one device with every extracted capacitance kept (snel/fingers.py, the ``extracted`` key, doc/macro.rst). The step deck at tt took 33.3 s with 250 single fingers and 12.6 s with one device. AC rows run at every code, transient rows only at the codes that their rows name.
-     - CI_TIMES
+     - The time that ``make test`` prints for each configuration. In the CI run on a clean clone that first passed with the drawn blocks, snel.toml took 451 s (319 s of rows, 132 s of faults), core.toml 13 s, pass.toml 5 s, cout.toml 7 s and macro.toml 21 s, and ``.ci/run`` 8 min 32 s on 8 cores. A run of the same work just before it took 14 min 17 s on the same shared machine. No run needed the transient fallback.

@@ -85,11 +85,7 @@ def main(argv):
     path = argv[1] if len(argv) > 1 else os.path.join("build", "gds", f"{NAME}.gds")
     sheet = parts.Sheet(NAME)
     cell, pins = draw(sheet)
-
-    # Label the ports on their pads
-    for net, (layer, box) in pins.items():
-        sheet.label(layer, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
-    sheet.save(path)
+    sheet.save_labelled(pins, path)
     size = cell.dbbox()
     print(f"{NAME}: {size.width():.2f} x {size.height():.2f} um, pins {', '.join(sorted(pins))}, wrote {path}")
 

@@ -123,6 +123,12 @@ class Sheet:
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         self.layout.write(path)
 
+    def save_labelled(self, pins, path):
+        """Label every pad with its net in the top cell and write the layout."""
+        for net, (layer, (x1, y1, x2, y2)) in pins.items():
+            self.label(layer, net, (x1 + x2) / 2, (y1 + y2) / 2)
+        self.save(path)
+
 
 class Mos:
     """A placed sg13_hv MOS with its finger coordinates in the parent's um.

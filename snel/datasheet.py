@@ -218,8 +218,11 @@ STATUSES = {"pass": "met", "fail": "missed", "error": "not measured"}
 STRETCH_NOTE = re.compile(r"^stretch row ([\w.-]+), ([^:]+): (.*)$")
 
 
-def row_verdicts(report, what):
-    """Each row as signoff judged it: items of the spec check, and the notes on stretch rows."""
+def row_verdicts(report, what, names=None):
+    """Each row as signoff judged it: items of the spec check, and the notes on stretch rows.
+
+    names, when given, keeps only those items, because an analog run's spec check also lists its corners.
+    """
     spec = report.get("checks", {}).get("spec")
     if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
         raise DatasheetError(f"the report of {what} has no spec check with items")
@@ -229,7 +232,8 @@ def row_verdicts(report, what):
             name, status, text = item["name"], item["status"], item["text"]
         except (KeyError, TypeError):
             raise DatasheetError(f"the report of {what} has a spec item without name, status or text") from None
-        verdicts[name] = (STATUSES.get(status, status), text)
+        if names is None or name in names:
+            verdicts[name] = (STATUSES.get(status, status), text)
     for note in spec.get("notes", []):
         match = STRETCH_NOTE.match(note)
         if match:
@@ -606,7 +610,7 @@ def drawn_rows_section(runs, pending):
         name = config_name(read_toml(path), path)
         _, rows = load_config(path)
         values = read_values(os.path.join(folder, "spec", "values.csv"))
-        verdicts = row_verdicts(report_of(folder, command), command)
+        verdicts = row_verdicts(report_of(folder, command), command, set(rows))
         for row_name, row in rows.items():
             summary = row_summary(row_name, row, [r for r in values if r["row"] == row_name],
                                   pending_reason(pending, name, row_name), verdicts.get(row_name))
@@ -752,8 +756,9 @@ def code_section(folder, values, rows, command):
         raise DatasheetError(f"the dc runs of `{command}` print a vout_mid_v more than {OUTPUT_SPREAD:.0%} from the "
                              f"level of code {', '.join(stray)}: rerun them with benches/dc.sp as it is")
 
+    shown = {"dc.vout_err_pct", "loop.pm_deg", "psrr.psrr_10k_db", "change.settle_down_us"}
     labels = sorted({netlist_label(record, rows[record["row"]]["figure"]) for record in values
-                     if "code" in rows[record["row"]].get("at", {})})
+                     if "code" in rows[record["row"]].get("at", {}) and rows[record["row"]]["figure"] in shown})
     text = "\n## Output codes\n\n"
     text += (f"Every figure of this table is from `{command}`, with the {' and '.join(labels)} netlist. "
              "The output is read at "

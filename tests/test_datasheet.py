@@ -281,7 +281,8 @@ def write_block_values(folder, cell):
 
 def block_check(cell):
     return {"status": "pass", "items": [{"name": f"{cell}_row", "status": "pass",
-                                         "text": "0.96 V (at most 1) at ss_cold; 2 values from 0.85 to 0.96"}]}
+                                         "text": "0.96 V (at most 1) at ss_cold; 2 values from 0.85 to 0.96"},
+                                        {"name": "corners", "status": "pass", "text": "tt, ss_cold, ff_hot"}]}
 
 
 def project(tmp_path, noload=("2.272734e+01", "1.43e+01")):

@@ -41,45 +41,46 @@ Until the bias carries current, ea and the pass gate are held at vin, so the out
 The table below is the results table of the datasheet, [doc/datasheet.md](doc/datasheet.md), which also gives the ports, the operating conditions, the area and the loop model's figures at every corner. `make test` (or `make signoff`), then `make model` and `make datasheet`, remake both from fresh runs. The model_pm and model_psrr rows compare the loop model with the extracted transistors, and signoff's own values table labels them schematic, because the model's block simulations use the schematic OTA, buffer, divider and output select.
 
 <!-- results: written by make datasheet from doc/datasheet.md -->
-Every figure in this table is from `signoff run signoff/snel.toml`, which ended SIGNOFF PASS. The netlist column says which netlist gave the figure. An extracted figure simulates snel_core from the extraction of its drawn layout, with the pass device and the output capacitor from their hand-written netlists. The worst value, its place and the status are signoff's own, and the where column gives the corner and condition.
+Every figure in this table is from `signoff run signoff/snel.toml`, which ended SIGNOFF PASS. The netlist column says which netlist gave the figure. An extracted figure simulates snel_pass, snel_cout and snel_core from the extractions of their drawn layouts, with their wiring capacitance. The netlist of snel_pass is build/extracted/snel_pass_merged.spice, in which its 250 extracted fingers are merged into 1 device and every extracted capacitance is kept. The worst value, its place and the status are signoff's own, and the where column gives the corner and condition.
 
 | Row | Description | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| vout_tt | regulation at typical alone: worst output error over 0.1 to 5 mA | at most 2 % | 0.0335 % | tt | extracted | met |
+| vout_tt | regulation at typical alone: worst output error over 0.1 to 5 mA | at most 2 % | 0.03349 % | tt | extracted | met |
 | vout | worst output error over 0.1 to 5 mA, every corner, supply and temperature | at most 2 % | 0.1423 % | ss_cold, 2.2 V, -40 C | extracted | met |
 | vout_mismatch | worst output error over 0.1 to 5 mA in every mismatch sample, at the supply and temperature extremes | at most 2 % | 0.5739 % | tt, 2.2 V, 125 C, sample 12 | extracted | met |
-| phase_margin | loop phase margin at 0.1, 1 and 5 mA | at least 45 deg | 65.94 deg | ff_hot, 0.1 mA | extracted | met |
-| step_undershoot | dip of vout on the 0.1 to 5 mA load step with 1 us edges | at most 200 mV | 71.97 mV | fs_hot | extracted | met |
-| step_overshoot | rise of vout on the 5 to 0.1 mA load step with 1 us edges | at most 200 mV | 80.9 mV | fs_hot | extracted | met |
+| phase_margin | loop phase margin at 0.1, 1 and 5 mA | at least 45 deg | 65.72 deg | ff_hot, 0.1 mA | extracted | met |
+| step_undershoot | dip of vout on the 0.1 to 5 mA load step with 1 us edges | at most 200 mV | 72.09 mV | fs_hot | extracted | met |
+| step_overshoot | rise of vout on the 5 to 0.1 mA load step with 1 us edges | at most 200 mV | 80.95 mV | fs_hot | extracted | met |
 | step_settle_up | time from the start of the 0.1 to 5 mA edge until vout stays within 12 mV of its settled level | at most 5 us | 1.012 us | fs_hot | extracted | met |
 | step_settle_down | time from the start of the 5 to 0.1 mA edge until vout stays within 12 mV of its settled level | at most 5 us | 1.143 us | fs_hot | extracted | met |
 | psrr_10k | supply rejection at 10 kHz | at least 40 dB | 45.71 dB | ss_cold, 5 mA | extracted | met |
-| psrr_1m | supply rejection at 1 MHz | at least 20 dB | 35.15 dB | ff_hot, 5 mA | extracted | met, stretch |
+| psrr_1m | supply rejection at 1 MHz | at least 20 dB | 35.03 dB | ff_hot, 5 mA | extracted | met, stretch |
 | startup_time | time from the start of a 10 us input ramp until vout stays within 2 % of 1.2 V | at most 50 us | 12.77 us | ss_cold, 2.2 V, 5 mA | extracted | met |
 | startup_bias | reference branch current at the end of start-up: a fifth of its design value, decades above its zero-current state | at least 1 uA | 3.912 uA | ss_cold, 2.2 V, 5 mA | extracted | met |
 | iq | input current with no load, taken from a settled transient | at most 200 uA | 161.6 uA | tt | extracted | met |
-| model_pm | \|phase margin of the loop model - phase margin of the transistors\| | at most 5 deg | 0.3635 deg | ff_hot, 5 mA | model | met |
+| model_pm | \|phase margin of the loop model - phase margin of the transistors\| | at most 5 deg | 0.3609 deg | ff_hot, 5 mA | model | met |
 | noise | output noise from 10 Hz to 100 kHz | at most 80 uVrms | 43.8 uVrms | fs_hot, 0.1 mA | extracted | met, stretch |
 | startup_peak | highest vout during and after the 10 us input ramp, for the thin-oxide loads on the 1.2 V rail | at most 1.32 V | 1.227 V | fs_hot, 3.6 V, 125 C, 0.1 mA | extracted | met |
 | line_step_dev | largest distance of vout from its settled level after vin steps by 0.3 V and between 2.2 and 3.6 V in 1 us, up and down | at most 200 mV | 184.4 mV | ss_cold, 5 mA | extracted | met |
 | line_step_settle | time from each vin edge until vout stays within 12 mV (1 % of 1.2 V) of its settled level | at most 10 us | 1.594 us | sf_hot, 5 mA | extracted | met |
-| psrr_1m_feedforward | rejection of a 1 MHz ripple on vin, which the buffer's feed-forward sets | at least 30 dB | 34.45 dB | ff_hot, 0.1 mA | extracted | met |
+| psrr_1m_feedforward | rejection of a 1 MHz ripple on vin, which the buffer's feed-forward sets | at least 30 dB | 34.64 dB | ff_hot, 0.1 mA | extracted | met |
 | code_vout | worst output error from the code's exact value over 0.1 to 5 mA, every code | at most 2 % | 0.1432 % | ss_cold, 2.2 V, -40 C, code 3 | extracted | met |
-| code_phase_margin | loop phase margin at 0.1, 1 and 5 mA, every code | at least 45 deg | 51.59 deg | ff_hot, 0.1 mA, code 4 | extracted | met |
+| code_phase_margin | loop phase margin at 0.1, 1 and 5 mA, every code | at least 45 deg | 51.34 deg | ff_hot, 0.1 mA, code 4 | extracted | met |
 | code_psrr_10k | rejection of a 10 kHz ripple on vin at 5 mA, every code | at least 40 dB | 43.73 dB | ss_cold, 5 mA, code 3 | extracted | met |
-| code_step_undershoot | drop below the settled level on the 0.1 to 5 mA load step, 1.5 and 0.9 V codes | at most 200 mV | 72.58 mV | fs_hot, code 3 | extracted | met |
-| code_step_overshoot | rise above the settled level on the 5 to 0.1 mA load step, 1.5 and 0.9 V codes | at most 200 mV | 89.77 mV | fs_hot, code 3 | extracted | met |
+| code_step_undershoot | drop below the settled level on the 0.1 to 5 mA load step, 1.5 and 0.9 V codes | at most 200 mV | 72.7 mV | fs_hot, code 3 | extracted | met |
+| code_step_overshoot | rise above the settled level on the 5 to 0.1 mA load step, 1.5 and 0.9 V codes | at most 200 mV | 89.82 mV | fs_hot, code 3 | extracted | met |
 | code_step_settle_up | time from the start of the 0.1 to 5 mA edge until vout stays within 1 % of the code's level around its settled level | at most 5 us | 1.018 us | fs_hot, code 3 | extracted | met |
-| code_step_settle_down | time from the start of the 5 to 0.1 mA edge until vout stays within 1 % of the code's level around its settled level | at most 5 us | 1.215 us | fs_hot, code 4 | extracted | met |
+| code_step_settle_down | time from the start of the 5 to 0.1 mA edge until vout stays within 1 % of the code's level around its settled level | at most 5 us | 1.216 us | fs_hot, code 4 | extracted | met |
 | code_startup | time from the start of the input ramp until vout stays within 2 % of the code's level, 1.5 and 0.9 V codes | at most 50 us | 12.94 us | ss_cold, 2.2 V, 5 mA, code 3 | extracted | met |
 | code_startup_peak | highest vout during and after the input ramp above the code's level, 1.5 and 0.9 V codes | at most 0.12 V | 0.0319 V | sf_hot, 3.6 V, 0.1 mA, code 3 | extracted | met |
-| code_change_undershoot | drop below the lower of the old and new settled levels after a code change | at most 200 mV | 0.2972 mV | ff_hot, 0.1 mA, code 3 | extracted | met |
-| code_change_overshoot | rise above the higher of the old and new settled levels after a code change | at most 200 mV | 14.64 mV | ff_hot, 0.1 mA, code 2 | extracted | met |
-| code_change_settle_down | time from a code change downwards until vout stays within 1 % of the new code's level around its settled level | at most 20 us | 6.539 us | ss_cold, 5 mA, code 3 | extracted | met |
-| code_change_settle_up | time from a code change upwards until vout stays within 1 % of the new code's level around its settled level | at most 20 us | 5.876 us | ss_cold, 5 mA, code 3 | extracted | met |
+| code_change_undershoot | drop below the lower of the old and new settled levels after a code change | at most 200 mV | 0.3166 mV | ff_hot, 0.1 mA, code 3 | extracted | met |
+| code_change_overshoot | rise above the higher of the old and new settled levels after a code change | at most 200 mV | 14.67 mV | ff_hot, 0.1 mA, code 2 | extracted | met |
+| code_change_settle_down | time from a code change downwards until vout stays within 1 % of the new code's level around its settled level | at most 20 us | 6.54 us | ss_cold, 5 mA, code 3 | extracted | met |
+| code_change_settle_up | time from a code change upwards until vout stays within 1 % of the new code's level around its settled level | at most 20 us | 5.877 us | ss_cold, 5 mA, code 3 | extracted | met |
 | vsel_threshold | level of a vsel pin at which its code takes effect, rising and falling, each pin | 0.3 to 0.8 V | 0.6924 V | ss_cold, pin 0 | schematic | met |
 | filter_noise | thermal noise density of one rhigh segment of the buffer's filter at 100 kHz over that of an ideal resistor of its value | 0.9 to 1.1  | 1 | tt | kit device | met |
-| model_psrr | \|PSRR at 1 MHz of the loop model - PSRR at 1 MHz of the transistors\| | at most 3 dB | 1.787 dB | ss_cold, 0.1 mA | model | met |
+| model_psrr | \|PSRR at 1 MHz of the loop model - PSRR at 1 MHz of the transistors\| | at most 3 dB | 1.793 dB | ss_cold, 0.1 mA | model | met |
+| code_model_pm | \|phase margin of the loop model - phase margin of the transistors\| at the 1.5 and 0.9 V codes | at most 5 deg | 0.3499 deg | ff_hot, 5 mA, code 4 | model | met |
 
 These rows stand in signoff/pending, with the reasons given there:
 
@@ -89,41 +90,42 @@ These rows stand in signoff/pending, with the reasons given there:
 ### Output codes
 
 <!-- codes: written by make datasheet from doc/datasheet.md -->
-Every figure of this table is from `signoff run signoff/snel.toml`, with the extracted netlist of the core. The output is read at 2.5 mA in every dc run of the code, over the corners, 2.2 and 3.6 V, and -40 and 125 C. The error is the worst over 0.1 to 5 mA from the same runs (code_vout), the phase margin the least at 0.1, 1 and 5 mA at every corner (code_phase_margin), and the rejection at 10 kHz the least at 5 mA at every corner (code_psrr_10k).
+Every figure of this table is from `signoff run signoff/snel.toml`, with the extracted netlist. The output is read at 2.5 mA in every dc run of the code, over the corners, 2.2 and 3.6 V, and -40 and 125 C. The error is the worst over 0.1 to 5 mA from the same runs (code_vout), the phase margin the least at 0.1, 1 and 5 mA at every corner (code_phase_margin), and the rejection at 10 kHz the least at 5 mA at every corner (code_psrr_10k). The rejection at 1 MHz is the least that the same psrr runs print (psrr_1m_db), which no code row judges.
 
-| vsel2 vsel1 vsel0 | Tap | Code (V) | Output (V) | Worst error | Phase margin | PSRR at 10 kHz |
-|---|---|---|---|---|---|---|
-| 100 | 20 | 0.900 | 0.8990 to 0.9002 | 0.141 % | 51.6 deg | 48.2 dB |
-| 101 | 18 | 1.000 | 0.9989 to 1.0002 | 0.142 % | 56.9 deg | 47.3 dB |
-| 110 | 17 | 1.059 | 1.0576 to 1.0590 | 0.142 % | 59.8 deg | 46.8 dB |
-| 111 | 16 | 1.125 | 1.1237 to 1.1252 | 0.142 % | 62.8 deg | 46.3 dB |
-| 000 | 15 | 1.200 | 1.1986 to 1.2002 | 0.142 % | 65.9 deg | 45.7 dB |
-| 001 | 14 | 1.286 | 1.2842 to 1.2859 | 0.143 % | 69.3 deg | 45.1 dB |
-| 010 | 13 | 1.385 | 1.3830 to 1.3848 | 0.143 % | 72.9 deg | 44.4 dB |
-| 011 | 12 | 1.500 | 1.4983 to 1.5002 | 0.143 % | 76.6 deg | 43.7 dB |
+| vsel2 vsel1 vsel0 | Tap | Code (V) | Output (V) | Worst error | Phase margin | PSRR at 10 kHz | PSRR at 1 MHz |
+|---|---|---|---|---|---|---|---|
+| 100 | 20 | 0.900 | 0.8990 to 0.9002 | 0.141 % | 51.3 deg | 48.2 dB | 36.9 dB |
+| 101 | 18 | 1.000 | 0.9989 to 1.0002 | 0.142 % | 56.7 deg | 47.3 dB | 36.2 dB |
+| 110 | 17 | 1.059 | 1.0576 to 1.0590 | 0.142 % | 59.5 deg | 46.8 dB | 35.8 dB |
+| 111 | 16 | 1.125 | 1.1237 to 1.1252 | 0.142 % | 62.5 deg | 46.3 dB | 35.4 dB |
+| 000 | 15 | 1.200 | 1.1986 to 1.2002 | 0.142 % | 65.7 deg | 45.7 dB | 35 dB |
+| 001 | 14 | 1.286 | 1.2842 to 1.2859 | 0.143 % | 69.1 deg | 45.1 dB | 34.6 dB |
+| 010 | 13 | 1.385 | 1.3830 to 1.3848 | 0.143 % | 72.7 deg | 44.4 dB | 34.2 dB |
+| 011 | 12 | 1.500 | 1.4983 to 1.5002 | 0.143 % | 76.4 deg | 43.7 dB | 33.8 dB |
 
 A code change breaks the old tap's switch at once and makes the new one over a few microseconds, so the output walks to the new code. A step down from 1.5 to 0.9 V at 0.1 mA, where only the load discharges Cout, settles within 1 % in at most 6.5 us (ss_cold, 0.1 mA, code 3, code_change_settle_down).
 <!-- end of codes -->
 
-The loop bench also prints the phase margin with the load sink off (pm_noload_deg), which no row judges. Over every code it falls to 7.85 deg at ff_hot (the datasheet gives each corner), so keep at least 0.1 mA of load. The quiescent current is specified at tt alone, at the default code, and it is 161.6 uA there. In the last make corners run, which was made before the output select and its 2 uA, it reached 219.7 uA at ff, 3.6 V and 125 C. startup_bias reads the branch current as the voltage on the reference rppd over its drawn 10736 Ohm, so it reads about 9 % high at ss_cold and 8 % low at ff_hot, where the resistor moves with its corner. No run of `signoff run` on either configuration needs ngspice's transient fallback to find its operating point (none of the 668 run logs of the last CI run shows it). In the last make mc run, also made before the output select, 4 of 3030 runs still needed it and one loop run at -40 C and 3.6 V found no operating point; that run is listed in doc/mismatch.md and the open item in signoff/pending, and doc/bench-failures.rst tells what was tried.
+The loop bench also prints the phase margin with the load sink off (pm_noload_deg), which no row judges. Over every code it falls to 7.48 deg at ff_hot (the datasheet gives each corner), so keep at least 0.1 mA of load. The quiescent current is specified at tt alone, at the default code, and it is 161.6 uA there. In the last make corners run, which was made before the output select and its 2 uA, it reached 219.7 uA at ff, 3.6 V and 125 C. startup_bias reads the branch current as the voltage on the reference rppd over its drawn 10736 Ohm, so it reads about 9 % high at ss_cold and 8 % low at ff_hot, where the resistor moves with its corner. No run of `signoff run` on any configuration needs ngspice's transient fallback to find its operating point (none of the 704 run logs of the last CI run shows it, with the pass device and Cout extracted). The last make mc run, with the drawn blocks extracted, needed it in none of its 3230 runs, and every run gave its figures.
 
-Five faults are planted by the sign-off, each in a copy of the project, and each must turn a passing row into a failing one. The circuit faults change the schematic and the drawing alike and redraw the GDS.
+Six faults are planted by the sign-off, each in a copy of the project, and each must turn a passing row into a failing one. The circuit faults change the schematic and the drawing alike and redraw the GDS. The figures are from the last CI run.
 
-| Fault | Patch | Caught by, in `signoff run` of both configurations |
+| Fault | Patch | Caught by |
 |---|---|---|
-| Miller capacitor drawn 15.5 x 15.5 um, a tenth of its area | tests/faults/miller_cap_tenth.patch | phase_margin of snel.toml: 15 of 15 runs under 45 deg, down to -46.3 deg at ff_hot, 1 mA |
+| Miller capacitor drawn 15.5 x 15.5 um, a tenth of its area | tests/faults/miller_cap_tenth.patch | phase_margin of snel.toml: 15 of 15 runs under 45 deg, down to -47.4 deg at ff_hot, 1 mA |
 | start device xmn_start with its gate on gnd | tests/faults/start_gate_grounded.patch | startup_bias of snel.toml: 2 of 20 runs under 1 uA, both at ss_cold, down to 8.8e-6 uA at 2.2 V, 0.1 mA; at 27 C and 125 C leakage still starts the bias |
 | twin pull-up xtwin with its gate on its diode, past the filter | tests/faults/twin_gate_on_diode.patch | psrr_1m_feedforward of snel.toml: 10 of 10 runs under 30 dB, down to 6.1 dB at ss_cold, 0.1 mA |
 | decoder outputs of codes 001 and 010 swapped | tests/faults/decoder_outputs_swapped.patch | code_vout of snel.toml: 40 of 160 runs over 2 %, up to 7.77 % at ff_hot, 3.6 V, 125 C, code 001 |
 | ready track 0.22 um from the vbp track on Metal3 | tests/faults/ready_track_pitch.patch | wide_space_slack of core.toml: -0.02 um |
+| one Cout plate's top plate left off the vout trunk | tests/faults/cout_plate_off.patch | cout_cap of cout.toml: 43.9 pF at tt |
 
-Sweeps outside CI, each recorded with the command that made it and on the extracted core where the regulator is simulated. The three records were made before the output select was added, at the only code there was, 1.2 V. A rerun now also runs every row of the codes, so it takes several times longer than the times given below.
+Sweeps outside CI, each recorded with the command that made it and with the drawn blocks extracted where the regulator is simulated. The crossings and corners records were made before the output select was added, with only the core drawn and at the only code there was, 1.2 V. A rerun of them now also runs every row of the codes, so it takes several times longer than the times given below. The mismatch record is from the drawn macro.
 
 | Record | Made by | What it covers |
 |---|---|---|
 | [doc/crossings.rst](doc/crossings.rst) | `make crossings` | ss at 125 C with 2.2 and 3.6 V, ff at -40 C with 2.2 and 3.6 V, ff at 125 C with 2.2 V, and passives against transistors, on the bias, OTA and buffer benches and the loop, PSRR, step and start-up of the regulator |
 | [doc/corners.md](doc/corners.md) | `make corners` | every row over ss, tt and ff, 2.2, 3.3 and 3.6 V, -40, 27 and 125 C |
-| [doc/mismatch.md](doc/mismatch.md) | `make mc` | 200 samples of output error, phase margin at 0.1 mA and PSRR at 10 kHz and 1 MHz, at tt with 3.3 V and 27 C and at the supply and temperature extremes. Every sample that gave a value met its limit (worst output error 0.892 %, phase margin 61.5 deg, PSRR at 10 kHz 47.5 dB and at 1 MHz 37.7 dB). One loop run at -40 C and 3.6 V found no operating point and is listed as a failure |
+| [doc/mismatch.md](doc/mismatch.md) | `make mc` | 200 samples of output error, phase margin at 0.1 mA and PSRR at 10 kHz and 1 MHz, at tt with 3.3 V and 27 C and at the supply and temperature extremes. Every sample met its limit (worst output error 0.775 %, phase margin 69.0 deg, PSRR at 10 kHz 45.8 dB and at 1 MHz 36.5 dB), and no run was lost |
 
 ![Loop gain at tt](doc/plots/loop_gain_tt.png)
 
@@ -141,7 +143,7 @@ Sweeps outside CI, each recorded with the command that made it and on the extrac
 
 ![Code change 1.5 to 0.9 V and back at tt](doc/plots/code_change_tt.png)
 
-The plots come from `make plots`, which reruns the loop bench at tt and ff_hot, the PSRR bench at tt and ss_cold, the line-step bench at ss_cold and 5 mA, and the step, start-up and DC benches at tt, all at the default code, and the code-change bench from 011 (1.5 V) to 100 (0.9 V) and back at tt, all on the extracted core. `make datasheet` writes doc/datasheet.md from the last `make signoff` runs and the model's figures in doc/model.csv.
+The plots come from `make plots`, which reruns the loop bench at tt and ff_hot, the PSRR bench at tt and ss_cold, the line-step bench at ss_cold and 5 mA, and the step, start-up and DC benches at tt, all at the default code, and the code-change bench from 011 (1.5 V) to 100 (0.9 V) and back at tt, all with the three drawn blocks extracted, and draws the pictures of the core and the macro. `make datasheet` writes doc/datasheet.md from the last `make signoff` runs and the model's figures in doc/model.csv.
 
 ## Loop model
 
@@ -191,14 +193,14 @@ python3 -m pip install -r requirements.txt && make typ
 make test
 ```
 
-`make typ` draws the core, the pass device and Cout and runs the DC sweep, loop gain, PSRR, load step and start-up of the whole regulator at tt, 3.3 V and 27 C and the default code through `signoff sim`, with the three blocks extracted. `make test` runs the unit tests of the model, measurement, datasheet, layout-rule and netlist code and of the symbol and black box, draws the blocks and the macro, and then runs `signoff run` on each configuration in signoff/, printing the time of each, and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. On a clean clone it took 10 min 7 s and, for the same work in a later run, 16 min 8 s on the machine that the last results come from, which reports 8 CPUs and is shared, so its speed varies from run to run. No GDS is committed, so every target that simulates draws the blocks first.
+`make typ` draws the core, the pass device and Cout and runs the DC sweep, loop gain, PSRR, load step and start-up of the whole regulator at tt, 3.3 V and 27 C and the default code through `signoff sim`, with the three blocks extracted. `make test` runs the unit tests of the model, measurement, datasheet, layout-rule and netlist code and of the symbol and black box, draws the blocks and the macro, and then runs `signoff run` on each configuration in signoff/, printing the time of each, and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. On a clean clone it took 8 min 32 s on the machine that the last results come from, of which `signoff run signoff/snel.toml` took 451 s and the four configurations of the drawn blocks and the macro 46 s together. That machine reports 8 CPUs and is shared, so its speed varies from run to run: a run of the same work just before took 14 min 17 s. No GDS is committed, so every target that simulates draws the blocks first.
 
 | Target | What it does |
 |---|---|
 | `make gds` | draws the core, the pass device and Cout (build/gds/) and merges the pass device's extracted fingers |
 | `make macro` | assembles build/gds/snel.gds and writes build/lef/snel.lef |
 | `make layout` | draws everything and runs `signoff run` on core.toml, pass.toml, cout.toml and macro.toml (DRC, LVS, extraction, the LEF and their rows) |
-| `make crossings`, `make corners`, `make mc` | the sweeps above, which rewrite their records in doc/ (about 1, 5 and 10 minutes on 8 cores) |
+| `make crossings`, `make corners`, `make mc` | the sweeps above, which rewrite their records in doc/ (make mc took 22 minutes on 8 cores) |
 | `make model` | the loop model at every corner, 0.1 and 5 mA: doc/model.md, doc/model.csv and doc/plots/model_bode.png (under a minute) |
 | `make plots` | the plots in doc/plots/, from fresh runs of the benches and the GDS |
 | `make datasheet` | doc/datasheet.md and the results table of this README, from the last `make signoff` runs and doc/model.csv |
@@ -207,14 +209,16 @@ make test
 
 ## Ports
 
-| Port | Direction | Description |
-|---|---|---|
-| vin | supply | input, 2.2 to 3.6 V |
-| vref | input | 0.6 V reference, 10 kOhm source |
-| vout | output | 1.2 V, 0.1 to 5 mA |
-| vsense | input | divider top, tied to vout at the load |
-| vsel0, vsel1, vsel2 | input | output code, 1.2 V CMOS logic, each pulled low inside; static, no timing arcs |
-| gnd | supply | ground and substrate |
+The order is that of `.subckt snel`, of the symbol and of the black box. The layers are those of the LEF's pins.
+
+| Port | Direction | Layer, edge | Description |
+|---|---|---|---|
+| vin | supply | Metal4, top | input, 2.2 to 3.6 V |
+| vref | input | Metal4, bottom | 0.6 V reference, 10 kOhm source |
+| vout | output | Metal4, right | 0.9 to 1.5 V by the code, 0.1 to 5 mA |
+| vsense | input | Metal4, bottom | divider top, tied to vout at the load |
+| vsel0, vsel1, vsel2 | input | Metal2, left | output code, 1.2 V CMOS logic, each pulled low inside; static, no timing arcs |
+| gnd | supply | Metal4, bottom left | ground and substrate |
 
 ## Files
 

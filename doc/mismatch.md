@@ -14,36 +14,34 @@ Each row's worst sample and status are as signoff printed them.
 
 | Row | Condition | Samples | Mean | Sigma | Worst | Limit | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| phase_margin_mismatch | tt iload=0.0001 temp=-40.0 vdd=2.2 | 200 | 68.21 | 0.379 | 67.35 | at least 45 deg | met | extracted |
-| phase_margin_mismatch | tt iload=0.0001 temp=-40.0 vdd=3.6 | 199 of 200 | 66.8 | 0.374 | none | at least 45 deg | not measured | extracted |
-| phase_margin_mismatch | tt iload=0.0001 temp=125.0 vdd=2.2 | 200 | 63.16 | 0.284 | 62.5 | at least 45 deg | met | extracted |
-| phase_margin_mismatch | tt iload=0.0001 temp=125.0 vdd=3.6 | 200 | 62.12 | 0.278 | 61.46 | at least 45 deg | met | extracted |
-| phase_margin_mismatch | tt iload=0.0001 temp=27.0 vdd=3.3 | 200 | 65.56 | 0.33 | 64.78 | at least 45 deg | met | extracted |
-| psrr_10k_mismatch | tt iload=0.005 temp=-40.0 vdd=2.2 | 200 | 48.75 | 0.18 | 48.21 | at least 40 dB | met | extracted |
-| psrr_10k_mismatch | tt iload=0.005 temp=-40.0 vdd=3.6 | 200 | 50.88 | 0.221 | 50.24 | at least 40 dB | met | extracted |
-| psrr_10k_mismatch | tt iload=0.005 temp=125.0 vdd=2.2 | 200 | 47.8 | 0.131 | 47.45 | at least 40 dB | met | extracted |
-| psrr_10k_mismatch | tt iload=0.005 temp=125.0 vdd=3.6 | 200 | 48.82 | 0.132 | 48.47 | at least 40 dB | met | extracted |
-| psrr_10k_mismatch | tt iload=0.005 temp=27.0 vdd=3.3 | 200 | 49.51 | 0.177 | 49.02 | at least 40 dB | met | extracted |
-| psrr_1m_mismatch | tt iload=0.005 temp=-40.0 vdd=2.2 | 200 | 42.89 | 0.278 | 42.12 | at least 30 dB | met | extracted |
-| psrr_1m_mismatch | tt iload=0.005 temp=-40.0 vdd=3.6 | 200 | 44.23 | 0.257 | 43.51 | at least 30 dB | met | extracted |
-| psrr_1m_mismatch | tt iload=0.005 temp=125.0 vdd=2.2 | 200 | 38.13 | 0.137 | 37.73 | at least 30 dB | met | extracted |
-| psrr_1m_mismatch | tt iload=0.005 temp=125.0 vdd=3.6 | 200 | 39.06 | 0.13 | 38.68 | at least 30 dB | met | extracted |
-| psrr_1m_mismatch | tt iload=0.005 temp=27.0 vdd=3.3 | 200 | 41.41 | 0.187 | 40.87 | at least 30 dB | met | extracted |
-| vout_mismatch | tt temp=-40.0 vdd=2.2 | 200 | 0.229 | 0.167 | 0.8142 | at most 2 % | met | extracted |
-| vout_mismatch | tt temp=-40.0 vdd=3.6 | 200 | 0.2042 | 0.157 | 0.777 | at most 2 % | met | extracted |
-| vout_mismatch | tt temp=125.0 vdd=2.2 | 200 | 0.2384 | 0.157 | 0.8919 | at most 2 % | met | extracted |
-| vout_mismatch | tt temp=125.0 vdd=3.6 | 200 | 0.2281 | 0.154 | 0.8892 | at most 2 % | met | extracted |
-| vout_mismatch | tt temp=27.0 vdd=3.3 | 200 | 0.2131 | 0.156 | 0.8297 | at most 2 % | met | extracted |
-| vout_shift_mismatch | tt temp=-40.0 vdd=2.2 | 200 | -1.232 | 2.89 | -9.509 | -24 to 24 mV | met | extracted |
-| vout_shift_mismatch | tt temp=-40.0 vdd=3.6 | 200 | -0.7096 | 2.86 | 9.022 | -24 to 24 mV | met | extracted |
-| vout_shift_mismatch | tt temp=125.0 vdd=2.2 | 200 | -0.3096 | 2.99 | 9.945 | -24 to 24 mV | met | extracted |
-| vout_shift_mismatch | tt temp=125.0 vdd=3.6 | 200 | -0.1598 | 2.97 | 10.04 | -24 to 24 mV | met | extracted |
-| vout_shift_mismatch | tt temp=27.0 vdd=3.3 | 200 | -0.4408 | 2.94 | 9.563 | -24 to 24 mV | met | extracted |
+| phase_margin_mismatch | tt iload=0.0001 temp=-40.0 vdd=2.2 | 200 | 75.43 | 0.458 | 74.37 | at least 45 deg | met | extracted |
+| phase_margin_mismatch | tt iload=0.0001 temp=-40.0 vdd=3.6 | 200 | 73.6 | 0.479 | 72.5 | at least 45 deg | met | extracted |
+| phase_margin_mismatch | tt iload=0.0001 temp=125.0 vdd=2.2 | 200 | 71.05 | 0.317 | 70.32 | at least 45 deg | met | extracted |
+| phase_margin_mismatch | tt iload=0.0001 temp=125.0 vdd=3.6 | 200 | 69.75 | 0.311 | 69.03 | at least 45 deg | met | extracted |
+| phase_margin_mismatch | tt iload=0.0001 temp=27.0 vdd=3.3 | 200 | 72.82 | 0.391 | 71.92 | at least 45 deg | met | extracted |
+| psrr_10k_mismatch | tt iload=0.005 temp=-40.0 vdd=2.2 | 200 | 47.26 | 0.199 | 46.71 | at least 40 dB | met | extracted |
+| psrr_10k_mismatch | tt iload=0.005 temp=-40.0 vdd=3.6 | 200 | 49.03 | 0.221 | 48.41 | at least 40 dB | met | extracted |
+| psrr_10k_mismatch | tt iload=0.005 temp=125.0 vdd=2.2 | 200 | 46.16 | 0.135 | 45.8 | at least 40 dB | met | extracted |
+| psrr_10k_mismatch | tt iload=0.005 temp=125.0 vdd=3.6 | 200 | 47.09 | 0.132 | 46.73 | at least 40 dB | met | extracted |
+| psrr_10k_mismatch | tt iload=0.005 temp=27.0 vdd=3.3 | 200 | 47.74 | 0.178 | 47.25 | at least 40 dB | met | extracted |
+| psrr_1m_mismatch | tt iload=0.005 temp=-40.0 vdd=2.2 | 200 | 42.35 | 0.246 | 41.7 | at least 30 dB | met | extracted |
+| psrr_1m_mismatch | tt iload=0.005 temp=-40.0 vdd=3.6 | 200 | 42.95 | 0.28 | 42.12 | at least 30 dB | met | extracted |
+| psrr_1m_mismatch | tt iload=0.005 temp=125.0 vdd=2.2 | 200 | 36.97 | 0.153 | 36.53 | at least 30 dB | met | extracted |
+| psrr_1m_mismatch | tt iload=0.005 temp=125.0 vdd=3.6 | 200 | 37.56 | 0.168 | 37.05 | at least 30 dB | met | extracted |
+| psrr_1m_mismatch | tt iload=0.005 temp=27.0 vdd=3.3 | 200 | 40.22 | 0.204 | 39.62 | at least 30 dB | met | extracted |
+| vout_mismatch | tt temp=-40.0 vdd=2.2 | 200 | 0.2289 | 0.145 | 0.7751 | at most 2 % | met | extracted |
+| vout_mismatch | tt temp=-40.0 vdd=3.6 | 200 | 0.2033 | 0.138 | 0.7136 | at most 2 % | met | extracted |
+| vout_mismatch | tt temp=125.0 vdd=2.2 | 200 | 0.237 | 0.142 | 0.751 | at most 2 % | met | extracted |
+| vout_mismatch | tt temp=125.0 vdd=3.6 | 200 | 0.2263 | 0.142 | 0.725 | at most 2 % | met | extracted |
+| vout_mismatch | tt temp=27.0 vdd=3.3 | 200 | 0.211 | 0.139 | 0.7235 | at most 2 % | met | extracted |
+| vout_shift_mismatch | tt temp=-40.0 vdd=2.2 | 200 | -1.123 | 2.75 | -9.04 | -24 to 24 mV | met | extracted |
+| vout_shift_mismatch | tt temp=-40.0 vdd=3.6 | 200 | -0.5991 | 2.73 | -8.439 | -24 to 24 mV | met | extracted |
+| vout_shift_mismatch | tt temp=125.0 vdd=2.2 | 200 | -0.2044 | 2.87 | -8.696 | -24 to 24 mV | met | extracted |
+| vout_shift_mismatch | tt temp=125.0 vdd=3.6 | 200 | -0.05438 | 2.86 | -8.49 | -24 to 24 mV | met | extracted |
+| vout_shift_mismatch | tt temp=27.0 vdd=3.3 | 200 | -0.3305 | 2.81 | -8.525 | -24 to 24 mV | met | extracted |
 
 The output error is the worst over 0.1 to 5 mA, so its mean and sigma are of a magnitude. vout_shift_mismatch gives the signed error at 2.5 mA, whose sigma is the output's own.
 
 ## Runs that gave no value
 
-These rows lost runs, which count as failures:
-
-- phase_margin_mismatch, not measured: 1 of 200 runs gave no value: at tt iload=0.0001 temp=-40.0 vdd=3.6 sample 160, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more
+Every simulation gave its figures.
