@@ -186,4 +186,4 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - The extracted pass device is 250 single-finger devices beside the core's 114, about three times the cost of a transient time point, while CI must stay under 15 minutes on 8 cores.
      - serious
      - signoff/snel.toml simulates the pass device from a netlist whose 250 extracted fingers are merged into one device with every extracted capacitance kept (snel/fingers.py, the ``extracted`` key, doc/macro.rst). The step deck at tt took 33.3 s with 250 single fingers and 12.6 s with one device. AC rows run at every code, transient rows only at the codes that their rows name.
-     - The time that ``make test`` prints for each configuration. In the CI run on a clean clone that first passed with the drawn blocks, snel.toml took 451 s (319 s of rows, 132 s of faults), core.toml 13 s, pass.toml 5 s, cout.toml 7 s and macro.toml 21 s, and ``.ci/run`` 8 min 32 s on 8 cores. A run of the same work just before it took 14 min 17 s on the same shared machine. No run needed the transient fallback.
+     - The time that ``make test`` prints for each configuration. In the CI run on a clean clone that first passed with the drawn blocks, snel.toml took 451 s (319 s of rows, 132 s of faults), core.toml 13 s, pass.toml 5 s, cout.toml 7 s and macro.toml 21 s, and ``.ci/run`` 8 min 32 s on 8 cores. The next clean-clone run took 11 min 22 s on the same shared machine (snel.toml 570 s), and one before the voltage tolerance was tightened 14 min 17 s. No run needed the transient fallback.

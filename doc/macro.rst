@@ -64,7 +64,7 @@ Simulation netlists
 
 signoff/snel.toml simulates snel_core and snel_cout from Magic's extractions and snel_pass from a netlist in which its 250 extracted single fingers are merged into one device (``snel/fingers.py``, set by the ``extracted`` key). The merged netlist keeps every extracted capacitance, and signoff checks that it matches the schematic.
 
-The 250 fingers cost run time. The step deck at tt and the default code took 33.3 s in ngspice with 250 single fingers against 12.6 s with one device (both on the same netlist of the core). The merged device gives the same drain current to 2 ppm.
+The 250 fingers cost run time. The step deck at tt and the default code, run by hand in ngspice with the extracted core, took 33.3 s with the pass device written as 250 single fingers in Magic's form against 12.6 s with one device. The merged device gives the same drain current as Magic's 250 fingers to 2 ppm (tt, 5 mA).
 
 Magic writes ``pre_layout=0`` on every device it extracts, which takes the gate fringe to the diffusion out of the kit's model, but it extracts no such fringe itself. The extracted pass device has 3.50 pF of gate capacitance at tt and 5 mA against 4.45 pF for the schematic, 21 % low, beyond the 10 % that the pass device may differ. The merged device keeps ``pre_layout=1``, which gives 4.87 pF (9.4 % above the schematic, because the wiring comes on top). That is the conservative side for the gate pole, and the figure that snel.toml simulates. signoff/macro.toml simulates Magic's own extraction with the low gate capacitance. The core's devices are extracted the same way, where the lost fringe is a few fF on nodes that carry picofarads.
 

@@ -38,7 +38,7 @@ Until the bias carries current, ea and the pass gate are held at vin, so the out
 
 ## Results
 
-The table below is the results table of the datasheet, [doc/datasheet.md](doc/datasheet.md), which also gives the ports, the operating conditions, the area and the loop model's figures at every corner. `make test` (or `make signoff`), then `make model` and `make datasheet`, remake both from fresh runs. The model_pm and model_psrr rows compare the loop model with the extracted transistors, and signoff's own values table labels them schematic, because the model's block simulations use the schematic OTA, buffer, divider and output select.
+The table below is the results table of the datasheet, [doc/datasheet.md](doc/datasheet.md), which also gives the ports with their layers, the operating conditions, the areas and rows of the drawn blocks and the macro, and the loop model's figures at every corner and code. `make test` (or `make signoff`), then `make model` and `make datasheet`, remake both from fresh runs. The model_pm, code_model_pm and model_psrr rows compare the loop model with the extracted transistors, and signoff's own values table labels them schematic, because the model's block simulations use the schematic OTA, buffer, divider and output select.
 
 <!-- results: written by make datasheet from doc/datasheet.md -->
 Every figure in this table is from `signoff run signoff/snel.toml`, which ended SIGNOFF PASS. The netlist column says which netlist gave the figure. An extracted figure simulates snel_pass, snel_cout and snel_core from the extractions of their drawn layouts, with their wiring capacitance. The netlist of snel_pass is build/extracted/snel_pass_merged.spice, in which its 250 extracted fingers are merged into 1 device and every extracted capacitance is kept. The worst value, its place and the status are signoff's own, and the where column gives the corner and condition.
@@ -193,7 +193,7 @@ python3 -m pip install -r requirements.txt && make typ
 make test
 ```
 
-`make typ` draws the core, the pass device and Cout and runs the DC sweep, loop gain, PSRR, load step and start-up of the whole regulator at tt, 3.3 V and 27 C and the default code through `signoff sim`, with the three blocks extracted. `make test` runs the unit tests of the model, measurement, datasheet, layout-rule and netlist code and of the symbol and black box, draws the blocks and the macro, and then runs `signoff run` on each configuration in signoff/, printing the time of each, and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. On a clean clone it took 8 min 32 s on the machine that the last results come from, of which `signoff run signoff/snel.toml` took 451 s and the four configurations of the drawn blocks and the macro 46 s together. That machine reports 8 CPUs and is shared, so its speed varies from run to run: a run of the same work just before took 14 min 17 s. No GDS is committed, so every target that simulates draws the blocks first.
+`make typ` draws the core, the pass device and Cout and runs the DC sweep, loop gain, PSRR, load step and start-up of the whole regulator at tt, 3.3 V and 27 C and the default code through `signoff sim`, with the three blocks extracted. `make test` runs the unit tests of the model, measurement, datasheet, layout-rule and netlist code and of the symbol and black box, draws the blocks and the macro, and then runs `signoff run` on each configuration in signoff/, printing the time of each, and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. On clean clones of this work it took 8 min 32 s (the run that the results table comes from, with 451 s for `signoff run signoff/snel.toml` and 46 s for the four configurations of the drawn blocks and the macro together) and 11 min 22 s (570 s and 86 s), on the machine that the results come from. That machine reports 8 CPUs and is shared, so its speed varies from run to run. A run before the voltage tolerance was tightened took 14 min 17 s and missed one fault (doc/bench-failures.rst). No GDS is committed, so every target that simulates draws the blocks first.
 
 | Target | What it does |
 |---|---|
