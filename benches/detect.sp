@@ -10,7 +10,8 @@ rsupply supply vin 0.5
 xbias vin vbp ready vres 0 snel_bias
 xselect vin vsel0 vsel1 vsel2 vbp tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap20 fb 0 snel_select
 xdivider vsense fb tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap20 0 snel_divider
-voutput vsense 0 1.2
+voutput output 0 1.2
+routput output vsense 1 ; the sense wire to the load, as in the fixture
 
 * pins from 1.2 V logic through 1 kOhm
 vlogic0 logic0 0 0

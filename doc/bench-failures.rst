@@ -48,7 +48,7 @@ These attempts followed, each judged on the extracted core:
 3. Sparse's absolute pivot threshold was lowered from 1e-13 to 1e-18 (``pivtol=1e-18``). The failing sf_hot deck printed "singular matrix" for series nodes of the divider before it fell back, so Sparse was refusing pivots that are small but real. The ten failing decks of attempt 2 all converged with it, to the same output error as their fallback runs, and the next ``signoff run`` of both configurations needed the fallback in none of its 250 runs. make mc still needed it in 7 of 3030 runs, and 4 of them found no operating point (one PSRR run at 27 C, 3.3 V, and three loop runs at -40 C, 3.6 V). Those decks printed "singular matrix" at a series node of the rhigh filter.
 4. Sparse's relative pivot threshold was raised from 1e-3 to 1e-2 (``pivrel=1e-2``) beside the lower absolute one, so each pivot is at least a hundredth of the largest entry of its column. All 17 failing decks of attempts 2 and 3 converged without the fallback. KLU converged the same 17 decks too, but the kit's set-up turns KLU off and the noise benches need Sparse. gminsteps=100 mended none of them and gmin=1e-11 two.
 
-The result depends on the matrix and its ordering: in one failing deck, removing the wire capacitors on the resistor body nets, which carry nothing at DC but change the sparse pattern, also removed the fallback. That is why a finger count alone did not hold, and why the pair's eight wide fingers and both pivot thresholds are kept together, in the [spice] options of both configurations. With them, ``signoff run`` of both configurations needed the fallback in none of its 250 runs and make corners in none of its 351. make mc still needed it in 4 of 3030 runs, and one of them, a loop run at tt, -40 C, 3.6 V (sample 160), found no operating point. Those decks again print "singular matrix" at series nodes of the divider and the filter, so the resistor chains are where Newton iteration loses its way. The count stood open in signoff/pending until the macro was drawn. make mc with the drawn pass device and Cout extracted, the output select in the core and vntol=1e-7 needed the fallback in none of its 3230 runs, and every run gave its figures (doc/mismatch.md).
+The result depends on the matrix and its ordering: in one failing deck, removing the wire capacitors on the resistor body nets, which carry nothing at DC but change the sparse pattern, also removed the fallback. That is why a finger count alone did not hold, and why the pair's eight wide fingers and both pivot thresholds are kept together, in the [spice] options of every configuration (signoff/common/spice.toml). With them, ``signoff run`` of both configurations needed the fallback in none of its 250 runs and make corners in none of its 351. make mc still needed it in 4 of 3030 runs, and one of them, a loop run at tt, -40 C, 3.6 V (sample 160), found no operating point. Those decks again print "singular matrix" at series nodes of the divider and the filter, so the resistor chains are where Newton iteration loses its way. The count stood open in signoff/pending until the macro was drawn. make mc with the drawn pass device and Cout extracted, the output select in the core and vntol=1e-7 needed the fallback in none of its 3230 runs, and every run gave its figures (doc/mismatch.md).
 
 Mirror fit of the loop model
 ----------------------------
@@ -73,7 +73,7 @@ When the bias pair was halved, its row shrank from 104 to 37 um, and the p-tap r
 Stack nodes of the decoder
 --------------------------
 
-With the output select in the core, a DC sweep of one vsel pin through the whole regulator stopped at 0.603 V at tt ("trouble with node vin"), after Newton iteration, gmin stepping, source stepping and the transient fallback had all failed. The select block alone, with the bias block feeding its vbp, swept through the same point without trouble. Removing decoder slices one at a time showed that slices 17, 18 and 20 were needed for the failure. In each of them the pull-up gated by bit2_b is off, so the node above it sits between two off devices once the pull-up gated by bit1 turns off too. The 1e14 Ohm shunt that the configurations then had does not hold such a node, and 1e13 to 1e10 Ohm all converged, so both configurations now tie every node to ground through 1e12 Ohm (``rshunt=1e12``). An earlier trial of this shunt, before the output select, is recorded under "Operating point of the extracted core".
+With the output select in the core, a DC sweep of one vsel pin through the whole regulator stopped at 0.603 V at tt ("trouble with node vin"), after Newton iteration, gmin stepping, source stepping and the transient fallback had all failed. The select block alone, with the bias block feeding its vbp, swept through the same point without trouble. Removing decoder slices one at a time showed that slices 17, 18 and 20 were needed for the failure. In each of them the pull-up gated by bit2_b is off, so the node above it sits between two off devices once the pull-up gated by bit1 turns off too. The 1e14 Ohm shunt that the configurations then had does not hold such a node, and 1e13 to 1e10 Ohm all converged, so every configuration now ties every node to ground through 1e12 Ohm (``rshunt=1e12``, in signoff/common/spice.toml). An earlier trial of this shunt, before the output select, is recorded under "Operating point of the extracted core".
 
 Slow ramp on a vsel pin
 -----------------------
@@ -89,4 +89,4 @@ Start-up of the planted start fault with the drawn blocks
 
 Once snel.toml simulated the drawn pass device and Cout, the planted fault with the start device's gate on gnd was no longer caught. Its start-up run at tt, 2.2 V, 0.1 mA stopped at 8.49 us with "timestep too small, trouble with node vin", where the bias starts from leakage and the pass device turns on hard into Cout. signoff takes a run that stops as no catch, although the two runs at ss_cold, 2.2 V still read 8.8e-6 uA. The unfaulted start-up runs all finished.
 
-The stop is a narrow one. Each small change to the netlist let the run finish (the substrate tie of Cout at 1 Ohm instead of 1 mOhm, the pass device with pre_layout=0, its wiring capacitance left out), and so did chgtol=1e-16 or trtol=5. Newton iteration limits (itl4 of 40 and 100) and abstol=1e-14 did not help. All five configurations now set vntol=1e-7, a tenth of ngspice's default voltage tolerance, which lets all 20 start-up runs of the fault finish in a copy of their decks. The unfaulted run at the same condition took 8.4 and 9.4 s with it against 7.9 and 9.1 s without.
+The stop is a narrow one. Each small change to the netlist let the run finish (the substrate tie of Cout at 1 Ohm instead of 1 mOhm, the pass device with pre_layout=0, its wiring capacitance left out), and so did chgtol=1e-16 or trtol=5. Newton iteration limits (itl4 of 40 and 100) and abstol=1e-14 did not help. Every configuration now sets vntol=1e-7 (signoff/common/spice.toml), a tenth of ngspice's default voltage tolerance, which lets all 20 start-up runs of the fault finish in a copy of their decks. The unfaulted run at the same condition took 8.4 and 9.4 s with it against 7.9 and 9.1 s without.

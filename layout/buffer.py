@@ -409,21 +409,16 @@ def draw_miller(sheet):
 
 
 def write_alone(name, draw, nets=None):
-    """Draw one group as its own top cell, label its pads and write it.
-
-    nets names the net of a pad whose key is not its net, as for a second pad of one net.
-    """
+    """Draw one group as its own top cell, label its pads and write it."""
     sheet = parts.Sheet(name)
     cell, pins = draw(sheet)
-    for key, (layer, box) in pins.items():
-        sheet.label(layer, (nets or {}).get(key, key), (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
 
     # Label the substrate tie too, which lies under the centre of every gnd pad
     if "gnd" in pins:
         box = pins["gnd"][1]
         sheet.label("Metal1", "gnd", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
     path = os.path.join("build", "gds", f"{name}.gds")
-    sheet.save(path)
+    sheet.save_labelled(pins, path, nets)
     size = cell.dbbox()
     print(f"{name}: {size.width():.2f} x {size.height():.2f} um, pins {', '.join(sorted(pins))}, wrote {path}")
 

@@ -29,9 +29,7 @@ STRAP = 12.0
 VIN_TRACK_Y = 115.0
 VIN_TRACK = 2.0
 
-
-def centre(pin):
-    return core.centre(pin)
+centre = core.centre
 
 
 def moved(pins, x, y):

@@ -123,10 +123,13 @@ class Sheet:
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
         self.layout.write(path)
 
-    def save_labelled(self, pins, path):
-        """Label every pad with its net in the top cell and write the layout."""
-        for net, (layer, (x1, y1, x2, y2)) in pins.items():
-            self.label(layer, net, (x1 + x2) / 2, (y1 + y2) / 2)
+    def save_labelled(self, pins, path, nets=None):
+        """Label every pad with its net in the top cell and write the layout.
+
+        nets names the net of a pad whose key is not its net, as for a second pad of one net.
+        """
+        for key, (layer, (x1, y1, x2, y2)) in pins.items():
+            self.label(layer, (nets or {}).get(key, key), (x1 + x2) / 2, (y1 + y2) / 2)
         self.save(path)
 
 

@@ -49,30 +49,26 @@ VIA_MARGIN = 0.1
 # limits. A band has 12 um of Metal3 and Metal4, enough for all 20 mA.
 
 
-def via_column(sheet, cell, layer, x, y1, y2):
-    """Fill a one-via-wide column between y1 and y2 at x with vias at their least space."""
+def via_line(sheet, cell, layer, start, stop):
+    """Places of a one-via line between start and stop with vias at their least space."""
     pitch = VIA + VIA_SPACE
-    count = int((y2 - y1 - 2 * VIA_MARGIN + VIA_SPACE) / pitch + 1e-6)
+    count = int((stop - start - 2 * VIA_MARGIN + VIA_SPACE) / pitch + 1e-6)
     if count < 1:
-        raise ValueError(f"no room for a {layer} column between {y1:.2f} and {y2:.2f}")
-    first = (y1 + y2 - count * pitch + VIA_SPACE) / 2
-    for index in range(count):
-        low = first + index * pitch
+        raise ValueError(f"no room for a {layer} line between {start:.2f} and {stop:.2f}")
+    first = (start + stop - count * pitch + VIA_SPACE) / 2
+    return [first + index * pitch for index in range(count)]
+
+
+def via_column(sheet, cell, layer, x, y1, y2):
+    """Fill a one-via-wide column between y1 and y2 at x."""
+    for low in via_line(sheet, cell, layer, y1, y2):
         sheet.box(cell, layer, x - VIA / 2, low, x + VIA / 2, low + VIA)
-    return count
 
 
 def via_row(sheet, cell, layer, y, x1, x2):
     """Fill a one-via-tall row between x1 and x2 at y."""
-    pitch = VIA + VIA_SPACE
-    count = int((x2 - x1 - 2 * VIA_MARGIN + VIA_SPACE) / pitch + 1e-6)
-    if count < 1:
-        raise ValueError(f"no room for a {layer} row between {x1:.2f} and {x2:.2f}")
-    first = (x1 + x2 - count * pitch + VIA_SPACE) / 2
-    for index in range(count):
-        low = first + index * pitch
+    for low in via_line(sheet, cell, layer, x1, x2):
         sheet.box(cell, layer, low, y - VIA / 2, low + VIA, y + VIA / 2)
-    return count
 
 
 def via_grid(sheet, cell, layer, x1, y1, x2, y2):

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 from scipy.optimize import least_squares
 
-from snel import model
+from snel import codes, model
 from snel.netlist import NetlistError, reference_source
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -83,12 +83,6 @@ def run_code():
     if code not in range(8):
         raise BlockError(f"the run's code {text} is no code from 0 to 7")
     return int(code)
-
-
-def code_level(code):
-    """Exact output of a code, 0.6 V x 30 units over the tap's units above gnd."""
-    tap = 20 if code == 4 else 23 - code if code > 4 else 15 - code
-    return 0.6 * 30 / tap
 
 
 def fixture_lines():
@@ -361,7 +355,7 @@ def wrapped(run, name, title, elements, ports, bias, drives):
 
 
 def loads(run, point):
-    """Output capacitor and the wrapper's wire loads on vout and the pass gate."""
+    """Output capacitor of the macro, as cells/snel.sp places it on vout."""
     kept = [line for line in cell_lines("snel") if set(line.split()[1:3]) <= {"vout", "gate", "gnd"}]
     if not any(line.split()[-1] == "snel_cout" for line in kept):
         raise BlockError("cells/snel.sp gave no output capacitor")
@@ -431,7 +425,7 @@ def bench():
         raise BlockError(f"the run sets no {error.args[0]}") from None
     point, frequency, transistors, transistor_supply = regulator(run, iload)
     _, source = reference_source(os.path.join(ROOT, "benches", "fixture.sp"))
-    params = dict(point, temp=temperature, iload=iload, level=code_level(run_code()))
+    params = dict(point, temp=temperature, iload=iload, level=codes.level(run_code()))
     params["reference.r"] = source
     for simulate in (ota, buffer, pass_device, divider, loads, sink, miller):
         params.update(simulate(run, point))

@@ -11,6 +11,7 @@ import re
 import sys
 import tomllib
 
+from snel import codes
 from snel.netlist import NetlistError, reference_source, spice_number
 from snel.sweep import SweepError, folder_where, limit_text, load_config, parse_verdict
 
@@ -439,7 +440,7 @@ def drawn_area(cell, report, run, command):
 
 
 def block_runs(paths, runs):
-    """The run of each cell that one of the block configurations draws, as (command, folder)."""
+    """The configuration and run folder of each cell that one of the block configurations draws."""
     found = {}
     for path in paths:
         config = read_toml(path)
@@ -448,8 +449,8 @@ def block_runs(paths, runs):
             raise DatasheetError(f"{path} lists no cells in its library")
         for cell in cells:
             if cell in found:
-                raise DatasheetError(f"both `{found[cell][0]}` and `signoff run {path}` draw {cell}")
-            found[cell] = (f"signoff run {path}", os.path.join(runs, config_name(config, path)))
+                raise DatasheetError(f"both {found[cell][0]} and {path} draw {cell}")
+            found[cell] = (path, os.path.join(runs, config_name(config, path)))
     return found
 
 
@@ -648,12 +649,6 @@ def light_load_section(margins, values, rows, load, command, order):
     return text + table(lines, ["Corner", "No load", f"At {load * 1e3:g} mA"])
 
 
-def code_level(code):
-    """Exact output of a code, 0.6 V x 30 units over the tap's units above gnd."""
-    tap = 20 if code == 4 else 23 - code if code > 4 else 15 - code
-    return tap, 0.6 * 30 / tap
-
-
 def code_prints(folder, bench, figure):
     """What a bench printed in each run of a code, as lists of values by code."""
     found = {}
@@ -751,7 +746,7 @@ def code_section(folder, values, rows, command):
     # Refuse an output far from its code's level. A dc bench that prints vout_mid_v as the offset
     # from the level passes every other check.
     stray = [f"{code:03b}" for code, found in outputs.items()
-             if any(abs(output / code_level(code)[1] - 1) > OUTPUT_SPREAD for output in found)]
+             if any(abs(output / codes.level(code) - 1) > OUTPUT_SPREAD for output in found)]
     if stray:
         raise DatasheetError(f"the dc runs of `{command}` print a vout_mid_v more than {OUTPUT_SPREAD:.0%} from the "
                              f"level of code {', '.join(stray)}: rerun them with benches/dc.sp as it is")
@@ -768,9 +763,8 @@ def code_section(folder, values, rows, command):
              "corner (code_psrr_10k). The rejection at 1 MHz is the least that the same psrr runs print "
              "(psrr_1m_db), which no code row judges.\n\n")
     lines = []
-    for code in sorted(range(8), key=lambda code: code_level(code)[1]):
-        tap, level = code_level(code)
-        lines.append([f"{code:03b}", str(tap), f"{level:.3f}", f"{min(outputs[code]):.4f} to {max(outputs[code]):.4f}",
+    for code in sorted(range(8), key=codes.level):
+        lines.append([f"{code:03b}", str(codes.tap(code)), f"{codes.level(code):.3f}", f"{min(outputs[code]):.4f} to {max(outputs[code]):.4f}",
                       f"{errors[code]:.3g} %", f"{margins[code]:.3g} deg", f"{rejections[code]:.3g} dB",
                       f"{min(rejections_1m[code]):.3g} dB"])
     text += table(lines, ["vsel2 vsel1 vsel0", "Tap", "Code (V)", "Output (V)", "Worst error", "Phase margin",
@@ -839,13 +833,14 @@ def write(options):
     for cell in drawn:
         if cell["name"] not in runs:
             raise DatasheetError(f"no configuration of {' '.join(options.blocks)} draws {cell['name']}")
-        block_command, block_run = runs[cell["name"]]
+        block_config, block_run = runs[cell["name"]]
+        block_command = f"signoff run {block_config}"
         print(f"reading {block_run}", flush=True)
         block_report = report_of(block_run, block_command)
         reports.append((block_command, block_report))
         blocks.append((cell["name"], drawn_area(cell["name"], block_report, block_run, block_command), block_command,
                        run_verdict(block_report)))
-        drawn_runs.append((block_command, block_run, block_command.split()[-1]))
+        drawn_runs.append((block_command, block_run, block_config))
     print(f"reading {macro_run}", flush=True)
     macro_report = report_of(macro_run, macro_command)
     reports.append((macro_command, macro_report))

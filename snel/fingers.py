@@ -60,14 +60,14 @@ def merge(text, cell, pre_layout=None):
                 raise FingerError(f"{line.split()[0]} has no pre_layout switch to replace")
             device["extra"]["pre_layout"] = str(pre_layout)
         ends = tuple(sorted((device["drain"], device["source"])))
-        key = (device["model"], device["gate"], device["body"], ends, device["sizes"]["l"],
+        key = (device["model"], device["gate"], device["body"], ends, device["sizes"]["w"], device["sizes"]["l"],
                tuple(sorted(device["extra"].items())))
         groups.setdefault(key, []).append(device)
 
     # Sum widths and each end's junction, with the first finger's drain as the drain
     merged = []
     for index, (key, fingers) in enumerate(groups.items()):
-        model, gate, bulk, _, length, extra = key
+        model, gate, bulk, _, _, length, extra = key
         drain, source = fingers[0]["drain"], fingers[0]["source"]
         area = {drain: 0.0, source: 0.0}
         perimeter = {drain: 0.0, source: 0.0}

@@ -239,6 +239,7 @@ def predict(params, frequency=None):
     gain = loop_gain(params, frequency)
     ugf, margin = crossing(frequency, gain)
     vout = static_output(params)
+    target = params.get("level", TARGET)
     figures = {
         "gain_db": float(20 * np.log10(abs(gain[0]))),
         "ugf_hz": ugf,
@@ -246,7 +247,7 @@ def predict(params, frequency=None):
         "psrr_10k_db": float(-20 * np.log10(abs(supply_gain(params, [10e3])[0]))),
         "psrr_1m_db": float(-20 * np.log10(abs(supply_gain(params, [1e6])[0]))),
         "vout_v": vout,
-        "vout_err_pct": 100 * abs(vout - params.get("level", TARGET)) / params.get("level", TARGET),
+        "vout_err_pct": 100 * abs(vout - target) / target,
         "noise_uvrms": 1e6 * output_noise(params),
     }
     figures.update(singularities(params))

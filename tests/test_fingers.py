@@ -52,3 +52,12 @@ def test_model_switch_is_replaced_on_request():
     assert merged.count("pre_layout=1") == 2 and "pre_layout=0" not in merged
     with pytest.raises(fingers.FingerError):
         fingers.merge(text.replace(" pre_layout=0", ""), "block", pre_layout=1)
+
+
+def test_fingers_of_other_widths_stay_apart():
+    with open(CASE) as handle:
+        text = handle.read().replace("X2 vout gate vin vin sg13_hv_pmos ad=1.9p pd=10.38u as=1.5p ps=10.3u w=10u",
+                                     "X2 vout gate vin vin sg13_hv_pmos ad=1.9p pd=10.38u as=1.5p ps=10.3u w=5u")
+    merged, count, devices = fingers.merge(text, "block")
+    assert (count, devices) == (4, 3)
+    assert "w=20u" in merged and "w=5u" in merged

@@ -227,7 +227,7 @@ The order is that of `.subckt snel`, of the symbol and of the black box. The lay
 | cells/ | one hand-written SPICE subcircuit per block, the core and top cells, the xschem symbol snel.sym and the black box snel.sv |
 | benches/ | ngspice decks, one per row group (dc, loop, step, psrr, startup, line, change, detect, iq, noise, rhigh, pass_vsg, cout_cap), the shared fixture, and the block benches (bias, ota, buffer, loop_fb) |
 | layout/ | the drawing of the core (core.py with one module per group, parts.py), the pass device (pass_device.py), Cout (cout.py) and the macro (macro.py), the LEF writer (lef.py), the rule measurements (rules.py) and the layout picture |
-| signoff/ | the configurations of the regulator (snel.toml), the drawn core, pass device, Cout and macro (core.toml, pass.toml, cout.toml, macro.toml), the copy of the locked limits, and pending |
+| signoff/ | the configurations of the regulator (snel.toml), the drawn core, pass device, Cout and macro (core.toml, pass.toml, cout.toml, macro.toml), the corners and simulator options that they share (common/), the copy of the locked limits, and pending |
 | sweeps/ | the configurations of the crossings, corners and mismatch sweeps, which add corners and rows to snel.toml |
 | snel/ | the loop model (model.py) and its block simulations (blocks.py, the model bench) and record (report.py), the pass device's merged-finger netlist (fingers.py), and the measurement, sweep, plotting and datasheet code, in Python |
 | tests/ | unit tests, their test inputs in tests/cases/ (among them the schematic that places the symbol), and the patches of the planted faults in tests/faults/ |
