@@ -133,6 +133,16 @@ class Sheet:
         self.save(path)
 
 
+def write_block(name, draw, argv):
+    """Draw a block with its pads labelled into argv[1] (or build/gds/NAME.gds); give its size."""
+    path = argv[1] if len(argv) > 1 else os.path.join("build", "gds", f"{name}.gds")
+    sheet = Sheet(name)
+    cell, pins = draw(sheet)
+    sheet.save_labelled(pins, path)
+    size = cell.dbbox()
+    return f"{name}: {size.width():.2f} x {size.height():.2f} um", pins, path
+
+
 class Mos:
     """A placed sg13_hv MOS with its finger coordinates in the parent's um.
 

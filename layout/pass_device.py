@@ -176,12 +176,8 @@ def draw(sheet):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join("build", "gds", f"{NAME}.gds")
-    sheet = parts.Sheet(NAME)
-    cell, pins = draw(sheet)
-    sheet.save_labelled(pins, path)
-    size = cell.dbbox()
-    print(f"{NAME}: {size.width():.2f} x {size.height():.2f} um, {ROWS} rows of {ROW_FINGERS} fingers, wrote {path}")
+    size, pins, path = parts.write_block(NAME, draw, argv)
+    print(f"{size}, {ROWS} rows of {ROW_FINGERS} fingers, wrote {path}")
     for net in sorted(pins):
         layer, box = pins[net]
         print(f"  {net}: {layer} " + " ".join(f"{value:.2f}" for value in box))

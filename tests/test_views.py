@@ -123,13 +123,7 @@ def instance_pin_order(nets, pins):
 
 def check_symbol(schematic, symbols, folder):
     """Pin order of the netlisted symbol, which must equal the port order of .subckt snel."""
-    order = instance_pin_order(*netlist_symbol(schematic, symbols, folder))
-    ports = subcircuit_ports()
-    print(f"symbol: {' '.join(order)}")
-    print(f"subckt: {' '.join(ports)}")
-    if order != ports:
-        raise ViewError(f"symbol pin order {order} differs from .subckt snel {ports}")
-    return order
+    return same_order("symbol pin", instance_pin_order(*netlist_symbol(schematic, symbols, folder)))
 
 
 def black_box_ports(path, folder):
@@ -163,12 +157,16 @@ def black_box_ports(path, folder):
 
 def check_black_box(path, folder):
     """Port order of the black box, which must equal the port order of .subckt snel."""
-    order = black_box_ports(path, folder)
+    return same_order("black box port", black_box_ports(path, folder))
+
+
+def same_order(view, order):
+    """The order of a view's pins, which must equal the port order of .subckt snel."""
     ports = subcircuit_ports()
-    print(f"black box: {' '.join(order)}")
-    print(f"subckt:    {' '.join(ports)}")
+    print(f"{view}: {' '.join(order)}")
+    print(f"subckt: {' '.join(ports)}")
     if order != ports:
-        raise ViewError(f"black box port order {order} differs from .subckt snel {ports}")
+        raise ViewError(f"{view} order {order} differs from .subckt snel {ports}")
     return order
 
 
