@@ -49,7 +49,7 @@ VIA_MARGIN = 0.1
 # limits. A band has 12 um of Metal3 and Metal4, enough for all 20 mA.
 
 
-def via_line(sheet, cell, layer, start, stop):
+def via_line(layer, start, stop):
     """Places of a one-via line between start and stop with vias at their least space."""
     pitch = VIA + VIA_SPACE
     count = int((stop - start - 2 * VIA_MARGIN + VIA_SPACE) / pitch + 1e-6)
@@ -61,13 +61,13 @@ def via_line(sheet, cell, layer, start, stop):
 
 def via_column(sheet, cell, layer, x, y1, y2):
     """Fill a one-via-wide column between y1 and y2 at x."""
-    for low in via_line(sheet, cell, layer, y1, y2):
+    for low in via_line(layer, y1, y2):
         sheet.box(cell, layer, x - VIA / 2, low, x + VIA / 2, low + VIA)
 
 
 def via_row(sheet, cell, layer, y, x1, x2):
     """Fill a one-via-tall row between x1 and x2 at y."""
-    for low in via_line(sheet, cell, layer, x1, x2):
+    for low in via_line(layer, x1, x2):
         sheet.box(cell, layer, low, y - VIA / 2, low + VIA, y + VIA / 2)
 
 

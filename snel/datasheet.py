@@ -764,8 +764,8 @@ def code_section(folder, values, rows, command):
              "(psrr_1m_db), which no code row judges.\n\n")
     lines = []
     for code in sorted(range(8), key=codes.level):
-        lines.append([f"{code:03b}", str(codes.tap(code)), f"{codes.level(code):.3f}", f"{min(outputs[code]):.4f} to {max(outputs[code]):.4f}",
-                      f"{errors[code]:.3g} %", f"{margins[code]:.3g} deg", f"{rejections[code]:.3g} dB",
+        lines.append([f"{code:03b}", str(codes.tap(code)), f"{codes.level(code):.3f}",
+                      f"{min(outputs[code]):.4f} to {max(outputs[code]):.4f}", f"{errors[code]:.3g} %", f"{margins[code]:.3g} deg", f"{rejections[code]:.3g} dB",
                       f"{min(rejections_1m[code]):.3g} dB"])
     text += table(lines, ["vsel2 vsel1 vsel0", "Tap", "Code (V)", "Output (V)", "Worst error", "Phase margin",
                           "PSRR at 10 kHz", "PSRR at 1 MHz"])
