@@ -33,7 +33,7 @@ quit -noprompt
 
 
 def write_lef(gds, cell, out):
-    """Run Magic on the GDS and return the LEF's path."""
+    """Run Magic on the GDS and return the LEF's path and its pins."""
     if not os.path.isfile(gds):
         raise FileNotFoundError(f"no layout at {gds}")
     if not os.path.isfile(MAGICRC):
@@ -56,7 +56,7 @@ def write_lef(gds, cell, out):
         pins = [line.split()[1] for line in handle if line.strip().startswith("PIN ")]
     if sorted(pins) != sorted(PINS):
         raise RuntimeError(f"the LEF of {cell} has the pins {' '.join(pins)}, not {' '.join(PINS)}")
-    return stem + ".lef"
+    return stem + ".lef", pins
 
 
 def main(argv):
@@ -65,12 +65,10 @@ def main(argv):
         return 2
     gds, cell, out = argv[1:]
     try:
-        path = write_lef(gds, cell, out)
+        path, pins = write_lef(gds, cell, out)
     except (OSError, RuntimeError, subprocess.TimeoutExpired) as error:
         print(f"lef: {error}", file=sys.stderr)
         return 1
-    with open(path) as handle:
-        pins = [line.split()[1] for line in handle if line.strip().startswith("PIN ")]
     print(f"lef: {cell}, pins {' '.join(pins)}, wrote {path}")
     return 0
 

@@ -76,7 +76,6 @@ def via_grid(sheet, cell, layer, x1, y1, x2, y2):
 
     Grids in touching boxes then keep the array space between them too.
     """
-    count = 0
     first_x = math.ceil((x1 + VIA_MARGIN) / ARRAY_PITCH)
     first_y = math.ceil((y1 + VIA_MARGIN) / ARRAY_PITCH)
     column = first_x
@@ -85,10 +84,8 @@ def via_grid(sheet, cell, layer, x1, y1, x2, y2):
         while row * ARRAY_PITCH + VIA <= y2 - VIA_MARGIN + 1e-9:
             x, y = column * ARRAY_PITCH, row * ARRAY_PITCH
             sheet.box(cell, layer, x, y, x + VIA, y + VIA)
-            count += 1
             row += 1
         column += 1
-    return count
 
 
 def stacked_plates(sheet, cell, x1, y1, x2, y2):

@@ -12,7 +12,7 @@ import sys
 import tomllib
 
 from snel import codes
-from snel.netlist import NetlistError, reference_source, spice_number
+from snel.netlist import NetlistError, reference_source, spice_number, subcircuit_ports
 from snel.sweep import SweepError, folder_where, limit_text, load_config, parse_verdict
 
 PORTS = {
@@ -317,11 +317,12 @@ def operating_conditions(corners, rows):
     return (min(supplies), max(supplies)), (min(temperatures), max(temperatures)), (min(loads), max(loads))
 
 
-def subcircuit_ports(path, name):
-    match = re.search(rf"^\.subckt\s+{name}\s+(.*)$", read_text(path, "the top cell"), re.M | re.I)
-    if not match:
-        raise DatasheetError(f"{path}: no .subckt {name}")
-    ports = match.group(1).split()
+def macro_ports(path, name):
+    """Ports of the top cell, which must be the datasheet's ports."""
+    try:
+        ports = subcircuit_ports(path, name)
+    except NetlistError as error:
+        raise DatasheetError(str(error)) from None
     if set(ports) != set(PORTS):
         raise DatasheetError(f"{path}: ports {' '.join(ports)} differ from the datasheet's {' '.join(PORTS)}")
     return ports
@@ -677,6 +678,12 @@ def read_curve(path):
     return points
 
 
+def in_band(frequency, low, high):
+    """Whether a frequency lies in a band, widened by a part in a million so that a decade point
+    that the sweep reaches with rounding still counts."""
+    return low * (1 - 1e-6) <= frequency <= high * (1 + 1e-6)
+
+
 def least_rejection(folder, low, high):
     """The least rejection between low and high over the psrr runs at the default code, as (dB, Hz, where)."""
     curves = []
@@ -688,10 +695,7 @@ def least_rejection(folder, low, high):
         raise DatasheetError(f"no psrr curve (psrr.txt) of a run at the default code under {folder}/spec/psrr")
     least = None
     for path, where in curves:
-        # Widen the band by a part in a million, so that a decade point that the sweep reaches with
-        # rounding still counts.
-        band = [(rejection, frequency) for frequency, rejection in read_curve(path)
-                if low * (1 - 1e-6) <= frequency <= high * (1 + 1e-6)]
+        band = [(rejection, frequency) for frequency, rejection in read_curve(path) if in_band(frequency, low, high)]
         if not band:
             raise DatasheetError(f"{path}: the psrr curve has no point from {format_value(low, 'Hz')} "
                                  f"to {format_value(high, 'Hz')}")
@@ -851,7 +855,7 @@ def write(options):
 
     # read the pins from the LEF that the macro's run checked
     print(f"reading {options.lef}", flush=True)
-    ports = subcircuit_ports(options.top, name)
+    ports = macro_ports(options.top, name)
     layers, size = port_layers(options.lef, name, ports)
     check_lef(options.lef, macro_report, macro_command)
     print(f"reading {options.model}", flush=True)
@@ -904,8 +908,8 @@ def write(options):
     # add the figures
     results = results_section(summaries, command, report["verdict"], drawn_sentence(drawn))
     text += results
-    codes = code_section(run, values, rows, command)
-    text += codes
+    code_text = code_section(run, values, rows, command)
+    text += code_text
     text += area_section(blocks, macro, size, library["layout"].format(cell=name), options.lef)
     text += drawn_rows_section(drawn_runs, pending)
     text += light_load_section(margins, values, rows, load[0], command, corner_order(corners))
@@ -920,7 +924,7 @@ def write(options):
         handle.write(text)
     if options.readme:
         copy_results(options.readme, "results", results, options.out)
-        copy_results(options.readme, "codes", codes, options.out)
+        copy_results(options.readme, "codes", code_text, options.out)
     open_rows = sum(summary["status"] == "pending" for summary in summaries)
     print(f"wrote {options.out}: {len(summaries)} rows, {open_rows} pending, {len(model)} model figures", flush=True)
 

@@ -16,6 +16,35 @@ def spice_number(text):
     return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
 
 
+def subcircuit_ports(path, name):
+    """Ports of .subckt name in a SPICE file, in order, with continuation lines joined and comments dropped."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise NetlistError(f"cannot read {path}: {error}") from None
+
+    # join continuation lines and drop comments
+    lines = []
+    for line in text.splitlines():
+        line = line.split(";")[0]
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif not line.startswith("*"):
+            lines.append(line)
+
+    for line in lines:
+        words = line.lower().split()
+        if len(words) > 1 and words[0] == ".subckt" and words[1] == name.lower():
+            ports = []
+            for word in words[2:]:
+                if "=" in word or word == "params:":
+                    break
+                ports.append(word)
+            return ports
+    raise NetlistError(f"{path}: no .subckt {name}")
+
+
 def reference_source(path):
     """The bench reference and its source resistance, from the fixture deck."""
     try:

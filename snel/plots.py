@@ -13,9 +13,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from snel.measure import MeasureError, read_level, read_waveform
-from snel.sweep import SweepError, load_config, netlist_label
+from snel.sweep import CONDITIONS, SweepError, load_config, netlist_label
 
-CONDITION = re.compile(r"_(code|iload|pin|temp|vdd)_([-+]?[\d.]+(?:e[-+]?\d+)?)")
+CONDITION = re.compile(rf"_({CONDITIONS})_([-+]?[\d.]+(?:e[-+]?\d+)?)")
 
 
 def read_table(path, columns):

@@ -24,6 +24,9 @@ BUDGETS = {
 BENCH_LINE = re.compile(r"^(\w+) (\S+)((?: [\w.]+=[-+\w.]+)*): (.+)$")
 FIGURE = re.compile(r"([\w.]+)=(\S+?)(?:,|$)")
 
+# Conditions that a run folder's name carries after its corner
+CONDITIONS = "code|iload|pin|temp|vdd"
+
 
 class SweepError(Exception):
     """A sweep that could not run or gave output that cannot be read."""
@@ -150,7 +153,7 @@ def write_unmeasured(doc, lines, heading):
 
 def folder_where(name):
     """The place of a run, as values.csv gives it, from its folder (tt_iload_0.0001_sample_3)."""
-    return re.sub(r"_(code|iload|pin|temp|vdd)_", r" \1=", name).replace("_sample_", " sample ")
+    return re.sub(rf"_({CONDITIONS})_", r" \1=", name).replace("_sample_", " sample ")
 
 
 def printed_samples(out, row, samples, netlist):

@@ -422,8 +422,9 @@ def test_least_rejection_in_the_band(tmp_path):
 
 
 def test_band_edges_count():
-    points = [(1e3, 10.0), (9.9999999999e3, 30.0), (1e5, 40.0), (1e6, 35.0), (1.1e6, 5.0)]
-    assert min((r, f) for f, r in points if 1e4 * (1 - 1e-6) <= f <= 1e6 * (1 + 1e-6)) == (30.0, 9.9999999999e3)
+    points = [(1e3, 10.0), (9.9999999999e3, 30.0), (1e5, 40.0), (1.0000000001e6, 35.0), (1.1e6, 5.0)]
+    inside = [frequency for frequency, _ in points if datasheet.in_band(frequency, 1e4, 1e6)]
+    assert inside == [9.9999999999e3, 1e5, 1.0000000001e6]
 
 
 def test_dc_log_without_output_fails(tmp_path, capsys):

@@ -8,6 +8,8 @@ import subprocess
 
 import pytest
 
+from snel import netlist
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 NETLIST = CELLS / "snel.sp"
@@ -40,30 +42,12 @@ def run(command, folder):
                           capture_output=True, text=True, timeout=120)
 
 
-def subcircuit_ports(path=NETLIST, name="snel"):
-    """Ports of .subckt name in a SPICE file, in order."""
-    if not path.is_file():
-        raise ViewError(f"{path} is missing")
-
-    # join continuation lines and drop comments
-    lines = []
-    for line in path.read_text().splitlines():
-        line = line.split(";")[0]
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-
-    for line in lines:
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == name:
-            ports = []
-            for word in words[2:]:
-                if "=" in word or word.lower() == "params:":
-                    break
-                ports.append(word.lower())
-            return ports
-    raise ViewError(f"no .subckt {name} in {path}")
+def subcircuit_ports():
+    """Ports of .subckt snel in cells/snel.sp, in order."""
+    try:
+        return netlist.subcircuit_ports(NETLIST, "snel")
+    except netlist.NetlistError as error:
+        raise ViewError(str(error)) from None
 
 
 def netlist_symbol(schematic, symbols, folder):
