@@ -1,7 +1,7 @@
 SNEL design review
 ==================
 
-The plan was reviewed before circuit work by reviewers who had only the specification and the plan. Finding 19 comes from a second reading of the plan, findings 20 to 28 from a second review of the first cut, its start-up hold and the drawn core, and findings 30 and 33 from a third review of the supply feed-forward and the operating point. Findings 29, 31, 32 and 34 of that review concern the programmable output, and finding 38 of a fourth review the run time of the drawn macro. This table keeps each fault that held for the plan, how it was fixed, and the run that covers it. The figures of findings 1 to 18 are schematic figures of the first cut, from its ``signoff run signoff/snel.toml`` (three corners, 20 mismatch samples at tt), from the block benches run as ``signoff sim signoff/snel.toml ota bias buffer --corner tt,ss_cold,ff_hot``, or from the ``signoff sim`` call named in the row. The same runs now simulate the extracted core, and the README gives their figures. Findings 19 to 34 give figures of the extracted core unless the row says schematic.
+The plan was reviewed before circuit work by reviewers who had only the specification and the plan. Finding 19 comes from a second reading of the plan, findings 20 to 28 from a second review of the first cut, its start-up hold and the drawn core, and findings 30 and 33 from a third review of the supply feed-forward and the operating point. Findings 29, 31, 32 and 34 of that review concern the programmable output, and finding 38 of a fourth review the run time of the drawn macro. This table keeps each fault that held for the plan, how it was fixed, and the run that covers it. The figures of findings 1 to 18 are schematic figures of the first cut, from its ``signoff run signoff/snel.toml`` (three corners, 20 mismatch samples at tt), from the block benches run as ``signoff sim signoff/snel.toml ota bias buffer --corner tt,ss_cold,ff_hot``, or from the ``signoff sim`` call named in the row. The same runs now simulate the extracted core, and the README gives their figures. Findings 19 to 28 and 33 give figures of the extracted core unless the row says schematic. Findings 29 to 32 and 34 give the figures of the CI run that the README's results table comes from, with the core, the pass device and Cout extracted, unless the row says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -156,17 +156,17 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - A code step from 1.5 to 0.9 V at 0.1 mA: the OTA slews its 10 uA into Cc and asks the pass device to shed current that it does not carry, so the pass device cuts off, ea winds up, and vout undershoots to about 0.74 V (hand estimate, tt).
      - serious
      - Break before make with a slow make. Each switch gate is pulled down at once by its NOR's pull-downs and pulled up through a current limit of 48 nA at tt into a 0.22 pF MOS capacitor, so fb walks to the new tap over a few microseconds. A trial on the schematic with fast switch gates undershot to 0.757 V at tt. The limits take their gate from a diode of their own (doc/bench-failures.rst).
-     - code_change rows of ``signoff run signoff/snel.toml``, 1.5 to 0.9 V and back and 010 to 001 and back, 0.1 and 5 mA, every corner: undershoot at most 0.30 mV, overshoot at most 14.6 mV, settled within 1 % in at most 6.54 us.
+     - code_change rows of ``signoff run signoff/snel.toml``, 1.5 to 0.9 V and back and 010 to 001 and back, 0.1 and 5 mA, every corner: undershoot at most 0.32 mV, overshoot at most 14.7 mV, settled within 1 % in at most 6.54 us.
    * - 30
      - The feed-forward filter lags any fast supply change, and the twin in weak inversion follows vin - v(filter) exponentially, so a fast droop could starve the buffer and pull the gate pole under the crossover. In the 10 us input ramp the filter lags by up to 1.4 V.
      - serious
      - A starvation keeper sinks 40 uA from the filter once a 1:50 sense copy of the twin falls under a third of its current, and a surplus keeper pulls the filter to the diode above four times its current. The surplus keeper also precharges the filter during start-up, because its sink is off until the bias runs. The transmission-gate precharge of the plan did not conduct at ss_cold and low vin and was removed (doc/feedforward-lag.rst).
-     - ``signoff run signoff/snel.toml``: line_step_dev at most 151.9 mV (ss_cold, 5 mA) and line_step_settle at most 1.43 us (sf_hot, 5 mA) for 0.3 V and 1.4 V steps in 1 us; startup_time at most 9.60 us; psrr_1m_feedforward at least 36.4 dB (ff_hot, 5 mA).
+     - ``signoff run signoff/snel.toml``: line_step_dev at most 184.4 mV (ss_cold, 5 mA) and line_step_settle at most 1.59 us (sf_hot, 5 mA) for 0.3 V and 1.4 V steps in 1 us; startup_time at most 12.8 us; psrr_1m_feedforward at least 34.6 dB (ff_hot, 0.1 mA).
    * - 31
      - At the 0.9 V code the feedback factor is 0.667, the crossover rises by a third, and a trial gave 44.9 deg at ff_hot, 0.1 mA, with Cc at 3.0 pF.
      - moderate
      - Cc of 3.6 pF and Cff of 1.0 pF. On the schematic at ff_hot, 0.1 mA, the 0.9 V code gave 43.4 deg with 3.0 pF, 49.4 deg with 3.6 pF and 51.0 deg with 3.8 pF, with Cff at 0.5 pF, and 52.3 deg with 3.6 pF and 1.0 pF. A larger Cc slows the line step at ss_cold: 143, 179 and 197 mV for 3.0, 3.6 and 3.8 pF on the schematic, and 205 mV for 3.8 pF extracted, over the 200 mV of line_step_dev. So 3.6 pF is kept and the larger Cff recovers the margin.
-     - code_phase_margin at every code, corner and load: at least 51.6 deg (ff_hot, 0.1 mA, 0.9 V code). code_psrr_10k at every code: at least 43.7 dB (ss_cold, 1.5 V code). line_step_dev: at most 184.4 mV.
+     - code_phase_margin at every code, corner and load: at least 51.3 deg (ff_hot, 0.1 mA, 0.9 V code). code_psrr_10k at every code: at least 43.7 dB (ss_cold, 1.5 V code). line_step_dev: at most 184.4 mV.
    * - 32
      - startup_peak at most 1.32 V fails by construction at the 1.385 and 1.5 V codes, and at 1.286 V with any overshoot above 34 mV.
      - moderate
@@ -176,14 +176,14 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - The operating-point section claimed that the schematic converges directly at tt, -40 C, 2.2 V. It converges there only by dynamic gmin stepping, and every extracted run there needed ngspice's transient fallback.
      - moderate
      - The bisect found the bias pair's 32 parallel fingers, and then a sensitivity to Sparse's pivot thresholds. The pair now has eight wide fingers (40/2 um devices of two 20 um fingers), and every configuration sets pivtol=1e-18 and pivrel=1e-2 (doc/bench-failures.rst). Four attempts in all.
-     - ``signoff run`` of every configuration: no run needs the fallback (704 runs of the last CI run, with the drawn blocks extracted). make mc with the drawn blocks: none of 3230 runs needs it, and none is lost (doc/mismatch.md). Before the output select, make corners: none of 351 runs.
+     - ``signoff run`` of every configuration: no run needs the fallback (none of the 880 ngspice logs of the clean-clone CI run that took 10 min 18 s, with the drawn blocks extracted). make mc with the drawn blocks: none of 3230 runs needs it, and none is lost (doc/mismatch.md). Before the output select, make corners: none of 351 runs.
    * - 34
      - Each level detector pulls down in about 1 ns and rises on its 1 uA load in 24 to 36 ns, so a change from 010 to 001 passes through 011 (1.5 V) for that time.
      - moderate
      - Break before make. A switch takes several microseconds to make, so a code that lasts tens of nanoseconds between the two detectors' edges never closes its switch. No Schmitt stage is used.
-     - code_change_overshoot of the 010 to 001 change and back, 0.1 and 5 mA, every corner: at most 14.6 mV above the higher of the two levels. vsel_threshold: 0.47 to 0.69 V on the schematics of the select block, its bias and the divider (signoff/pending).
+     - code_change_overshoot of the 010 to 001 change and back, 0.1 and 5 mA, every corner: at most 14.7 mV above the higher of the two levels. vsel_threshold: 0.47 to 0.69 V on the schematics of the select block, its bias and the divider (signoff/pending).
    * - 38
      - The extracted pass device is 250 single-finger devices beside the core's 114, about three times the cost of a transient time point, while CI must stay under 15 minutes on 8 cores.
      - serious
      - signoff/snel.toml simulates the pass device from a netlist whose 250 extracted fingers are merged into one device with every extracted capacitance kept (snel/fingers.py, the ``extracted`` key, doc/macro.rst). The step deck at tt took 33.3 s with 250 single fingers and 12.6 s with one device. AC rows run at every code, transient rows only at the codes that their rows name.
-     - The time that ``make test`` prints for each configuration. In the CI run on a clean clone that first passed with the drawn blocks, snel.toml took 451 s (319 s of rows, 132 s of faults), core.toml 13 s, pass.toml 5 s, cout.toml 7 s and macro.toml 21 s, and ``.ci/run`` 8 min 32 s on 8 cores. The next clean-clone run took 11 min 22 s on the same shared machine (snel.toml 570 s), and one before the voltage tolerance was tightened 14 min 17 s. No run needed the transient fallback.
+     - The time that ``make test`` prints for each configuration. In the CI run on a clean clone that first passed with the drawn blocks, snel.toml took 451 s (319 s of rows, 132 s of faults), core.toml 13 s, pass.toml 5 s, cout.toml 7 s and macro.toml 21 s, and ``.ci/run`` 8 min 32 s on 8 cores. The next clean-clone run took 11 min 22 s on the same shared machine (snel.toml 570 s), and one before the voltage tolerance was tightened 14 min 17 s. The last clean-clone run took 10 min 18 s (snel.toml 547 s, 382 s of rows and 163 s of faults, and the four configurations of the drawn blocks and the macro 53 s together). No run needed the transient fallback.

@@ -106,9 +106,9 @@ Every figure of this table is from `signoff run signoff/snel.toml`, with the ext
 A code change breaks the old tap's switch at once and makes the new one over a few microseconds, so the output walks to the new code. A step down from 1.5 to 0.9 V at 0.1 mA, where only the load discharges Cout, settles within 1 % in at most 6.5 us (ss_cold, 0.1 mA, code 3, code_change_settle_down).
 <!-- end of codes -->
 
-The loop bench also prints the phase margin with the load sink off (pm_noload_deg), which no row judges. Over every code it falls to 7.48 deg at ff_hot (the datasheet gives each corner), so keep at least 0.1 mA of load. The quiescent current is specified at tt alone, at the default code, and it is 161.6 uA there. In the last make corners run, which was made before the output select and its 2 uA, it reached 219.7 uA at ff, 3.6 V and 125 C. startup_bias reads the branch current as the voltage on the reference rppd over its drawn 10736 Ohm, so it reads about 9 % high at ss_cold and 8 % low at ff_hot, where the resistor moves with its corner. No run of `signoff run` on any configuration needs ngspice's transient fallback to find its operating point (none of the 704 run logs of the last CI run shows it, with the pass device and Cout extracted). The last make mc run, with the drawn blocks extracted, needed it in none of its 3230 runs, and every run gave its figures.
+The loop bench also prints the phase margin with the load sink off (pm_noload_deg), which no row judges. Over every code it falls to 7.48 deg at ff_hot (the datasheet gives each corner), so keep at least 0.1 mA of load. The quiescent current is specified at tt alone, at the default code, and it is 161.6 uA there. In the last make corners run, which was made before the output select and its 2 uA, it reached 219.7 uA at ff, 3.6 V and 125 C. startup_bias reads the branch current as the voltage on the reference rppd over its drawn 10736 Ohm, so it reads about 9 % high at ss_cold and 8 % low at ff_hot, where the resistor moves with its corner. No run of `signoff run` on any configuration needs ngspice's transient fallback to find its operating point (none of the 880 ngspice logs of the clean-clone CI run that took 10 min 18 s shows it, with the pass device and Cout extracted). The last make mc run, with the drawn blocks extracted, needed it in none of its 3230 runs, and every run gave its figures.
 
-Six faults are planted by the sign-off, each in a copy of the project, and each must turn a passing row into a failing one. The circuit faults change the schematic and the drawing alike and redraw the GDS. The figures are from the last CI run.
+Six faults are planted by the sign-off, each in a copy of the project, and each must turn a passing row into a failing one. The circuit faults change the schematic and the drawing alike and redraw the GDS. The figures are from the clean-clone CI run that took 10 min 18 s.
 
 | Fault | Patch | Caught by |
 |---|---|---|
@@ -180,7 +180,7 @@ snel_core is drawn by `layout/core.py` with klayout.db and the kit's PCells, 276
 
 The divider's centroid holds only at tap 15. At the other taps a linear gradient leaves the two parts of the string up to 5.6 um apart in x (tap 20) and 4.1 um in y (tap 13), which the output error rows include only as far as the kit's models do.
 
-`signoff run signoff/core.toml` checks DRC, LVS and extraction of the core and holds three rows of its own: the output error with the extracted core in the regulator, and two kit rules that `layout/rules.py` measures on the GDS (the largest distance from N+ Activ outside an n-well to a substrate tie, 12.4 um against 20 um, and the least slack beside wide lines of Metal1 to Metal5 and TopMetal2, 0.10 um). Its layout fault packs two Metal3 tracks 0.22 um apart and is caught by the wide-line row. The last CI run ended SIGNOFF PASS on this configuration.
+`signoff run signoff/core.toml` checks DRC, LVS and extraction of the core and holds three rows of its own: the output error with the extracted core in the regulator, and two kit rules that `layout/rules.py` measures on the GDS (the largest distance from N+ Activ outside an n-well to a substrate tie, 12.4 um against 20 um, and the least slack beside wide lines of Metal1 to Metal5 and TopMetal2, 0.10 um). Its layout fault packs two Metal3 tracks 0.22 um apart and is caught by the wide-line row. The clean-clone CI run that took 10 min 18 s ended SIGNOFF PASS on this configuration.
 
 ![Drawn core](doc/plots/core_layout.png)
 
@@ -193,7 +193,7 @@ python3 -m pip install -r requirements.txt && make typ
 make test
 ```
 
-`make typ` draws the core, the pass device and Cout and runs the DC sweep, loop gain, PSRR, load step and start-up of the whole regulator at tt, 3.3 V and 27 C and the default code through `signoff sim`, with the three blocks extracted. `make test` runs the unit tests of the model, measurement, datasheet, layout-rule and netlist code and of the symbol and black box, draws the blocks and the macro, and then runs `signoff run` on each configuration in signoff/, printing the time of each, and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. On clean clones of this work it took 8 min 32 s (the run that the results table comes from, with 451 s for `signoff run signoff/snel.toml` and 46 s for the four configurations of the drawn blocks and the macro together) and 11 min 22 s (570 s and 86 s), on the machine that the results come from. That machine reports 8 CPUs and is shared, so its speed varies from run to run. A run before the voltage tolerance was tightened took 14 min 17 s and missed one fault (doc/bench-failures.rst). No GDS is committed, so every target that simulates draws the blocks first.
+`make typ` draws the core, the pass device and Cout and runs the DC sweep, loop gain, PSRR, load step and start-up of the whole regulator at tt, 3.3 V and 27 C and the default code through `signoff sim`, with the three blocks extracted. `make test` runs the unit tests of the model, measurement, datasheet, layout-rule and netlist code and of the symbol and black box, draws the blocks and the macro, and then runs `signoff run` on each configuration in signoff/, printing the time of each, and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. On clean clones of this work it took 8 min 32 s (the run that the results table comes from, with 451 s for `signoff run signoff/snel.toml` and 46 s for the four configurations of the drawn blocks and the macro together) 11 min 22 s (570 s and 86 s) and, last, 10 min 18 s (547 s and 53 s), on the machine that the results come from. That machine reports 8 CPUs and is shared, so its speed varies from run to run. A run before the voltage tolerance was tightened took 14 min 17 s and missed one fault (doc/bench-failures.rst). No GDS is committed, so every target that simulates draws the blocks first.
 
 | Target | What it does |
 |---|---|
@@ -201,7 +201,7 @@ make test
 | `make macro` | assembles build/gds/snel.gds and writes build/lef/snel.lef |
 | `make layout` | draws everything and runs `signoff run` on core.toml, pass.toml, cout.toml and macro.toml (DRC, LVS, extraction, the LEF and their rows) |
 | `make crossings`, `make corners`, `make mc` | the sweeps above, which rewrite their records in doc/ (make mc took 22 minutes on 8 cores) |
-| `make model` | the loop model at every corner, 0.1 and 5 mA: doc/model.md, doc/model.csv and doc/plots/model_bode.png (under a minute) |
+| `make model` | the loop model at every corner, 0.1 and 5 mA, at the default, 1.5 and 0.9 V codes: doc/model.md, doc/model.csv and doc/plots/model_bode.png |
 | `make plots` | the plots in doc/plots/, from fresh runs of the benches and the GDS |
 | `make datasheet` | doc/datasheet.md and the results table of this README, from the last `make signoff` runs and doc/model.csv |
 
