@@ -51,7 +51,7 @@ layout: $(DRAWN) macro
 
 # run the whole regulator at tt
 typ: $(DRAWN)
-	$(SIM) dc loop psrr step startup --corner tt --samples 0 --at vdd=3.3 --at temp=27 --at code=0
+	$(SIM) dc loop psrr step startup limit short release --corner tt --samples 0 --at vdd=3.3 --at temp=27 --at code=0
 
 # rerun the benches that the plots need, one output folder each, and redraw the plots and the core
 plots: $(DRAWN) macro
@@ -62,6 +62,7 @@ plots: $(DRAWN) macro
 	$(SIM) startup --corner tt --samples 0 --at vdd=2.2,3.6 --at iload=1e-4,5e-3 --at temp=27 --at code=0 --out $(PLOTS)/startup
 	$(SIM) dc --corner tt --samples 0 --at vdd=3.3 --at temp=-40,27,125 --at code=0 --out $(PLOTS)/dc
 	$(SIM) change --corner tt --samples 0 --at code=3 --at iload=1e-4,5e-3 --out $(PLOTS)/change
+	$(SIM) release --corner tt --samples 0 --at iload=1e-4,5e-3 --out $(PLOTS)/release
 	$(PYTHON) -m snel.plots $(PLOTS) doc/plots
 	$(PYTHON) layout/picture.py $(GDS) doc/plots/core_layout.png
 	$(PYTHON) layout/picture.py $(MACRO_GDS) doc/plots/macro_layout.png

@@ -13,7 +13,8 @@ ibias vbp 0 5u
 vea ea 0 1 ac 1
 vready vin ready 0
 xbuffer vin ea gate vbp ready 0 snel_buffer
-xpass vin gate vout snel_pass
+xpass vin gate vout replica snel_pass
+vreplica replica 0 0.7
 cwire gate 0 0.3p
 vout vout 0 1.2
 

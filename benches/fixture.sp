@@ -43,6 +43,7 @@ xdut vin vref vout vsense vsel0 vsel1 vsel2 0 snel
 xwire_sense vout sense_tap Rparasitic r=1
 xwire_sense_c sense_tap 0 cparasitic c=50f
 
-* load sink, mirrored from the bench current at sinkgate
+* load sink, mirrored from the bench current at sinkgate, with a meter
 xsinkref sinkgate sinkgate 0 0 sg13_hv_nmos w=800u l=2u ng=16 as=167p ad=152p ps=906.7u pd=806.1u
-xsink vout sinkgate 0 0 sg13_hv_nmos w=800u l=2u ng=16 as=167p ad=152p ps=906.7u pd=806.1u
+vload vout sink_drain 0
+xsink sink_drain sinkgate 0 0 sg13_hv_nmos w=800u l=2u ng=16 as=167p ad=152p ps=906.7u pd=806.1u

@@ -14,13 +14,14 @@ ibench 0 sinkgate {iload}
 xcopy_bias vin vbp ready vres 0 snel_bias
 xcopy_ota vin inp vref ea vbp ready 0 snel_ota
 xcopy_buffer vin ea gate vbp ready 0 snel_buffer
+xcopy_limit vin replica ea gate vbp 0 snel_limit
 xcopy_divider sense_copy fb tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap20 0 snel_divider
 xcopy_select vin vsel0 vsel1 vsel2 vbp tap12 tap13 tap14 tap15 tap16 tap17 tap18 tap20 fb 0 snel_select
 xcopy_cc ea vout_copy cap_cmim w=49.0u l=49.0u
 vinject inp fb 0 ac 1
 
 * pass device and output, loaded like the regulator's
-xcopy_pass vin gate vout_copy snel_pass
+xcopy_pass vin gate vout_copy replica snel_pass
 xcopy_cout vout_copy 0 snel_cout
 xcopy_sink vout_copy sinkgate 0 0 sg13_hv_nmos w=800u l=2u ng=16 as=167p ad=152p ps=906.7u pd=806.1u
 xcopy_sense vout_copy sense_copy Rparasitic r=1

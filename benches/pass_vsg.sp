@@ -6,8 +6,9 @@
 vsource vin 0 {vdd}
 vdrain vout 0 1.2
 vgate vin gate 0 ac 1
+vreplica replica 0 0.7
 
-xpass vin gate vout snel_pass
+xpass vin gate vout replica snel_pass
 
 .control
 * Sweep the source-gate voltage and find 5 mA

@@ -2,8 +2,8 @@
 
 .subckt snel vin vref vout vsense vsel0 vsel1 vsel2 gnd
 
-xcore vin vref vsense vout gate vsel0 vsel1 vsel2 gnd snel_core
-xpass vin gate vout snel_pass
+xcore vin vref vsense vout gate replica vsel0 vsel1 vsel2 gnd snel_core
+xpass vin gate vout replica snel_pass
 xcout vout gnd snel_cout
 
 * The wires between the blocks carry no estimated load. The macro's extraction

@@ -8,6 +8,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bias  # noqa: E402
 import buffer  # noqa: E402
 import divider  # noqa: E402
+import limit  # noqa: E402
 import ota  # noqa: E402
 import output_select  # noqa: E402
 import parts  # noqa: E402
@@ -15,9 +16,9 @@ import parts  # noqa: E402
 NAME = "snel_core"
 
 # Group origins (um): output select at the left, divider beside it, OTA
-# next, buffer over the OTA, bias at the right with Cc and Cf above it. The
-# divider sits clear of the gnd bus, because the via stack onto Cff's top
-# plate lies on its bottom edge.
+# next, buffer over the OTA, bias with Cc and Cf above it, and the current
+# limit at the right edge. The divider sits clear of the gnd bus, because
+# the via stack onto Cff's top plate lies on its bottom edge.
 SELECT = (0.0, 0.0)
 DIVIDER = (50.0, 3.5)
 OTA = (99.2, 4.81)
@@ -25,6 +26,7 @@ BUFFER = (98.2, 36.0)
 BIAS = (163.6, 0.0)
 MILLER = (163.6, 58.5)
 FILTER = (216.7, 56.0)
+LIMIT = (283.0, 0.0)
 
 SIGNAL = 0.5
 LANDING = 0.6
@@ -48,6 +50,18 @@ VBP_TRUNK_X = 151.6
 VIN_TRUNK_X = 156.6
 GND_DROP_X = 97.7
 FILTER_JOG_X = 154.1
+
+# The limit's nets reach it on Metal3 tracks across the bias, Cc and Cf, and
+# step to its pads in Metal4 columns of the channel west of it
+LIMIT_EA_Y = 64.0
+LIMIT_GATE_Y = 97.0
+LIMIT_REPLICA_Y = 100.0
+LIMIT_COLUMN_X = 277.6
+LIMIT_COLUMN_PITCH = 1.0
+
+# The replica's pin lies under the pass device's replica pad, 1.88 um right
+# of its gate pad, once the macro sets the gate pad over the gate pin
+REPLICA_X = 130.92
 
 
 class Router:
@@ -129,6 +143,7 @@ def draw(sheet):
     reference, reference_outline = place(sheet, bias.draw(sheet), BIAS)
     miller, miller_outline = place(sheet, buffer.draw_miller(sheet), MILLER)
     filter_cap, filter_cap_outline = place(sheet, buffer.draw_filter(sheet), FILTER)
+    protection, protection_outline = place(sheet, limit.draw(sheet), LIMIT)
 
     # Join the taps across the channel: Metal2 out of each pad, a Metal3 column between
     ends = {f"tap{tap}": f"tap{tap}" for tap in divider.TAPS}
@@ -168,10 +183,13 @@ def draw(sheet):
     vsense_pin = ("Metal4", (x - SIGNAL / 2, 0.0, x + SIGNAL / 2, 1.0))
 
     # Collect gnd on a Metal3 bus along the bottom edge
-    core_right = reference_outline.right
+    core_right = protection_outline.right
     cf_gnd_x, cf_gnd_y = centre(filter_cap["gnd"])
     select_gnd_x, select_gnd_y = centre(selector["gnd"])
-    route.horizontal("Metal3", select_gnd_x, max(centre(reference["gnd"])[0], cf_gnd_x), GND_BUS_Y, POWER)
+    limit_gnd_x, limit_gnd_y = centre(protection["gnd"])
+    route.horizontal("Metal3", select_gnd_x, limit_gnd_x, GND_BUS_Y, POWER)
+    route.via("Metal2", "Metal3", limit_gnd_x, limit_gnd_y)
+    route.vertical("Metal3", limit_gnd_x, GND_BUS_Y, limit_gnd_y, 1.0)
     route.via("Metal2", "Metal3", select_gnd_x, select_gnd_y)
     x, y = centre(string["gnd"])
     sheet.box(sheet.top, "Metal2", x, y - 0.5, GND_DROP_X + 0.5, y + 0.5)
@@ -255,8 +273,31 @@ def draw(sheet):
     route.horizontal("Metal3", x, core_right, EA_MILLER_Y)
     vout_pin = ("Metal3", (core_right - 1.0, EA_MILLER_Y - SIGNAL / 2, core_right, EA_MILLER_Y + SIGNAL / 2))
 
+    # Bring vbp, vin, ea, gate and the replica's drain to the limit
+    tracks = {
+        "vbp": (centre(reference["vbp"])[0], centre(reference["vbp"])[1], SIGNAL),
+        "vin": (centre(reference["vin"])[0], BIAS_VIN_Y, 1.0),
+        "ea": (out_x, LIMIT_EA_Y, SIGNAL),
+        "gate": (centre(follower["out"])[0], LIMIT_GATE_Y, SIGNAL),
+        "replica": (REPLICA_X, LIMIT_REPLICA_Y, SIGNAL),
+    }
+    route.via("Metal3", "Metal4", out_x, LIMIT_EA_Y)
+    route.via("Metal3", "Metal4", centre(follower["out"])[0], LIMIT_GATE_Y)
+    route.vertical("Metal4", REPLICA_X, LIMIT_REPLICA_Y, top)
+    route.via("Metal3", "Metal4", REPLICA_X, LIMIT_REPLICA_Y)
+    replica_pin = ("Metal4", (REPLICA_X - SIGNAL / 2, top - 1.0, REPLICA_X + SIGNAL / 2, top))
+    for index, (net, (start_x, track_y, width)) in enumerate(tracks.items()):
+        column_x = LIMIT_COLUMN_X + index * LIMIT_COLUMN_PITCH
+        pad_x, pad_y = centre(protection[net])
+        route.horizontal("Metal3", start_x, column_x, track_y, width)
+        route.via("Metal3", "Metal4", column_x, track_y)
+        route.vertical("Metal4", column_x, track_y, pad_y)
+        route.via("Metal3", "Metal4", column_x, pad_y)
+        route.horizontal("Metal3", column_x, pad_x, pad_y)
+        route.via("Metal2", "Metal3", pad_x, pad_y)
+
     ports = {"vin": vin_pin, "vref": vref_pin, "vsense": vsense_pin, "vout": vout_pin, "gate": gate_pin,
-             "gnd": gnd_pin}
+             "replica": replica_pin, "gnd": gnd_pin}
     for bit in range(3):
         ports[f"vsel{bit}"] = selector[f"vsel{bit}"]
     probes = {"ea": amplifier["out"], "fb": string["fb"], "vbp": reference["vbp"], "vres": reference["vres"]}

@@ -74,10 +74,13 @@ def draw(sheet):
     if cout_box.right > right:
         raise ValueError("Cout is wider than the core and its columns")
 
-    # Join the gate with a short Metal4 run
-    x, y = centre(core_pins["gate"])
-    gate_pad = pass_pins["gate"][1]
-    route.vertical("Metal4", x, y, gate_pad[1] + 0.5, core.SIGNAL)
+    # Join the gate and the replica's drain with short Metal4 runs
+    for net in ("gate", "replica"):
+        x, y = centre(core_pins[net])
+        pad = pass_pins[net][1]
+        if not pad[0] <= x <= pad[2]:
+            raise ValueError(f"the pass device's {net} pad does not lie over the core's {net} pin")
+        route.vertical("Metal4", x, y, pad[1] + 0.5, core.SIGNAL)
 
     # Feed the core from the pass device's source bar on a track under the pass device
     vin_bar = pass_pins["vin"][1]

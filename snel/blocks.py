@@ -29,7 +29,7 @@ FILTER_FIT_TOLERANCE = 1e-3
 OPERATING_POINT = {
     "vin": "vin", "vref": "vref", "vout": "vout", "vsense": "vsense", "sinkgate": "sinkgate",
     "gate": "xdut.gate", "ea": "xdut.xcore.ea", "fb": "xdut.xcore.fb",
-    "vbp": "xdut.xcore.vbp", "ready": "xdut.xcore.ready",
+    "vbp": "xdut.xcore.vbp", "ready": "xdut.xcore.ready", "replica": "xdut.replica",
 }
 
 
@@ -307,11 +307,11 @@ def buffer(run, point):
 
 
 def pass_device(run, point):
-    """Pass device at the regulator's operating point."""
-    bias = {"vin": point["op.vin"], "gate": point["op.gate"], "vout": point["op.vout"]}
+    """Pass device with the limit's replica at the regulator's operating point."""
+    bias = {"vin": point["op.vin"], "gate": point["op.gate"], "vout": point["op.vout"], "replica": point["op.replica"]}
     drives = {"gate": ["gate"], "vout": ["vout"], "supply": ["vin"]}
     lines, currents = block_deck(run, "SNEL pass device at the loop's operating point", "snel_pass",
-                                 ["vin", "gate", "vout"], bias, drives)
+                                 ["vin", "gate", "vout", "replica"], bias, drives)
     return admittances(run, "pass", lines, currents, ["gate", "vout"])[0]
 
 

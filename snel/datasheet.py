@@ -785,6 +785,67 @@ def code_section(folder, values, rows, command):
     return text
 
 
+def run_prints(folder, bench, figure):
+    """What a bench printed under a name in each of its runs, as (where, value) pairs."""
+    found = []
+    for log in sorted(glob.glob(os.path.join(folder, "spec", bench, "*", "run.log"))):
+        hits = re.findall(rf"^{figure}\s*=\s*(\S+)\s*$", read_text(log, f"the {bench} log"), re.M)
+        if not hits:
+            raise DatasheetError(f"{log}: the {bench} bench printed no {figure}")
+        found.append((folder_where(os.path.basename(os.path.dirname(log))), finite(log, hits[-1])))
+    if not found:
+        raise DatasheetError(f"no {bench} run under {folder}/spec/{bench}")
+    return found
+
+
+def limit_section(folder, values, rows, command):
+    """The current limit, the short-circuit current and the release of a short, from the rows' records."""
+    def records(figure):
+        found = [record for record in values if rows[record["row"]]["figure"] == figure]
+        if not found:
+            raise DatasheetError(f"the values table of `{command}` holds no {figure}")
+        return found
+
+    limits, shorts = records("limit.current_ma"), records("short.current_ma")
+    settles, overshoots = records("short.settle_us"), records("release.overshoot_mv")
+    releases = records("release.settle_us")
+    fast_overshoots = run_prints(folder, "release", "fast_overshoot_mv")
+    fast_settles = run_prints(folder, "release", "fast_settle_us")
+    low, high = min(limits, key=lambda r: r["value"]), max(limits, key=lambda r: r["value"])
+    least, most = min(shorts, key=lambda r: r["value"]), max(shorts, key=lambda r: r["value"])
+    labels = sorted({netlist_label(record, rows[record["row"]]["figure"])
+                     for record in limits + shorts + settles + overshoots + releases})
+
+    text = "\n## Current limit\n\n"
+    text += ("A replica of one pass finger carries 1/250 of the pass current. Once its copy exceeds a threshold "
+             "that is flat over process and temperature, the excess is injected into ea, which lifts the pass "
+             "gate and holds the output current. A short to gnd then draws a little more than the limit, because "
+             "the excess must also outweigh the OTA's tail. When the short opens, a pull-up of the pass gate "
+             "turns on if the buffer's follower cuts off. "
+             f"Every figure below is from `{command}`, with the {' and '.join(labels)} netlist.\n\n"
+             "![Short and release at tt](plots/short_release_tt.png)\n\n")
+    lines = [
+        ["current limit (vout 2 % under its code)", f"{low['value']:.3g} to {high['value']:.3g} mA",
+         f"least at {describe_where(low['where'])}"],
+        ["current into a short of vout", f"{least['value']:.3g} to {most['value']:.3g} mA",
+         f"most at {describe_where(most['where'])}"],
+        ["settling of the short's current to 5 %", f"at most {max(r['value'] for r in settles):.3g} us", ""],
+        ["rise above the code after a release with 1 us edges",
+         f"at most {max(r['value'] for r in overshoots):.3g} mV", "0.1 and 5 mA left"],
+        ["settling to 2 % of the code after that release", f"at most {max(r['value'] for r in releases):.3g} us",
+         "0.1 and 5 mA left"],
+        ["rise above the code after a release in 1 ns", f"at most {max(v for _, v in fast_overshoots):.3g} mV",
+         "printed, no row"],
+        ["settling to 2 % of the code after that release", f"at most {max(v for _, v in fast_settles):.3g} us",
+         "printed, no row"],
+    ]
+    text += table(lines, ["Figure", "Value", "Note"])
+    text += ("\nThe limit is measured as the load sink sweeps to 25 mA, and the short through an hv NMOS switch of "
+             "about 3.5 Ohm closed and opened with 1 us edges. The figures of the 1 ns opening are what the "
+             "release bench prints in every run, and no row judges them.\n")
+    return text
+
+
 README_MARKERS = {
     "results": ("<!-- results: written by make datasheet from doc/datasheet.md -->", "<!-- end of results -->"),
     "codes": ("<!-- codes: written by make datasheet from doc/datasheet.md -->", "<!-- end of codes -->"),
@@ -914,6 +975,7 @@ def write(options):
     text += drawn_rows_section(drawn_runs, pending)
     text += light_load_section(margins, values, rows, load[0], command, corner_order(corners))
     text += rejection_section(run, values, rows, command, crossover_range)
+    text += limit_section(run, values, rows, command)
     text += "\n## Loop model\n\n"
     text += (f"These figures are from {options.model}, which `make model` writes. The model figures are "
              "predictions of the loop model from operating points at each corner and load, and the extracted "

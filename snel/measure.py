@@ -159,6 +159,38 @@ def change_figures(path, windows, fraction):
     return figures
 
 
+def short_figures(path, start, stop, fraction):
+    """Current into the short at stop, and the time from start until it stays within fraction of that current."""
+    time, current = read_waveform(path)
+    final = value_at(time, current, stop)
+    if final <= 0:
+        raise MeasureError(f"{path}: no current flows into the short at {stop:g} s")
+    return {
+        "current_ma": final,
+        "settle_us": 1e6 * settle_time(time, current, start, stop, fraction * final, final),
+    }
+
+
+def release_figures(path, window, fast, fraction):
+    """Rise of vout above the code's level after each opening of the short, and its settling to fraction of that level.
+
+    The window's opening has the bench's slow edges and gives overshoot_mv and
+    settle_us; the fast one gives fast_overshoot_mv and fast_settle_us. A vout
+    that stays under the code's level rises by zero.
+    """
+    time, value = read_waveform(path)
+    level_time, level = read_level(path)
+    figures = {}
+    for prefix, (start, stop) in (("", window), ("fast_", fast)):
+        code = value_at(level_time, level, stop)
+        value_at(time, value, start)
+        value_at(time, value, stop)
+        inside = (time >= start) & (time <= stop)
+        figures[f"{prefix}overshoot_mv"] = 1e3 * max(float(value[inside].max()) - code, 0.0)
+        figures[f"{prefix}settle_us"] = 1e6 * settle_time(time, value, start, stop, fraction * code, code)
+    return figures
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     kinds = parser.add_subparsers(dest="kind", required=True)
@@ -180,6 +212,16 @@ def main(arguments=None):
     change.add_argument("path")
     change.add_argument("--window", type=float, nargs=2, action="append", required=True, metavar=("START", "STOP"))
     change.add_argument("--fraction", type=float, required=True)
+    short = kinds.add_parser("short")
+    short.add_argument("path")
+    short.add_argument("--start", type=float, required=True)
+    short.add_argument("--stop", type=float, required=True)
+    short.add_argument("--fraction", type=float, required=True)
+    release = kinds.add_parser("release")
+    release.add_argument("path")
+    release.add_argument("--window", type=float, nargs=2, required=True, metavar=("START", "STOP"))
+    release.add_argument("--fast", type=float, nargs=2, required=True, metavar=("START", "STOP"))
+    release.add_argument("--fraction", type=float, required=True)
     options = parser.parse_args(arguments)
 
     try:
@@ -189,6 +231,10 @@ def main(arguments=None):
             figures = line_figures(options.path, options.window, options.band)
         elif options.kind == "change":
             figures = change_figures(options.path, options.window, options.fraction)
+        elif options.kind == "short":
+            figures = short_figures(options.path, options.start, options.stop, options.fraction)
+        elif options.kind == "release":
+            figures = release_figures(options.path, options.window, options.fast, options.fraction)
         else:
             figures = startup_figures(options.path, options.stop, options.fraction)
     except MeasureError as error:

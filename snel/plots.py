@@ -239,6 +239,28 @@ def error_plot(root, corner, target):
     save(figure, target)
 
 
+def release_plot(root, corner, corners, target):
+    runs = bench_runs(root, "release")
+    folders = sorted(run_folders(runs, "release", corner), key=lambda pair: pair[0].get("iload", 0))
+    figure, (short_axis, output_axis) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+
+    # draw the current into the short and vout for each load left on the output
+    for conditions, folder in folders:
+        time, current = read_waveform(f"{folder}/release_short.txt")
+        short_axis.plot(1e6 * time, current)
+        time, value = read_waveform(f"{folder}/release.txt")
+        output_axis.plot(1e6 * time, value, label=f"{1e3 * conditions['iload']:g} mA left")
+
+    short_axis.set_ylabel("short (mA)")
+    output_axis.set_ylabel("vout (V)")
+    output_axis.set_xlabel("time (us)")
+    output_axis.set_xlim(0, 30)
+    output_axis.legend(loc="lower right", fontsize="small")
+    short_axis.set_title(f"Short closed and opened with 1 us edges at {corner_words(corners, corner)}, "
+                         f"{netlist_kind(runs)}", fontsize="medium")
+    save(figure, target)
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("root", help="the folder that holds one signoff sim output folder per bench")
@@ -259,6 +281,7 @@ def main(arguments=None):
         startup_plot(options.root, "tt", corners, f"{options.target}/startup_tt.png")
         error_plot(options.root, "tt", f"{options.target}/vout_error_tt.png")
         change_plot(options.root, "tt", 3, corners, f"{options.target}/code_change_tt.png")
+        release_plot(options.root, "tt", corners, f"{options.target}/short_release_tt.png")
     except (MeasureError, SweepError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

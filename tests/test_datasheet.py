@@ -103,7 +103,53 @@ figure = "change.settle_down_us"
 max = 20
 unit = "us"
 at = {code = [2, 3], iload = [1e-4, 5e-3]}
+
+[[spec]]
+name = "limit_current"
+figure = "limit.current_ma"
+min = 7.5
+unit = "mA"
+at = {temp = [-40, 125], code = [0, 3]}
+
+[[spec]]
+name = "short_current"
+figure = "short.current_ma"
+max = 20
+unit = "mA"
+at = {vdd = [2.2, 3.6], iload = 1e-4}
+
+[[spec]]
+name = "short_settle"
+figure = "short.settle_us"
+max = 10
+unit = "us"
+at = {vdd = [2.2, 3.6], iload = 1e-4}
+
+[[spec]]
+name = "release_overshoot"
+figure = "release.overshoot_mv"
+max = 200
+unit = "mV"
+at = {iload = [1e-4, 5e-3]}
+
+[[spec]]
+name = "release_settle"
+figure = "release.settle_us"
+max = 50
+unit = "us"
+at = {iload = [1e-4, 5e-3]}
 """
+
+# current limit records: (row, where, value, unit)
+LIMIT_RECORDS = [
+    ("limit_current", "tt code=0 temp=-40.0", 9.8, "mA"), ("limit_current", "ff_hot code=3 temp=125.0", 10.6, "mA"),
+    ("limit_current", "tt code=3 temp=125.0", 9.2, "mA"), ("limit_current", "ff_hot code=0 temp=-40.0", 10.4, "mA"),
+    ("short_current", "tt iload=0.0001 vdd=2.2", 12.1, "mA"), ("short_current", "ff_hot iload=0.0001 vdd=3.6", 14.4, "mA"),
+    ("short_settle", "tt iload=0.0001 vdd=2.2", 0.46, "us"), ("short_settle", "ff_hot iload=0.0001 vdd=3.6", 0.56, "us"),
+    ("release_overshoot", "tt iload=0.0001", 0.2, "mV"), ("release_overshoot", "ff_hot iload=0.0001", 48.0, "mV"),
+    ("release_settle", "tt iload=0.005", 1.15, "us"), ("release_settle", "ff_hot iload=0.0001", 0.95, "us"),
+]
+RELEASE_LOGS = {"tt_iload_0.0001": (0.18, 0.43), "ff_hot_iload_0.0001": (0.91, 0.31)}
 
 PENDING = """# open items
 snel:spec:model_pm          no figure yet
@@ -122,6 +168,11 @@ SPEC_CHECK = {"status": "fail", "items": [
     {"name": "code_psrr_10k", "status": "pass", "text": "43 dB (at least 40) at tt code=3 iload=0.005; 8 values from 43 to 50"},
     {"name": "code_change_settle_down", "status": "pass",
      "text": "6.1 us (at most 20) at tt code=3 iload=0.0001; 4 values from 3.3 to 6.1"},
+    {"name": "limit_current", "status": "pass", "text": "9.2 mA (at least 7.5) at tt code=3 temp=125.0; 4 values from 9.2 to 10.6"},
+    {"name": "short_current", "status": "pass", "text": "14.4 mA (at most 20) at ff_hot iload=0.0001 vdd=3.6; 2 values from 12.1 to 14.4"},
+    {"name": "short_settle", "status": "pass", "text": "0.56 us (at most 10) at ff_hot iload=0.0001 vdd=3.6; 2 values from 0.46 to 0.56"},
+    {"name": "release_overshoot", "status": "pass", "text": "48 mV (at most 200) at ff_hot iload=0.0001; 2 values from 0.2 to 48"},
+    {"name": "release_settle", "status": "pass", "text": "1.15 us (at most 50) at tt iload=0.005; 2 values from 0.95 to 1.15"},
 ], "notes": ["stretch row psrr_1m, missed: 7.2 dB (at least 20) at ff_hot iload=0.005; 2 values from 7.2 to 8.4, 2 outside",
              "run with the configured netlist: snel_pass"]}
 
@@ -140,7 +191,8 @@ def test_verdicts_are_signoff_own():
     assert verdicts["phase_margin"] == {"status": "met", "worst": 58.2, "where": "ff_hot iload=0.0001"}
     assert verdicts["psrr_1m"] == {"status": "missed", "worst": 7.2, "where": "ff_hot iload=0.005"}
     assert set(verdicts) == {"phase_margin", "vout", "psrr_1m", "code_vout", "code_phase_margin", "code_psrr_10k",
-                             "code_change_settle_down"}
+                             "code_change_settle_down", "limit_current", "short_current", "short_settle",
+                             "release_overshoot", "release_settle"}
 
 
 def test_failed_and_lost_rows_keep_their_status():
@@ -310,6 +362,12 @@ def project(tmp_path, noload=("2.272734e+01", "1.43e+01")):
                 (folder / "psrr.txt").write_text(" frequency rejection\n 2e5 10.0\n")
         for code, load, value in ((3, 0.0001, 6.1), (3, 0.005, 4.0), (2, 0.0001, 3.3), (2, 0.005, 3.5)):
             handle.write(f"code_change_settle_down,tt code={code} iload={load},{value},us,configured\n")
+        for row, where, value, unit in LIMIT_RECORDS:
+            handle.write(f"{row},{where},{value},{unit},configured\n")
+    for name, (overshoot, settle) in RELEASE_LOGS.items():
+        folder = run / "spec" / "release" / name
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"overshoot_mv = 1\nfast_overshoot_mv = {overshoot}\nfast_settle_us = {settle}\n")
     for corner, load, shift in (("tt", 0.005, 0.0), ("tt", 0.0001, 1.0), ("ff_hot", 0.005, 2.0)):
         folder = run / "spec" / "psrr" / f"{corner}_iload_{load}"
         folder.mkdir(parents=True)
@@ -419,6 +477,26 @@ def test_least_rejection_in_the_band(tmp_path):
     assert ("Between 10 kHz and 1 MHz the rejection is least at 200 kHz in the run at tt, 5 mA, where it is 39.2 dB."
             in text)
     assert f"every psrr run of `signoff run {tmp_path / 'snel.toml'}` at the default code, with the schematic netlist" in text
+
+
+def test_limit_section_gives_each_range(tmp_path):
+    assert datasheet.main(project(tmp_path)) == 0
+    text = (tmp_path / "datasheet.md").read_text()
+    section = text[text.index("## Current limit"):]
+    assert "| current limit (vout 2 % under its code) | 9.2 to 10.6 mA | least at tt, 125 C, code 3 |" in section
+    assert "| current into a short of vout | 12.1 to 14.4 mA | most at ff_hot, 3.6 V, 0.1 mA |" in section
+    assert "| rise above the code after a release with 1 us edges | at most 48 mV |" in section
+    assert "| settling to 2 % of the code after that release | at most 1.15 us |" in section
+    assert "| rise above the code after a release in 1 ns | at most 0.91 mV | printed, no row |" in section
+    assert "| settling to 2 % of the code after that release | at most 0.43 us | printed, no row |" in section
+    assert "![Short and release at tt](plots/short_release_tt.png)" in section
+
+
+def test_release_log_without_fast_figures_fails(tmp_path, capsys):
+    arguments = project(tmp_path)
+    (tmp_path / "runs" / "snel" / "spec" / "release" / "tt_iload_0.0001" / "run.log").write_text("overshoot_mv = 1\n")
+    assert datasheet.main(arguments) == 1
+    assert "the release bench printed no fast_overshoot_mv" in capsys.readouterr().err
 
 
 def test_band_edges_count():

@@ -61,3 +61,15 @@ def test_fingers_of_other_widths_stay_apart():
     merged, count, devices = fingers.merge(text, "block")
     assert (count, devices) == (4, 3)
     assert "w=20u" in merged and "w=5u" in merged
+
+
+def test_replica_finger_stays_apart():
+    replica = "X4 replica gate vin vin sg13_hv_pmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=10u l=0.5u pre_layout=0"
+    with open(CASE) as handle:
+        text = handle.read().replace("C0 gate vin", f"{replica}\nC0 gate vin")
+    merged, count, devices = fingers.merge(text, "block")
+    assert (count, devices) == (5, 3)
+    line = next(line for line in merged.splitlines() if " replica " in line)
+    assert line.split()[1:6] == ["replica", "gate", "vin", "vin", "sg13_hv_pmos"]
+    assert "w=10u" in line and "ng=1" in line and "ad=3.4p" in line and "as=1.9p" in line
+    assert "w=30u" in merged and "ng=3" in merged

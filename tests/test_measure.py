@@ -200,3 +200,63 @@ def test_change_without_window_or_level_fails(tmp_path):
         measure.change_figures(write_wave(tmp_path / "change.txt", time, value, level), [], 0.01)
     bare = write_wave(tmp_path / "bare.txt", time, value)
     assert measure.main(["change", bare, "--window", "20e-6", "60e-6", "--fraction", "0.01"]) == 1
+
+
+def test_short_current_and_settle(tmp_path):
+    time = np.linspace(0, 20e-6, 20001)
+    current = np.where(time < 2.5e-6, 0.0, 12.0 + 8.0 * np.exp(-(time - 2.5e-6) / 0.3e-6))
+    path = tmp_path / "short.txt"
+    path.write_text("time short_ma\n" + "\n".join(f"{t:.12e} {i:.12e}" for t, i in zip(time, current)) + "\n")
+    figures = measure.short_figures(str(path), 2e-6, 20e-6, 0.05)
+    assert figures["current_ma"] == pytest.approx(12.0, rel=1e-6)
+    assert figures["settle_us"] == pytest.approx(0.5 + 0.3 * math.log(8.0 / 0.6), rel=1e-2)
+
+
+def test_short_without_current_fails(tmp_path):
+    time = np.linspace(0, 20e-6, 201)
+    path = tmp_path / "short.txt"
+    path.write_text("time short_ma\n" + "\n".join(f"{t:.12e} 0" for t in time) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.short_figures(str(path), 2e-6, 20e-6, 0.05)
+    assert measure.main(["short", str(path), "--start", "2e-6", "--stop", "20e-6", "--fraction", "0.05"]) == 1
+
+
+RELEASE_WINDOW, FAST_WINDOW = (15e-6, 70e-6), (85e-6, 140e-6)
+
+
+def release_wave(code, slow, fast):
+    """vout held low by the short, then a bump of the given size above the code after each opening."""
+    time = np.linspace(0, 140e-6, 140001)
+    value = np.full_like(time, code)
+    for (start, stop), size in ((RELEASE_WINDOW, slow), (FAST_WINDOW, fast)):
+        shorted = (time >= start - 13e-6) & (time < start + 1e-6)
+        value = np.where(shorted, 0.05, value)
+        value = value + size * dip(time, start + 1e-6, 1.0, 2e-6) * (time >= start + 1e-6)
+    return time, value
+
+
+@pytest.mark.parametrize("slow, fast", [(0.080, 0.030), (0.030, 0.080)])
+def test_release_figures_of_each_opening(tmp_path, slow, fast):
+    time, value = release_wave(1.5, slow, fast)
+    figures = measure.release_figures(write_wave(tmp_path / "release.txt", time, value, 1.5),
+                                      RELEASE_WINDOW, FAST_WINDOW, 0.02)
+    assert figures["overshoot_mv"] == pytest.approx(1e3 * slow, rel=1e-2)
+    assert figures["fast_overshoot_mv"] == pytest.approx(1e3 * fast, rel=1e-2)
+    assert figures["settle_us"] == pytest.approx(1.1 + 2 * math.log(slow / 0.03), rel=1e-2)
+    assert figures["fast_settle_us"] == pytest.approx(1.1 + 2 * math.log(fast / 0.03), rel=1e-2)
+
+
+def test_release_under_the_code_rises_by_zero(tmp_path):
+    time, value = release_wave(1.2, -0.050, -0.010)
+    figures = measure.release_figures(write_wave(tmp_path / "release.txt", time, value, 1.2),
+                                      RELEASE_WINDOW, FAST_WINDOW, 0.02)
+    assert figures["overshoot_mv"] == 0.0
+    assert figures["settle_us"] == pytest.approx(1.1 + 2 * math.log(0.050 / 0.024), rel=1e-2)
+    assert figures["fast_settle_us"] == pytest.approx(1.0, rel=1e-2)
+
+
+def test_release_without_level_fails(tmp_path):
+    time, value = release_wave(1.2, 0.05, 0.05)
+    bare = write_wave(tmp_path / "release.txt", time, value)
+    assert measure.main(["release", bare, "--window", "15e-6", "70e-6", "--fast", "85e-6", "140e-6",
+                         "--fraction", "0.02"]) == 1
