@@ -73,11 +73,16 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# signoff gives each planted fault an equal share of its jobs, and with five
+# faults in snel.toml the default of one job a core leaves one each, so the
+# configurations run with two jobs a core
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) * 2 )))
+
 signoff: $(DRAWN) macro
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-		echo "signoff run $$config"; \
+		echo "signoff run -j $(SIGNOFF_JOBS) $$config"; \
 		start=$$(date +%s); \
-		signoff run $$config || exit 1; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 		echo "time of signoff run $$config: $$(( $$(date +%s) - start )) s"; \
 	done
 	@echo "Open items (signoff/pending):"

@@ -11,7 +11,7 @@ xshort vout short_gate short_source 0 sg13_hv_nmos w=400u l=0.45u ng=40 as=72p a
 vmeter short_source 0 0
 
 .control
-tran 5n 16u 0 20n
+tran 20n 14u 0 20n
 let short_ma = 1e3*i(vmeter)
 set wr_singlescale
 set wr_vecnames
