@@ -315,6 +315,17 @@ def pass_device(run, point):
     return admittances(run, "pass", lines, currents, ["gate", "vout"])[0]
 
 
+def limit(run, point):
+    """Current limit and gate pull-up at the regulator's operating point, with the replica's drain held there."""
+    ports = ["vin", "replica", "ea", "gate", "vbp", "gnd"]
+    bias = {"vin": point["op.vin"], "replica": point["op.replica"], "ea": point["op.ea"], "gate": point["op.gate"],
+            "vbp": point["op.vbp"]}
+    drives = {"ea": ["ea"], "gate": ["gate"], "supply": ["vin", "vbp"]}
+    lines, currents = block_deck(run, "SNEL current limit at the loop's operating point", "snel_limit", ports, bias,
+                                 drives)
+    return admittances(run, "limit", lines, currents, ["ea", "gate"])[0]
+
+
 def cell_lines(cell):
     """Element lines of a hand-written cell in cells/, without their comments."""
     with open(os.path.join(ROOT, "cells", f"{cell}.sp")) as handle:
@@ -427,7 +438,7 @@ def bench():
     _, source = reference_source(os.path.join(ROOT, "benches", "fixture.sp"))
     params = dict(point, temp=temperature, iload=iload, level=codes.level(run_code()))
     params["reference.r"] = source
-    for simulate in (ota, buffer, pass_device, divider, loads, sink, miller):
+    for simulate in (ota, buffer, limit, pass_device, divider, loads, sink, miller):
         params.update(simulate(run, point))
     params.update(wires(run))
     path = os.path.join(run["dir"], "params.txt")

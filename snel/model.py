@@ -22,8 +22,9 @@ BLOCKS = {
     "divider": {"vsense": "vsense", "fb": "fb"},
     "sink": {"vout": "vout"},
     "loads": {"vout": "vout", "gate": "gate"},
+    "limit": {"ea": "ea", "gate": "gate"},
 }
-SUPPLIED = ["ota", "buffer", "pass"]
+SUPPLIED = ["ota", "buffer", "pass", "limit"]
 
 # Buffer entries, row and drive, that reach the twin's gate through the gate filter
 FILTERED = [("out", "out"), ("out", "supply")]

@@ -111,9 +111,10 @@ def write_markdown(path, runs, command, config):
                      "The extracted columns are the transistors' own "
                      "loop, simulated in the same run. Code 000 is the default 1.2 V output, 011 gives 1.5 V and "
                      "100 gives 0.9 V. The loads are 0.1 and 5 mA, under the current limit, which starts above 9 mA "
-                     "at every corner (limit_current). There the limit's injection device is off, so the model "
-                     "leaves snel_limit out, and the pass device's block holds the limit's replica finger, whose "
-                     "gate adds to the pass gate.\n\n")
+                     "at every corner (limit_current). There the limit's injection device is off, and snel_limit "
+                     "enters the model as a block on ea and the gate, simulated with its replica's drain held at "
+                     "the operating point, which holds the pull-up's copy of the follower. The pass device's block "
+                     "holds the replica finger, whose gate adds to the pass gate.\n\n")
         header = ["Corner", "Code", "Load (mA)"] + [column[1] for column in COLUMNS]
         handle.write("| " + " | ".join(header) + " |\n|" + "---|" * len(header) + "\n")
         for run in runs:
