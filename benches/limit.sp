@@ -7,7 +7,7 @@ vbreak vsense sense_tap 0
 ibench 0 sinkgate 0.1m
 
 .control
-dc ibench 5m 25m 0.1m
+dc ibench 5m 25m 0.2m
 let load_ma = 1e3*i(vload)
 let floor = 0.98*v(level)
 meas dc current_ma find load_ma when v(vout)=floor fall=1

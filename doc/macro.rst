@@ -6,7 +6,7 @@ The macro snel is assembled by ``layout/macro.py`` from three drawn blocks: the 
 Floorplan
 ---------
 
-The macro is 291.6 x 253.0 um (73,753 um2). The core sits at the bottom, the pass device above the core's gate pin, and the eight Cout plates over the pass device. Cout covers no part of the core, so the high-impedance nodes of the OTA, the bias and the divider see no plate. A 12 um gnd column runs up the left edge from the bottom edge to Cout's gnd pad, and a 1 um column at the right edge takes the core's vout (the bottom plate of Cc) up to the vout strap.
+The macro is 324.1 x 253.0 um (81,974 um2). The core sits at the bottom, the pass device above the core's gate pin, and the eight Cout plates over the pass device. Cout covers no part of the core, so the high-impedance nodes of the OTA, the bias and the divider see no plate. A 12 um gnd column runs up the left edge from the bottom edge to Cout's gnd pad, and a 1 um column at the right edge takes the core's vout (the bottom plate of Cc) up to the vout strap.
 
 .. list-table::
    :header-rows: 1
@@ -15,11 +15,11 @@ The macro is 291.6 x 253.0 um (73,753 um2). The core sits at the bottom, the pas
      - Size (um)
      - Drawn as
    * - snel_core
-     - 276.6 x 113.0
-     - unchanged, with its probe labels inside its own cell
+     - 309.1 x 113.0
+     - unchanged, with its probe labels inside its own cell; the current limit (snel_limit) is its right-hand group
    * - snel_pass
      - 73.3 x 67.6
-     - five rows of 50 fingers of 10 x 0.5 um in one n-well on vin, n-tap strips between the rows, a contacted gate bar above and below every row, a source band and a drain band on Metal3 and Metal4 over each row, and 12 um source and drain bars at the left and right edges
+     - five rows of 50 fingers of 10 x 0.5 um in one n-well on vin, n-tap strips between the rows, a contacted gate bar above and below every row, a source band and a drain band on Metal3 and Metal4 over each row, and 12 um source and drain bars at the left and right edges; the current limit's replica is one more finger in the middle row, after its 26th, with its drain strip ended by a 0.48 um break in the diffusion and taken down to the bottom edge on Metal4 through a slit in the lower rows' bands
    * - snel_cout
      - 268.0 x 135.5
      - eight 64.5 um cap_cmim plates in a 4 x 2 array on one Metal5 sheet (gnd), the top plates tabbed onto a TopMetal1 trunk between the rows (vout)
@@ -50,7 +50,7 @@ Every port is labelled at the macro's edge, and the top cell holds no other labe
 
 The vin, vout and gnd straps are 12 um of Metal4 (24 mA at the 2 mA/um of the kit's Process Specification, section 2.15 Maximum Current Densities). Inside the pass device the source and drain paths are about 0.18 Ohm each by hand (0.22 Ohm at the slow sheet limits), and the Kelvin sense removes their drop from the output.
 
-The pass device's gate pad lies straight above the core's gate pin, so the gate wire between them is 5 um of Metal4. The extraction of the whole macro puts 4 fF on that wire, 0.27 pF on the vout strap (0.5 % of Cout) and 0.22 pF on the vin strap beyond what the three blocks' own extractions hold. cells/snel.sp therefore carries no estimated wire load, and signoff/macro.toml judges the loop on the whole extraction.
+The pass device's gate pad lies straight above the core's gate pin, so the gate wire between them is 5 um of Metal4, and the replica's pad lies 1.88 um beside it above the core's replica pin. Before the current limit was added, the extraction of the whole macro put 4 fF on the gate wire, 0.27 pF on the vout strap (0.5 % of Cout) and 0.22 pF on the vin strap beyond what the three blocks' own extractions hold; these were not measured again on the wider macro. cells/snel.sp therefore carries no estimated wire load, and signoff/macro.toml judges the loop on the whole extraction.
 
 Views
 -----
@@ -62,9 +62,9 @@ cells/snel.sym is the xschem symbol and cells/snel.sv the SystemVerilog black bo
 Simulation netlists
 -------------------
 
-signoff/snel.toml simulates snel_core and snel_cout from Magic's extractions and snel_pass from a netlist in which its 250 extracted single fingers are merged into one device (``snel/fingers.py``, set by the ``extracted`` key). The merged netlist keeps every extracted capacitance, and signoff checks that it matches the schematic.
+signoff/snel.toml simulates snel_core and snel_cout from Magic's extractions and snel_pass from a netlist in which its 251 extracted single fingers are merged into two devices, the pass device and the replica (``snel/fingers.py``, set by the ``extracted`` key). The merged netlist keeps every extracted capacitance, and signoff checks that it matches the schematic.
 
-The 250 fingers cost run time. The step deck at tt and the default code, run by hand in ngspice with the extracted core, took 33.3 s with the pass device written as 250 single fingers in Magic's form against 12.6 s with one device. The merged device gives the same drain current as Magic's 250 fingers to 2 ppm (tt, 5 mA).
+The single fingers cost run time. The step deck at tt and the default code, run by hand in ngspice with the extracted core before the replica was added, took 33.3 s with the pass device written as 250 single fingers in Magic's form against 12.6 s with one device. The merged device gives the same drain current as Magic's 250 fingers to 2 ppm (tt, 5 mA).
 
 Magic writes ``pre_layout=0`` on every device it extracts, which takes the gate fringe to the diffusion out of the kit's model, but it extracts no such fringe itself. The extracted pass device has 3.50 pF of gate capacitance at tt and 5 mA against 4.45 pF for the schematic, 21 % low, beyond the 10 % that the pass device may differ. The merged device keeps ``pre_layout=1``, which gives 4.87 pF (9.4 % above the schematic, because the wiring comes on top). That is the conservative side for the gate pole, and the figure that snel.toml simulates. signoff/macro.toml simulates Magic's own extraction with the low gate capacitance. The core's devices are extracted the same way, where the lost fringe is a few fF on nodes that carry picofarads.
 
