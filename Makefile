@@ -75,8 +75,8 @@ unit:
 
 # signoff gives each planted fault an equal share of its jobs, and with five
 # faults in snel.toml the default of one job a core leaves one each, so the
-# configurations run with one job less than two a core, three a fault
-SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) - 1 )))
+# configurations run with two jobs more than the cores
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
 
 signoff: $(DRAWN) macro
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -10,31 +10,12 @@ xref_diode mirror mirror vin vin sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p p
 xref_copy gate_ref mirror vin vin sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the resistor current into the sensing device
 xref_vgs gate_ref vgs gnd gnd sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; dense enough that Vgs falls with temperature as the bias copy rises
 xref_follow mirror gate_ref vgs gnd sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; puts Vgs across the resistor
-xref_r1 vgs chain1 gnd rppd w=0.5u l=24u ; 25 segments of 24 um, 312 kOhm in all
-xref_r2 chain1 chain2 gnd rppd w=0.5u l=24u
-xref_r3 chain2 chain3 gnd rppd w=0.5u l=24u
-xref_r4 chain3 chain4 gnd rppd w=0.5u l=24u
-xref_r5 chain4 chain5 gnd rppd w=0.5u l=24u
-xref_r6 chain5 chain6 gnd rppd w=0.5u l=24u
-xref_r7 chain6 chain7 gnd rppd w=0.5u l=24u
-xref_r8 chain7 chain8 gnd rppd w=0.5u l=24u
-xref_r9 chain8 chain9 gnd rppd w=0.5u l=24u
-xref_r10 chain9 chain10 gnd rppd w=0.5u l=24u
-xref_r11 chain10 chain11 gnd rppd w=0.5u l=24u
-xref_r12 chain11 chain12 gnd rppd w=0.5u l=24u
-xref_r13 chain12 chain13 gnd rppd w=0.5u l=24u
-xref_r14 chain13 chain14 gnd rppd w=0.5u l=24u
-xref_r15 chain14 chain15 gnd rppd w=0.5u l=24u
-xref_r16 chain15 chain16 gnd rppd w=0.5u l=24u
-xref_r17 chain16 chain17 gnd rppd w=0.5u l=24u
-xref_r18 chain17 chain18 gnd rppd w=0.5u l=24u
-xref_r19 chain18 chain19 gnd rppd w=0.5u l=24u
-xref_r20 chain19 chain20 gnd rppd w=0.5u l=24u
-xref_r21 chain20 chain21 gnd rppd w=0.5u l=24u
-xref_r22 chain21 chain22 gnd rppd w=0.5u l=24u
-xref_r23 chain22 chain23 gnd rppd w=0.5u l=24u
-xref_r24 chain23 chain24 gnd rppd w=0.5u l=24u
-xref_r25 chain24 gnd gnd rppd w=0.5u l=24u
+xref_r1 vgs chain1 gnd rppd w=0.5u l=100u ; 6 segments of 100 um, 312 kOhm in all
+xref_r2 chain1 chain2 gnd rppd w=0.5u l=100u
+xref_r3 chain2 chain3 gnd rppd w=0.5u l=100u
+xref_r4 chain3 chain4 gnd rppd w=0.5u l=100u
+xref_r5 chain4 chain5 gnd rppd w=0.5u l=100u
+xref_r6 chain5 gnd gnd rppd w=0.5u l=100u
 
 * threshold, 10 uA at tt
 xthreshold_vgs compare mirror vin vin sg13_hv_pmos w=12u l=4u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u ; three resistor currents

@@ -13,11 +13,14 @@ SIZES = parts.schematic_sizes(NAME)
 NMOS = {"xsense_diode", "xsense_copy", "xref_follow", "xref_vgs", "xcut_diode", "xcut_mirror", "xtrip_invert",
         "xlimited_sink"}
 
-# Reference resistor, rppd segments in series (um)
-SEGMENTS = 25
+# Reference resistor, rppd segments in series up the right edge (um). Six long
+# segments in place of 25 short ones cut a sixth of every regulator
+# simulation's time, which each extracted rppd adds to.
+SEGMENTS = 6
 SEGMENT_WIDTH = 0.5
-SEGMENT_LENGTH = 24.0
+SEGMENT_LENGTH = 100.0
 SEGMENT_PITCH = 0.9
+BANK_LEFT = 27.0
 
 # Pads: left edge pins by centre y, gnd by centre x on the bottom edge (um)
 PAD = 1.0
@@ -55,6 +58,7 @@ LIFT_X = 4.4
 VIN_LINK_X = 23.0
 HOLD_TAP_X = 21.1
 VGS_RISE_X = 24.3
+VGS_CORNER = (23.05, 26.95)
 GND_RISE_X = 24.9
 
 # Lower left corners of the devices (um)
@@ -146,13 +150,15 @@ def draw(sheet):
             box("pSD", left.x - 0.18, left.bottom - 0.4, right.right + 0.18, min(left.top, right.top) + 0.4)
 
     # Lay the substrate ties and join them up the right edge
-    for y in (BOTTOM_TIE, LOWER_TIE, UPPER_TIE):
+    xs = [BANK_LEFT + k * SEGMENT_PITCH for k in range(SEGMENTS)]
+    bank_right = xs[-1] + SEGMENT_WIDTH + 0.2
+    tie("p", TIE_LEFT, BOTTOM_TIE, bank_right)
+    for y in (LOWER_TIE, UPPER_TIE):
         tie("p", TIE_LEFT, y, TIE_RIGHT)
     box("Metal1", SPINE, BOTTOM_TIE + 0.1, TIE_RIGHT - 0.16, UPPER_TIE + TAP - 0.1)
 
     # Chain the resistor segments, linked at alternate ends
     segment = sheet.device("rppd", {"w": f"{SEGMENT_WIDTH:.3f}u", "l": f"{SEGMENT_LENGTH:.3f}u", "b": "0"})
-    xs = [LEFT + k * SEGMENT_PITCH for k in range(SEGMENTS)]
     for x in xs:
         sheet.place(cell, segment, x, RESISTOR)
     low_head = (RESISTOR - 0.43, RESISTOR - 0.13)
@@ -162,17 +168,19 @@ def draw(sheet):
         box("Metal1", xs[k] + 0.02, y1, xs[k + 1] + SEGMENT_WIDTH - 0.02, y2)
 
     # Fill the implant and block layers across the chain, which would leave slivers between segments
-    x1, x2 = xs[0] - 0.2, xs[-1] + SEGMENT_WIDTH + 0.2
+    x1, x2 = xs[0] - 0.2, bank_right
     for layer in ("pSD", "EXTBlock"):
         box(layer, x1, RESISTOR - 0.61, x2, RESISTOR + SEGMENT_LENGTH + 0.61)
     box("SalBlock", x1, RESISTOR, x2, RESISTOR + SEGMENT_LENGTH)
 
-    # Ground the first segment, lift the last one's free end (vgs) to Metal2
+    # Ground the first segment, take the last one's free end (vgs) along the bottom to the old corner
     box("Metal1", xs[0] + 0.02, BOTTOM_TIE + 0.5, xs[0] + SEGMENT_WIDTH - 0.02, low_head[1])
-    vgs_x = xs[-1] + SEGMENT_WIDTH / 2
-    vgs_y = high_head[1] + 0.32
-    box("Metal1", xs[-1] + 0.02, high_head[0], xs[-1] + SEGMENT_WIDTH - 0.02, vgs_y + 0.105)
-    via(vgs_x, vgs_y)
+    end_x = xs[-1] + SEGMENT_WIDTH / 2
+    end_y = low_head[0] - 0.32
+    box("Metal1", xs[-1] + 0.02, end_y - 0.105, xs[-1] + SEGMENT_WIDTH - 0.02, low_head[1])
+    via(end_x, end_y)
+    vgs_x, vgs_y = VGS_CORNER
+    path([(end_x, end_y), (vgs_x, end_y), (vgs_x, vgs_y)])
 
     # Place the sense pair and the reference pair above the lower tie
     sense_diode = device("xsense_diode")
