@@ -5,7 +5,7 @@
 * threshold reference, Vgs over R
 * The rppd's corner moves with the NMOS corner, so Vgs over R spreads 1.21 to
 * 1 over process and temperature, where a copy of vbp spreads 2.07 to 1.
-xref_kick gate_ref vbp vin vin sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; an eighth of a vbp unit, starts the loop once the bias runs
+xref_kick gate_ref vbp vin vin sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; a quarter of a vbp unit, starts the loop once the bias runs
 xref_diode mirror mirror vin vin sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; carries the resistor current, 2.9 uA at tt
 xref_copy gate_ref mirror vin vin sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the resistor current into the sensing device
 xref_vgs gate_ref vgs gnd gnd sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; dense enough that Vgs falls with temperature as the bias copy rises
