@@ -90,3 +90,13 @@ Start-up of the planted start fault with the drawn blocks
 Once snel.toml simulated the drawn pass device and Cout, the planted fault with the start device's gate on gnd was no longer caught. Its start-up run at tt, 2.2 V, 0.1 mA stopped at 8.49 us with "timestep too small, trouble with node vin", where the bias starts from leakage and the pass device turns on hard into Cout. signoff takes a run that stops as no catch, although the two runs at ss_cold, 2.2 V still read 8.8e-6 uA. The unfaulted start-up runs all finished.
 
 The stop is a narrow one. Each small change to the netlist let the run finish (the substrate tie of Cout at 1 Ohm instead of 1 mOhm, the pass device with pre_layout=0, its wiring capacitance left out), and so did chgtol=1e-16 or trtol=5. Newton iteration limits (itl4 of 40 and 100) and abstol=1e-14 did not help. Every configuration now sets vntol=1e-7 (signoff/common/spice.toml), a tenth of ngspice's default voltage tolerance, which lets all 20 start-up runs of the fault finish in a copy of their decks. The unfaulted run at the same condition took 8.4 and 9.4 s with it against 7.9 and 9.1 s without.
+
+Debug probes on the extracted core
+----------------------------------
+
+The release bench first wrote the limit's inner nets (``xdut.xcore.xlimit.lift`` and others) for the design work, and every run on the extracted core stopped with "no such vector", because the extraction is flat. The probes were taken out of the bench, and the inner nets are read only in trial decks on the schematic.
+
+CI time with the current limit
+------------------------------
+
+The first clean-clone run of ``.ci/run`` with the current limit took 18 min 40 s against the 15 minutes that CI must stay under. Two causes were found. signoff gives each planted fault of a configuration an equal share of its jobs (``-j`` divided by the number of faults), so with five faults in snel.toml and one job a core each fault ran on one core, and the decoder fault's 160 dc runs alone took 453 s. And every regulator simulation ran slower, because each extracted rppd is a device of its own: on the schematic, start-up at tt took 5.1 s with the reference resistor as 25 segments and 4.2 s with one. make test now runs each configuration with two jobs more than the cores (one job less than two a core slowed the rows from 584 to 719 s), and the resistor is drawn as six segments of 100 um.

@@ -22,7 +22,7 @@ The pass device carries a replica, one more 10 x 0.5 um finger drawn in the midd
 Threshold
 ---------
 
-The threshold is three copies of a Vgs/R current plus 0.3 of a vbp unit. The Vgs/R loop puts the gate-source voltage of a dense NMOS (1/2 um) across a 312 kOhm rppd (0.5 x 600 um, drawn as series segments), and a kick of an eighth of a vbp unit into that NMOS starts it once the bias runs. Vgs falls with temperature, while the bias copy, which is PTAT over rppd, rises with it, and 0.3 of a unit cancels the fall. Both parts are divided by rppd, whose corner moves with the NMOS corner in every corner of the configuration (wcs with ss, bcs with ff), so the process spread partly cancels too. A copy of vbp alone spreads 2.07 to 1 from ss_cold to ff_hot, which the window of 7.5 to 20 mA cannot take.
+The threshold is three copies of a Vgs/R current plus 0.3 of a vbp unit. The Vgs/R loop puts the gate-source voltage of a dense NMOS (1/2 um) across a 312 kOhm rppd (0.5 x 600 um, drawn as six segments of 100 um), and a kick of a quarter of a vbp unit into that NMOS starts it once the bias runs. Vgs falls with temperature, while the bias copy, which is PTAT over rppd, rises with it, and 0.3 of a unit cancels the fall. Both parts are divided by rppd, whose corner moves with the NMOS corner in every corner of the configuration (wcs with ss, bcs with ff), so the process spread partly cancels too. A copy of vbp alone spreads 2.07 to 1 from ss_cold to ff_hot, which the window of 7.5 to 20 mA cannot take.
 
 Short and release
 -----------------
@@ -34,10 +34,11 @@ When a short opens, the pass device still drives the limit current into 50 pF an
 Failures on the way
 -------------------
 
-The figures of this section are from ``signoff sim signoff/snel.toml ... --schematic`` runs on trial cells, and from a trial deck of the reference alone over the five process corners at -40 and 125 C and 2.2 and 3.6 V.
+The figures of this section are from ``signoff sim signoff/snel.toml ... --schematic`` runs on trial cells unless a bullet says extracted, and from a trial deck of the reference alone over the five process corners at -40 and 125 C and 2.2 and 3.6 V.
 
 - **Threshold over rhigh.** Vgs over a 60 um rhigh first gave 2.48 to 4.24 uA over the corners (1.71 to 1), because rhigh's own corners span 1020 to 1700 Ohm per square. Over rppd (234 to 286 Ohm per square) with a denser NMOS it gave 2.59 to 3.13 uA (1.21 to 1), and with the bias share the limit spread 9.2 to 10.6 mA over every corner, temperature and code.
 - **Net name shared with the buffer.** The pull-up was first drawn into snel_buffer with its gate on a net named pull, which the starvation keeper already used. The pull-up was then on at rest: the follower's Vsg rose to 1.29 V, the pass gate could not fall under 1.29 V at ss_cold and 2.2 V, the short drew about 2.5 mA and the regulator settled at 0.13 V with 5 mA. The net is now lift, and the pull-up lives in snel_limit, where it has nets of its own.
 - **Sensing in the follower's drain.** A diode in the follower's drain, mirrored to the trip node, cost 4 dB of the rejection at 1 MHz at ss_cold and 5 mA (43.6 to 39.5 dB), because it moves the follower's drain away from gnd. A 1:40 copy of the follower beside it cost 2.7 dB and the 1:80 copy 1.4 dB (42.2 dB), so the copy is 1:80.
 - **Pull-up armed by a fall of vin.** With trip alone arming the pull-up, the line step's fall from 3.6 to 2.2 V in 1 us at ss_cold and 5 mA dipped vout by 250 mV (line_step_dev at most 200 mV, extracted). The pass device's Cgs drags the gate down with vin, the follower cuts off, and the pull-up then lifted the gate against the regulation. lift is now held at vin unless limited is high, and the same step gives 178 mV on the schematic, as before the current limit.
 - **The pull-up changes no release figure.** With 1 us edges the follower stays above a quarter of its current, and the overshoot moves by 0.2 mV when the pull-up is removed (45.8 mV drawn and 45.6 mV removed at ff_hot, 0.1 mA left, schematic). In a 1 ns opening at sf_hot the pull-up fires and lifts the gate to within 0.1 V of vin in about 20 ns, and vout rises at most 0.8 mV above its code either way. The gate rises with vout through the pass device's Cgd and the twin, so the first peak of 1.03 to 1.43 V that a hand integration gave does not occur. The pull-up is kept, as row 36 of doc/design_review.rst asks, for loads that open faster than the bench's switch.
+- **Reference that snapped on late.** With the resistor in six segments and a kick of an eighth of a vbp unit, the reference started by itself late in the 2.2 V input ramp, and two start-up runs of the extracted regulator at 0.1 mA (fs_hot, and tt at the 0.9 V code) stopped with ngspice's "timestep too small" near vin = 1.3 V. The same decks ran with a smaller time step or a tighter tolerance, so the fault lay in the solver's step control at the snap. A kick of a quarter of a unit starts the reference with the bias, and none of the 100 start-up runs of snel.toml stopped (``signoff sim signoff/snel.toml startup --samples 0``).

@@ -1,7 +1,7 @@
 SNEL design review
 ==================
 
-The plan was reviewed before circuit work by reviewers who had only the specification and the plan. Finding 19 comes from a second reading of the plan, findings 20 to 28 from a second review of the first cut, its start-up hold and the drawn core, and findings 30 and 33 from a third review of the supply feed-forward and the operating point. Findings 29, 31, 32 and 34 of that review concern the programmable output, and finding 38 of a fourth review the run time of the drawn macro. This table keeps each fault that held for the plan, how it was fixed, and the run that covers it. The figures of findings 1 to 18 are schematic figures of the first cut, from its ``signoff run signoff/snel.toml`` (three corners, 20 mismatch samples at tt), from the block benches run as ``signoff sim signoff/snel.toml ota bias buffer --corner tt,ss_cold,ff_hot``, or from the ``signoff sim`` call named in the row. The same runs now simulate the extracted core, and the README gives their figures. Findings 19 to 28 and 33 give figures of the extracted core unless the row says schematic. Findings 29 to 32 and 34 give the figures of the CI run that the README's results table comes from, with the core, the pass device and Cout extracted, unless the row says schematic.
+The plan was reviewed before circuit work by reviewers who had only the specification and the plan. Finding 19 comes from a second reading of the plan, findings 20 to 28 from a second review of the first cut, its start-up hold and the drawn core, and findings 30 and 33 from a third review of the supply feed-forward and the operating point. Findings 29, 31, 32 and 34 of that review concern the programmable output, and findings 35, 36 and 38 of a fourth review the current limit, the release of a short and the run time of the drawn macro. This table keeps each fault that held for the plan, how it was fixed, and the run that covers it. The figures of findings 1 to 18 are schematic figures of the first cut, from its ``signoff run signoff/snel.toml`` (three corners, 20 mismatch samples at tt), from the block benches run as ``signoff sim signoff/snel.toml ota bias buffer --corner tt,ss_cold,ff_hot``, or from the ``signoff sim`` call named in the row. The same runs now simulate the extracted core, and the README gives their figures. Findings 19 to 28 and 33 give figures of the extracted core unless the row says schematic. Findings 29 to 32 and 34 to 36 give the figures of the CI run that the README's results table comes from, with the core, the pass device and Cout extracted, unless the row says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -176,14 +176,24 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - The operating-point section claimed that the schematic converges directly at tt, -40 C, 2.2 V. It converges there only by dynamic gmin stepping, and every extracted run there needed ngspice's transient fallback.
      - moderate
      - The bisect found the bias pair's 32 parallel fingers, and then a sensitivity to Sparse's pivot thresholds. The pair now has eight wide fingers (40/2 um devices of two 20 um fingers), and every configuration sets pivtol=1e-18 and pivrel=1e-2 (doc/bench-failures.rst). Four attempts in all.
-     - ``signoff run`` of every configuration: no run needs the fallback (none of the 880 ngspice logs of the clean-clone CI run that took 10 min 18 s, with the drawn blocks extracted). make mc with the drawn blocks: none of 3230 runs needs it, and none is lost (doc/mismatch.md). Before the output select, make corners: none of 351 runs.
+     - ``signoff run`` of every configuration: no run needs the fallback (none of the 880 ngspice logs of the clean-clone CI run that took 10 min 18 s, with the drawn blocks extracted, nor any of the 994 logs of the run with the current limit that took 16 min 14 s). make mc with the drawn blocks: none of 3230 runs needs it, and none is lost (doc/mismatch.md). Before the output select, make corners: none of 351 runs.
    * - 34
      - Each level detector pulls down in about 1 ns and rises on its 1 uA load in 24 to 36 ns, so a change from 010 to 001 passes through 011 (1.5 V) for that time.
      - moderate
      - Break before make. A switch takes several microseconds to make, so a code that lasts tens of nanoseconds between the two detectors' edges never closes its switch. No Schmitt stage is used.
      - code_change_overshoot of the 010 to 001 change and back, 0.1 and 5 mA, every corner: at most 14.7 mV above the higher of the two levels. vsel_threshold: 0.47 to 0.69 V on the schematics of the select block, its bias and the divider (signoff/pending).
+   * - 35
+     - A limit threshold copied from the bias spreads 2.05 to 1 from ss_cold to ff_hot (3.59 to 7.37 uA with rppd's corner taken out). With the replica's channel-length error (-10 % where the limit starts, +5 % in a short), its mismatch and the climb past the start of the limit, a limit of 7.5 mA at ss, -40 C, 2.2 V gives 21 to 21.5 mA into a short at ff, 125 C, 3.6 V.
+     - serious
+     - The threshold is three copies of a Vgs/R current over a 312 kOhm rppd plus 0.3 of a vbp unit. rppd's corner moves with the NMOS corner and the bias share cancels the fall of Vgs with temperature, so the reference spread 1.21 to 1 over the five process corners, -40 and 125 C and 2.2 and 3.6 V in a trial deck, where Vgs over rhigh spread 1.71 to 1. The injection gain of 4 holds the climb to 2.5 to 3.75 mA (doc/current-limit.rst).
+     - ``signoff run signoff/snel.toml``, extracted: limit_current 9.50 to 11.4 mA at every corner, -40 and 125 C and the default, 0.9 and 1.5 V codes, and limit_current_mismatch at least 9.73 mA in 20 samples at tt; short_current at most 15.2 mA (ff_hot, 3.6 V, 125 C) and short_current_mismatch at most 14.4 mA; short_settle at most 0.56 us. The fault that shorts the reference resistor after two of its six segments is caught by short_current (23.6 to 41.4 mA).
+   * - 36
+     - A short removed at ff_hot with 0.1 mA left: the pass device still drives 15 to 20 mA into 50 pF, vout rises, Cc lifts ea, the follower cuts off and only the twin and Cgd lift the gate. A hand integration gave a first peak of 1.03 to 1.43 V above the code, and 225 to 300 mV for a removal over 1 us.
+     - serious
+     - A 10/0.5 um pull-up of the pass gate in snel_limit turns on when a 1:80 copy of the follower falls under a quarter of its current. It is held off unless the limit is on, because a fall of vin also cuts the follower off and a pull-up armed by the follower alone dipped vout by 250 mV in the line step at ss_cold. In the transistor simulation the gate follows vout through Cgd and the twin, so the overshoot is far smaller than the hand estimate, and removing the pull-up moved it by 0.2 mV at ff_hot on the schematic (doc/current-limit.rst).
+     - ``signoff run signoff/snel.toml``, extracted: release_overshoot at most 59.4 mV (ff_hot, 0.1 mA left) and release_settle at most 1.37 us at every corner with 0.1 and 5 mA left; the 1 ns opening that the release bench prints rises at most 0.95 mV above the code. line_step_dev at most 187.6 mV (ss_cold, 5 mA). psrr_1m_feedforward at least 34.4 dB (ff_hot, 0.1 mA), and Iq at tt 167.9 uA, 6.3 uA above the macro without the limit.
    * - 38
      - The extracted pass device is 250 single-finger devices beside the core's 114, about three times the cost of a transient time point, while CI must stay under 15 minutes on 8 cores.
      - serious
      - signoff/snel.toml simulates the pass device from a netlist whose 250 extracted fingers are merged into one device with every extracted capacitance kept (snel/fingers.py, the ``extracted`` key, doc/macro.rst). The step deck at tt took 33.3 s with 250 single fingers and 12.6 s with one device. AC rows run at every code, transient rows only at the codes that their rows name.
-     - The time that ``make test`` prints for each configuration. In the CI run on a clean clone that first passed with the drawn blocks, snel.toml took 451 s (319 s of rows, 132 s of faults), core.toml 13 s, pass.toml 5 s, cout.toml 7 s and macro.toml 21 s, and ``.ci/run`` 8 min 32 s on 8 cores. The next clean-clone run took 11 min 22 s on the same shared machine (snel.toml 570 s), and one before the voltage tolerance was tightened 14 min 17 s. The last clean-clone run took 10 min 18 s (snel.toml 547 s, 382 s of rows and 163 s of faults, and the four configurations of the drawn blocks and the macro 53 s together). No run needed the transient fallback.
+     - The time that ``make test`` prints for each configuration. Before the current limit, the clean-clone CI run took 10 min 18 s (snel.toml 547 s). The current limit adds the limit and short rows and makes every regulator simulation slower, and signoff splits its jobs evenly between snel.toml's five faults, so the first run with it took 18 min 40 s. With two jobs more than the cores, the reference resistor in six segments in place of 25, the limit's mismatch at one temperature and a coarser limit sweep, the clean-clone runs took 13 min 32 s and, for the results table, 16 min 14 s on the shared machine (doc/bench-failures.rst), so the 15 minutes are not held in every run. No run needed the transient fallback (994 logs).

@@ -6,7 +6,7 @@ The macro snel is assembled by ``layout/macro.py`` from three drawn blocks: the 
 Floorplan
 ---------
 
-The macro is 324.1 x 253.0 um (81,974 um2). The core sits at the bottom, the pass device above the core's gate pin, and the eight Cout plates over the pass device. Cout covers no part of the core, so the high-impedance nodes of the OTA, the bias and the divider see no plate. A 12 um gnd column runs up the left edge from the bottom edge to Cout's gnd pad, and a 1 um column at the right edge takes the core's vout (the bottom plate of Cc) up to the vout strap.
+The macro is 330.5 x 253.0 um (83,595 um2). The core sits at the bottom, the pass device above the core's gate pin, and the eight Cout plates over the pass device. Cout covers no part of the core, so the high-impedance nodes of the OTA, the bias and the divider see no plate. A 12 um gnd column runs up the left edge from the bottom edge to Cout's gnd pad, and a 1 um column at the right edge takes the core's vout (the bottom plate of Cc) up to the vout strap.
 
 .. list-table::
    :header-rows: 1
@@ -15,7 +15,7 @@ The macro is 324.1 x 253.0 um (81,974 um2). The core sits at the bottom, the pas
      - Size (um)
      - Drawn as
    * - snel_core
-     - 309.1 x 113.0
+     - 315.5 x 113.0
      - unchanged, with its probe labels inside its own cell; the current limit (snel_limit) is its right-hand group
    * - snel_pass
      - 73.3 x 67.6

@@ -785,10 +785,13 @@ def code_section(folder, values, rows, command):
     return text
 
 
-def run_prints(folder, bench, figure):
-    """What a bench printed under a name in each of its runs, as (where, value) pairs."""
+def run_prints(folder, bench, figure, log_name="run.log"):
+    """What a bench printed under a name in each of its runs, as (where, value) pairs.
+
+    A figure that the bench's post script prints stands in post.log.
+    """
     found = []
-    for log in sorted(glob.glob(os.path.join(folder, "spec", bench, "*", "run.log"))):
+    for log in sorted(glob.glob(os.path.join(folder, "spec", bench, "*", log_name))):
         hits = re.findall(rf"^{figure}\s*=\s*(\S+)\s*$", read_text(log, f"the {bench} log"), re.M)
         if not hits:
             raise DatasheetError(f"{log}: the {bench} bench printed no {figure}")
@@ -809,8 +812,8 @@ def limit_section(folder, values, rows, command):
     limits, shorts = records("limit.current_ma"), records("short.current_ma")
     settles, overshoots = records("short.settle_us"), records("release.overshoot_mv")
     releases = records("release.settle_us")
-    fast_overshoots = run_prints(folder, "release", "fast_overshoot_mv")
-    fast_settles = run_prints(folder, "release", "fast_settle_us")
+    fast_overshoots = run_prints(folder, "release", "fast_overshoot_mv", "post.log")
+    fast_settles = run_prints(folder, "release", "fast_settle_us", "post.log")
     low, high = min(limits, key=lambda r: r["value"]), max(limits, key=lambda r: r["value"])
     least, most = min(shorts, key=lambda r: r["value"]), max(shorts, key=lambda r: r["value"])
     labels = sorted({netlist_label(record, rows[record["row"]]["figure"])
@@ -840,7 +843,7 @@ def limit_section(folder, values, rows, command):
          "printed, no row"],
     ]
     text += table(lines, ["Figure", "Value", "Note"])
-    text += ("\nThe limit is measured as the load sink sweeps to 25 mA, and the short through an hv NMOS switch of "
+    text += ("\nThe limit is measured as the load sink sweeps from 5 to 25 mA, and the short through an hv NMOS switch of "
              "about 3.5 Ohm closed and opened with 1 us edges. The figures of the 1 ns opening are what the "
              "release bench prints in every run, and no row judges them.\n")
     return text

@@ -367,7 +367,7 @@ def project(tmp_path, noload=("2.272734e+01", "1.43e+01")):
     for name, (overshoot, settle) in RELEASE_LOGS.items():
         folder = run / "spec" / "release" / name
         folder.mkdir(parents=True)
-        (folder / "run.log").write_text(f"overshoot_mv = 1\nfast_overshoot_mv = {overshoot}\nfast_settle_us = {settle}\n")
+        (folder / "post.log").write_text(f"overshoot_mv = 1\nfast_overshoot_mv = {overshoot}\nfast_settle_us = {settle}\n")
     for corner, load, shift in (("tt", 0.005, 0.0), ("tt", 0.0001, 1.0), ("ff_hot", 0.005, 2.0)):
         folder = run / "spec" / "psrr" / f"{corner}_iload_{load}"
         folder.mkdir(parents=True)
@@ -494,7 +494,7 @@ def test_limit_section_gives_each_range(tmp_path):
 
 def test_release_log_without_fast_figures_fails(tmp_path, capsys):
     arguments = project(tmp_path)
-    (tmp_path / "runs" / "snel" / "spec" / "release" / "tt_iload_0.0001" / "run.log").write_text("overshoot_mv = 1\n")
+    (tmp_path / "runs" / "snel" / "spec" / "release" / "tt_iload_0.0001" / "post.log").write_text("overshoot_mv = 1\n")
     assert datasheet.main(arguments) == 1
     assert "the release bench printed no fast_overshoot_mv" in capsys.readouterr().err
 

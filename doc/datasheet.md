@@ -42,46 +42,53 @@ The corners of the rows are these:
 
 ## Results
 
-Every figure in this table is from `signoff run signoff/snel.toml`, which ended SIGNOFF PASS. The netlist column says which netlist gave the figure. An extracted figure simulates snel_pass, snel_cout and snel_core from the extractions of their drawn layouts, with their wiring capacitance. The netlist of snel_pass is build/extracted/snel_pass_merged.spice, in which its 250 extracted fingers are merged into 1 device and every extracted capacitance is kept. The worst value, its place and the status are signoff's own, and the where column gives the corner and condition.
+Every figure in this table is from `signoff run signoff/snel.toml`, which ended SIGNOFF PASS. The netlist column says which netlist gave the figure. An extracted figure simulates snel_pass, snel_cout and snel_core from the extractions of their drawn layouts, with their wiring capacitance. The netlist of snel_pass is build/extracted/snel_pass_merged.spice, in which its 251 extracted fingers are merged into 2 devices and every extracted capacitance is kept. The worst value, its place and the status are signoff's own, and the where column gives the corner and condition.
 
 | Row | Description | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
-| vout_tt | regulation at typical alone: worst output error over 0.1 to 5 mA | at most 2 % | 0.03349 % | tt | extracted | met |
-| vout | worst output error over 0.1 to 5 mA, every corner, supply and temperature | at most 2 % | 0.1423 % | ss_cold, 2.2 V, -40 C | extracted | met |
-| vout_mismatch | worst output error over 0.1 to 5 mA in every mismatch sample, at the supply and temperature extremes | at most 2 % | 0.5739 % | tt, 2.2 V, 125 C, sample 12 | extracted | met |
-| phase_margin | loop phase margin at 0.1, 1 and 5 mA | at least 45 deg | 65.72 deg | ff_hot, 0.1 mA | extracted | met |
-| step_undershoot | dip of vout on the 0.1 to 5 mA load step with 1 us edges | at most 200 mV | 72.09 mV | fs_hot | extracted | met |
-| step_overshoot | rise of vout on the 5 to 0.1 mA load step with 1 us edges | at most 200 mV | 80.95 mV | fs_hot | extracted | met |
+| vout_tt | regulation at typical alone: worst output error over 0.1 to 5 mA | at most 2 % | 0.03332 % | tt | extracted | met |
+| vout | worst output error over 0.1 to 5 mA, every corner, supply and temperature | at most 2 % | 0.142 % | ss_cold, 2.2 V, -40 C | extracted | met |
+| vout_mismatch | worst output error over 0.1 to 5 mA in every mismatch sample, at the supply and temperature extremes | at most 2 % | 0.4498 % | tt, 2.2 V, -40 C, sample 4 | extracted | met |
+| phase_margin | loop phase margin at 0.1, 1 and 5 mA | at least 45 deg | 65.66 deg | ff_hot, 0.1 mA | extracted | met |
+| step_undershoot | dip of vout on the 0.1 to 5 mA load step with 1 us edges | at most 200 mV | 72.47 mV | fs_hot | extracted | met |
+| step_overshoot | rise of vout on the 5 to 0.1 mA load step with 1 us edges | at most 200 mV | 81.32 mV | fs_hot | extracted | met |
 | step_settle_up | time from the start of the 0.1 to 5 mA edge until vout stays within 12 mV of its settled level | at most 5 us | 1.012 us | fs_hot | extracted | met |
 | step_settle_down | time from the start of the 5 to 0.1 mA edge until vout stays within 12 mV of its settled level | at most 5 us | 1.143 us | fs_hot | extracted | met |
-| psrr_10k | supply rejection at 10 kHz | at least 40 dB | 45.71 dB | ss_cold, 5 mA | extracted | met |
-| psrr_1m | supply rejection at 1 MHz | at least 20 dB | 35.03 dB | ff_hot, 5 mA | extracted | met, stretch |
-| startup_time | time from the start of a 10 us input ramp until vout stays within 2 % of 1.2 V | at most 50 us | 12.77 us | ss_cold, 2.2 V, 5 mA | extracted | met |
+| psrr_10k | supply rejection at 10 kHz | at least 40 dB | 45.68 dB | ss_cold, 5 mA | extracted | met |
+| psrr_1m | supply rejection at 1 MHz | at least 20 dB | 34.9 dB | ff_hot, 5 mA | extracted | met, stretch |
+| startup_time | time from the start of a 10 us input ramp until vout stays within 2 % of 1.2 V | at most 50 us | 12.78 us | ss_cold, 2.2 V, 5 mA | extracted | met |
 | startup_bias | reference branch current at the end of start-up: a fifth of its design value, decades above its zero-current state | at least 1 uA | 3.912 uA | ss_cold, 2.2 V, 5 mA | extracted | met |
-| iq | input current with no load, taken from a settled transient | at most 200 uA | 161.6 uA | tt | extracted | met |
-| model_pm | \|phase margin of the loop model - phase margin of the transistors\| | at most 5 deg | 0.3609 deg | ff_hot, 5 mA | model | met |
+| iq | input current with no load, taken from a settled transient | at most 200 uA | 167.9 uA | tt | extracted | met |
+| model_pm | \|phase margin of the loop model - phase margin of the transistors\| | at most 5 deg | 0.3384 deg | ff_hot, 5 mA | model | met |
 | noise | output noise from 10 Hz to 100 kHz | at most 80 uVrms | 43.8 uVrms | fs_hot, 0.1 mA | extracted | met, stretch |
 | startup_peak | highest vout during and after the 10 us input ramp, for the thin-oxide loads on the 1.2 V rail | at most 1.32 V | 1.227 V | fs_hot, 3.6 V, 125 C, 0.1 mA | extracted | met |
-| line_step_dev | largest distance of vout from its settled level after vin steps by 0.3 V and between 2.2 and 3.6 V in 1 us, up and down | at most 200 mV | 184.4 mV | ss_cold, 5 mA | extracted | met |
+| line_step_dev | largest distance of vout from its settled level after vin steps by 0.3 V and between 2.2 and 3.6 V in 1 us, up and down | at most 200 mV | 187.6 mV | ss_cold, 5 mA | extracted | met |
 | line_step_settle | time from each vin edge until vout stays within 12 mV (1 % of 1.2 V) of its settled level | at most 10 us | 1.594 us | sf_hot, 5 mA | extracted | met |
-| psrr_1m_feedforward | rejection of a 1 MHz ripple on vin, which the buffer's feed-forward sets | at least 30 dB | 34.64 dB | ff_hot, 0.1 mA | extracted | met |
-| code_vout | worst output error from the code's exact value over 0.1 to 5 mA, every code | at most 2 % | 0.1432 % | ss_cold, 2.2 V, -40 C, code 3 | extracted | met |
-| code_phase_margin | loop phase margin at 0.1, 1 and 5 mA, every code | at least 45 deg | 51.34 deg | ff_hot, 0.1 mA, code 4 | extracted | met |
-| code_psrr_10k | rejection of a 10 kHz ripple on vin at 5 mA, every code | at least 40 dB | 43.73 dB | ss_cold, 5 mA, code 3 | extracted | met |
-| code_step_undershoot | drop below the settled level on the 0.1 to 5 mA load step, 1.5 and 0.9 V codes | at most 200 mV | 72.7 mV | fs_hot, code 3 | extracted | met |
-| code_step_overshoot | rise above the settled level on the 5 to 0.1 mA load step, 1.5 and 0.9 V codes | at most 200 mV | 89.82 mV | fs_hot, code 3 | extracted | met |
-| code_step_settle_up | time from the start of the 0.1 to 5 mA edge until vout stays within 1 % of the code's level around its settled level | at most 5 us | 1.018 us | fs_hot, code 3 | extracted | met |
-| code_step_settle_down | time from the start of the 5 to 0.1 mA edge until vout stays within 1 % of the code's level around its settled level | at most 5 us | 1.216 us | fs_hot, code 4 | extracted | met |
-| code_startup | time from the start of the input ramp until vout stays within 2 % of the code's level, 1.5 and 0.9 V codes | at most 50 us | 12.94 us | ss_cold, 2.2 V, 5 mA, code 3 | extracted | met |
-| code_startup_peak | highest vout during and after the input ramp above the code's level, 1.5 and 0.9 V codes | at most 0.12 V | 0.0319 V | sf_hot, 3.6 V, 0.1 mA, code 3 | extracted | met |
-| code_change_undershoot | drop below the lower of the old and new settled levels after a code change | at most 200 mV | 0.3166 mV | ff_hot, 0.1 mA, code 3 | extracted | met |
-| code_change_overshoot | rise above the higher of the old and new settled levels after a code change | at most 200 mV | 14.67 mV | ff_hot, 0.1 mA, code 2 | extracted | met |
+| psrr_1m_feedforward | rejection of a 1 MHz ripple on vin, which the buffer's feed-forward sets | at least 30 dB | 34.37 dB | ff_hot, 0.1 mA | extracted | met |
+| code_vout | worst output error from the code's exact value over 0.1 to 5 mA, every code | at most 2 % | 0.1429 % | ss_cold, 2.2 V, -40 C, code 3 | extracted | met |
+| code_phase_margin | loop phase margin at 0.1, 1 and 5 mA, every code | at least 45 deg | 51.27 deg | ff_hot, 0.1 mA, code 4 | extracted | met |
+| code_psrr_10k | rejection of a 10 kHz ripple on vin at 5 mA, every code | at least 40 dB | 43.7 dB | ss_cold, 5 mA, code 3 | extracted | met |
+| code_step_undershoot | drop below the settled level on the 0.1 to 5 mA load step, 1.5 and 0.9 V codes | at most 200 mV | 73.09 mV | fs_hot, code 3 | extracted | met |
+| code_step_overshoot | rise above the settled level on the 5 to 0.1 mA load step, 1.5 and 0.9 V codes | at most 200 mV | 90.23 mV | fs_hot, code 3 | extracted | met |
+| code_step_settle_up | time from the start of the 0.1 to 5 mA edge until vout stays within 1 % of the code's level around its settled level | at most 5 us | 1.019 us | fs_hot, code 3 | extracted | met |
+| code_step_settle_down | time from the start of the 5 to 0.1 mA edge until vout stays within 1 % of the code's level around its settled level | at most 5 us | 1.218 us | fs_hot, code 4 | extracted | met |
+| code_startup | time from the start of the input ramp until vout stays within 2 % of the code's level, 1.5 and 0.9 V codes | at most 50 us | 12.95 us | ss_cold, 2.2 V, 5 mA, code 3 | extracted | met |
+| code_startup_peak | highest vout during and after the input ramp above the code's level, 1.5 and 0.9 V codes | at most 0.12 V | 0.03191 V | sf_hot, 3.6 V, 0.1 mA, code 3 | extracted | met |
+| code_change_undershoot | drop below the lower of the old and new settled levels after a code change | at most 200 mV | 0.3306 mV | ff_hot, 0.1 mA, code 3 | extracted | met |
+| code_change_overshoot | rise above the higher of the old and new settled levels after a code change | at most 200 mV | 14.73 mV | ff_hot, 0.1 mA, code 2 | extracted | met |
 | code_change_settle_down | time from a code change downwards until vout stays within 1 % of the new code's level around its settled level | at most 20 us | 6.54 us | ss_cold, 5 mA, code 3 | extracted | met |
 | code_change_settle_up | time from a code change upwards until vout stays within 1 % of the new code's level around its settled level | at most 20 us | 5.877 us | ss_cold, 5 mA, code 3 | extracted | met |
 | vsel_threshold | level of a vsel pin at which its code takes effect, rising and falling, each pin | 0.3 to 0.8 V | 0.6924 V | ss_cold, pin 0 | schematic | met |
+| limit_current | load at which vout falls 2 % under its code as the load sink sweeps to 25 mA | at least 7.5 mA | 9.497 mA | ss_cold, -40 C, code 3 | extracted | met |
+| limit_current_mismatch | load at which vout falls 2 % under its code, in every mismatch sample, at the default code and -40 C, where the limit at tt is least | at least 7.5 mA | 9.728 mA | tt, -40 C, sample 11 | extracted | met |
+| short_current | current into a short of vout to gnd, 11 us after its switch has closed | at most 20 mA | 15.21 mA | ff_hot, 3.6 V, 125 C, 0.1 mA | extracted | met |
+| short_current_mismatch | current into a short of vout to gnd in every mismatch sample, at the highest input and temperature | at most 20 mA | 14.42 mA | tt, 3.6 V, 125 C, 0.1 mA, sample 18 | extracted | met |
+| short_settle | time from the start of the switch's edge until the current into the short stays within 5 % of its final value | at most 10 us | 0.5587 us | ss_cold, 2.2 V, 125 C, 0.1 mA | extracted | met |
+| release_overshoot | rise of vout above its code after the short opens with a 1 us edge | at most 200 mV | 59.42 mV | ff_hot, 0.1 mA | extracted | met |
+| release_settle | time from the start of the opening edge until vout stays within 2 % of its code | at most 50 us | 1.372 us | ss_cold, 5 mA | extracted | met |
 | filter_noise | thermal noise density of one rhigh segment of the buffer's filter at 100 kHz over that of an ideal resistor of its value | 0.9 to 1.1  | 1 | tt | kit device | met |
-| model_psrr | \|PSRR at 1 MHz of the loop model - PSRR at 1 MHz of the transistors\| | at most 3 dB | 1.793 dB | ss_cold, 0.1 mA | model | met |
-| code_model_pm | \|phase margin of the loop model - phase margin of the transistors\| at the 1.5 and 0.9 V codes | at most 5 deg | 0.3499 deg | ff_hot, 5 mA, code 4 | model | met |
+| model_psrr | \|PSRR at 1 MHz of the loop model - PSRR at 1 MHz of the transistors\| | at most 3 dB | 1.505 dB | ss_cold, 0.1 mA | model | met |
+| code_model_pm | \|phase margin of the loop model - phase margin of the transistors\| at the 1.5 and 0.9 V codes | at most 5 deg | 0.2991 deg | ff_hot, 5 mA, code 3 | model | met |
 
 These rows stand in signoff/pending, with the reasons given there:
 
@@ -93,27 +100,27 @@ Every figure of this table is from `signoff run signoff/snel.toml`, with the ext
 
 | vsel2 vsel1 vsel0 | Tap | Code (V) | Output (V) | Worst error | Phase margin | PSRR at 10 kHz | PSRR at 1 MHz |
 |---|---|---|---|---|---|---|---|
-| 100 | 20 | 0.900 | 0.8990 to 0.9002 | 0.141 % | 51.3 deg | 48.2 dB | 36.9 dB |
-| 101 | 18 | 1.000 | 0.9989 to 1.0002 | 0.142 % | 56.7 deg | 47.3 dB | 36.2 dB |
-| 110 | 17 | 1.059 | 1.0576 to 1.0590 | 0.142 % | 59.5 deg | 46.8 dB | 35.8 dB |
-| 111 | 16 | 1.125 | 1.1237 to 1.1252 | 0.142 % | 62.5 deg | 46.3 dB | 35.4 dB |
-| 000 | 15 | 1.200 | 1.1986 to 1.2002 | 0.142 % | 65.7 deg | 45.7 dB | 35 dB |
-| 001 | 14 | 1.286 | 1.2842 to 1.2859 | 0.143 % | 69.1 deg | 45.1 dB | 34.6 dB |
-| 010 | 13 | 1.385 | 1.3830 to 1.3848 | 0.143 % | 72.7 deg | 44.4 dB | 34.2 dB |
-| 011 | 12 | 1.500 | 1.4983 to 1.5002 | 0.143 % | 76.4 deg | 43.7 dB | 33.8 dB |
+| 100 | 20 | 0.900 | 0.8990 to 0.9001 | 0.141 % | 51.3 deg | 48.2 dB | 36.7 dB |
+| 101 | 18 | 1.000 | 0.9989 to 1.0002 | 0.141 % | 56.6 deg | 47.3 dB | 36 dB |
+| 110 | 17 | 1.059 | 1.0576 to 1.0590 | 0.142 % | 59.5 deg | 46.8 dB | 35.7 dB |
+| 111 | 16 | 1.125 | 1.1237 to 1.1252 | 0.142 % | 62.5 deg | 46.2 dB | 35.3 dB |
+| 000 | 15 | 1.200 | 1.1986 to 1.2002 | 0.142 % | 65.7 deg | 45.7 dB | 34.9 dB |
+| 001 | 14 | 1.286 | 1.2842 to 1.2859 | 0.142 % | 69 deg | 45.1 dB | 34.5 dB |
+| 010 | 13 | 1.385 | 1.3830 to 1.3848 | 0.143 % | 72.6 deg | 44.4 dB | 34.1 dB |
+| 011 | 12 | 1.500 | 1.4983 to 1.5002 | 0.143 % | 76.3 deg | 43.7 dB | 33.6 dB |
 
 A code change breaks the old tap's switch at once and makes the new one over a few microseconds, so the output walks to the new code. A step down from 1.5 to 0.9 V at 0.1 mA, where only the load discharges Cout, settles within 1 % in at most 6.5 us (ss_cold, 0.1 mA, code 3, code_change_settle_down).
 
 ## Area
 
-Every area is that of a drawn cell, as the LVS check of the run beside it gives it (CELL.area_um2). The last row is the whole macro, snel, whose LEF (build/lef/snel.lef) gives its size as 291.57 by 252.95 um. The blocks' own areas add up to 72,508 um2, 98.3 % of the macro's.
+Every area is that of a drawn cell, as the LVS check of the run beside it gives it (CELL.area_um2). The last row is the whole macro, snel, whose LEF (build/lef/snel.lef) gives its size as 330.48 by 252.95 um. The blocks' own areas add up to 76,903 um2, 92.0 % of the macro's.
 
 | Cell | Area (um2) | Run | Verdict |
 |---|---|---|---|
 | snel_pass | 4,958 | `signoff run signoff/pass.toml` | PASS |
 | snel_cout | 36,311 | `signoff run signoff/cout.toml` | PASS |
-| snel_core | 31,239 | `signoff run signoff/core.toml` | PASS |
-| snel | 73,753 | `signoff run signoff/macro.toml` | PASS |
+| snel_core | 35,633 | `signoff run signoff/core.toml` | PASS |
+| snel | 83,595 | `signoff run signoff/macro.toml` | PASS |
 
 The picture is of the macro's layout, build/gds/snel.gds, which layout/picture.py draws in make plots.
 
@@ -127,24 +134,24 @@ Each drawn block and the whole macro have a configuration of their own, which ch
 |---|---|---|---|---|---|---|
 | pass_vsg | source-gate voltage of the drawn pass device alone at 5 mA with 1.2 V on its drain | at most 1 V | 0.9626 V | ss_cold | `signoff run signoff/pass.toml` | met |
 | cout_cap | capacitance of the drawn output capacitor | at least 49 pF | 50.15 pF | tt | `signoff run signoff/cout.toml` | met |
-| core_vout | worst output error over 0.1 to 5 mA with the extracted core in the regulator | at most 2 % | 0.1423 % | ss_cold | `signoff run signoff/core.toml` | met |
+| core_vout | worst output error over 0.1 to 5 mA with the extracted core in the regulator | at most 2 % | 0.142 % | ss_cold | `signoff run signoff/core.toml` | met |
 | tie_distance | largest distance from N+ Activ outside an n-well to a substrate tie (LU.b) | at most 20 um | 12.41 um | tt | `signoff run signoff/core.toml` | met |
 | wide_space_slack | least space beside wide Metal1 to Metal5 and TopMetal2 lines less the kit's rule for its width and run | at least 0 um | 0.1 um | tt | `signoff run signoff/core.toml` | met |
-| macro_phase_margin | loop phase margin at 0.1, 1 and 5 mA with the whole macro extracted | at least 45 deg | 66.17 deg | ff_hot, 0.1 mA | `signoff run signoff/macro.toml` | met |
+| macro_phase_margin | loop phase margin at 0.1, 1 and 5 mA with the whole macro extracted | at least 45 deg | 66.11 deg | ff_hot, 0.1 mA | `signoff run signoff/macro.toml` | met |
 | macro_tie_distance | largest distance from N+ Activ outside an n-well to a substrate tie (LU.b), on the macro | at most 20 um | 12.41 um | tt | `signoff run signoff/macro.toml` | met |
 | macro_wide_space_slack | least space beside wide Metal1 to Metal5 and TopMetal2 lines less the kit's rule for its width and run, on the macro | at least 0 um | 0.1 um | tt | `signoff run signoff/macro.toml` | met |
 
 ## Outside the rated range
 
-The loop bench also measures the phase margin with its load sink off, which no row judges. It falls to 7.48 deg at ff_hot, so you must keep at least 0.1 mA of load on vout. Both columns are from the loop runs of `signoff run signoff/snel.toml`, extracted.
+The loop bench also measures the phase margin with its load sink off, which no row judges. It falls to 7.47 deg at ff_hot, so you must keep at least 0.1 mA of load on vout. Both columns are from the loop runs of `signoff run signoff/snel.toml`, extracted.
 
 | Corner | No load | At 0.1 mA |
 |---|---|---|
-| tt | 13.2 deg | 59.2 deg |
-| ss_cold | 18.9 deg | 65.8 deg |
-| ff_hot | 7.48 deg | 51.3 deg |
-| fs_hot | 9.42 deg | 56.1 deg |
-| sf_hot | 8.95 deg | 55.6 deg |
+| tt | 13.2 deg | 59.1 deg |
+| ss_cold | 18.9 deg | 65.7 deg |
+| ff_hot | 7.47 deg | 51.3 deg |
+| fs_hot | 9.41 deg | 56 deg |
+| sf_hot | 8.94 deg | 55.5 deg |
 
 ## Supply rejection
 
@@ -154,6 +161,24 @@ The curve is the rejection of ripple on vin at 5 mA, from the psrr bench at tt a
 
 Between 10 kHz and 1 MHz the rejection is least at 282 kHz in the run at ff_hot, 5 mA, where it is 33.5 dB. This is read from the curves (psrr.txt) of every psrr run of `signoff run signoff/snel.toml` at the default code, with the extracted netlist, and no row judges it.
 
+## Current limit
+
+A replica of one pass finger carries 1/250 of the pass current. Once its copy exceeds a threshold that is flat over process and temperature, the excess is injected into ea, which lifts the pass gate and holds the output current. A short to gnd then draws a little more than the limit, because the excess must also outweigh the OTA's tail. When the short opens, a pull-up of the pass gate turns on if the buffer's follower cuts off. Every figure below is from `signoff run signoff/snel.toml`, with the extracted netlist.
+
+![Short and release at tt](plots/short_release_tt.png)
+
+| Figure | Value | Note |
+|---|---|---|
+| current limit (vout 2 % under its code) | 9.5 to 11.4 mA | least at ss_cold, -40 C, code 3 |
+| current into a short of vout | 11.5 to 15.2 mA | most at ff_hot, 3.6 V, 125 C, 0.1 mA |
+| settling of the short's current to 5 % | at most 0.559 us |  |
+| rise above the code after a release with 1 us edges | at most 59.4 mV | 0.1 and 5 mA left |
+| settling to 2 % of the code after that release | at most 1.37 us | 0.1 and 5 mA left |
+| rise above the code after a release in 1 ns | at most 0.947 mV | printed, no row |
+| settling to 2 % of the code after that release | at most 0.756 us | printed, no row |
+
+The limit is measured as the load sink sweeps from 5 to 25 mA, and the short through an hv NMOS switch of about 3.5 Ohm closed and opened with 1 us edges. The figures of the 1 ns opening are what the release bench prints in every run, and no row judges them.
+
 ## Loop model
 
 These figures are from doc/model.csv, which `make model` writes. The model figures are predictions of the loop model from operating points at each corner and load, and the extracted figures are the transistor figures that the model was compared with.
@@ -162,138 +187,138 @@ Loop:
 
 | Corner | Code | Load | phase margin, model | phase margin, extracted | phase margin difference, model | unity-gain frequency, model | unity-gain frequency, extracted | dc loop gain, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 000 | 0.1 mA | 72.75 deg | 72.77 deg | 0.01826 deg | 2.32 MHz | 2.31 MHz | 98.74 dB |
-| tt | 000 | 5 mA | 89.77 deg | 89.42 deg | 0.3463 deg | 2.42 MHz | 2.42 MHz | 97.28 dB |
-| ss_cold | 000 | 0.1 mA | 78.62 deg | 78.56 deg | 0.05582 deg | 1.92 MHz | 1.92 MHz | 94.33 dB |
-| ss_cold | 000 | 5 mA | 91.53 deg | 91.22 deg | 0.307 deg | 1.95 MHz | 1.95 MHz | 88.71 dB |
-| ff_hot | 000 | 0.1 mA | 65.56 deg | 65.72 deg | 0.1619 deg | 2.57 MHz | 2.57 MHz | 94.37 dB |
-| ff_hot | 000 | 5 mA | 87.46 deg | 87.1 deg | 0.3609 deg | 2.77 MHz | 2.77 MHz | 95.67 dB |
-| fs_hot | 000 | 0.1 mA | 69.83 deg | 69.94 deg | 0.1067 deg | 2.08 MHz | 2.08 MHz | 95.9 dB |
-| fs_hot | 000 | 5 mA | 90.03 deg | 89.69 deg | 0.3355 deg | 2.22 MHz | 2.22 MHz | 96.12 dB |
-| sf_hot | 000 | 0.1 mA | 69.37 deg | 69.5 deg | 0.1329 deg | 2.13 MHz | 2.13 MHz | 95.02 dB |
-| sf_hot | 000 | 5 mA | 89.89 deg | 89.56 deg | 0.3244 deg | 2.27 MHz | 2.27 MHz | 96.04 dB |
-| tt | 011 | 0.1 mA | 82.73 deg | 82.79 deg | 0.06101 deg | 1.97 MHz | 1.96 MHz | 97.08 dB |
-| tt | 011 | 5 mA | 96.99 deg | 96.69 deg | 0.2937 deg | 2.03 MHz | 2.03 MHz | 95.77 dB |
-| ss_cold | 011 | 0.1 mA | 87.79 deg | 87.78 deg | 0.01652 deg | 1.62 MHz | 1.61 MHz | 92.47 dB |
-| ss_cold | 011 | 5 mA | 98.43 deg | 98.17 deg | 0.2632 deg | 1.63 MHz | 1.63 MHz | 85.61 dB |
-| ff_hot | 011 | 0.1 mA | 76.2 deg | 76.4 deg | 0.2055 deg | 2.2 MHz | 2.19 MHz | 92.74 dB |
-| ff_hot | 011 | 5 mA | 94.86 deg | 94.56 deg | 0.3024 deg | 2.33 MHz | 2.33 MHz | 94.39 dB |
-| fs_hot | 011 | 0.1 mA | 79.95 deg | 80.09 deg | 0.1425 deg | 1.77 MHz | 1.76 MHz | 94.25 dB |
-| fs_hot | 011 | 5 mA | 97.02 deg | 96.73 deg | 0.29 deg | 1.86 MHz | 1.85 MHz | 94.85 dB |
-| sf_hot | 011 | 0.1 mA | 79.59 deg | 79.76 deg | 0.1718 deg | 1.82 MHz | 1.81 MHz | 93.38 dB |
-| sf_hot | 011 | 5 mA | 97 deg | 96.72 deg | 0.2753 deg | 1.91 MHz | 1.91 MHz | 94.79 dB |
-| tt | 100 | 0.1 mA | 59.17 deg | 59.19 deg | 0.01685 deg | 2.74 MHz | 2.74 MHz | 100.8 dB |
-| tt | 100 | 5 mA | 79.56 deg | 79.23 deg | 0.3253 deg | 2.89 MHz | 2.89 MHz | 98.69 dB |
-| ss_cold | 100 | 0.1 mA | 65.83 deg | 65.78 deg | 0.05295 deg | 2.28 MHz | 2.29 MHz | 96.44 dB |
-| ss_cold | 100 | 5 mA | 81.57 deg | 81.28 deg | 0.2837 deg | 2.34 MHz | 2.35 MHz | 90.96 dB |
-| ff_hot | 100 | 0.1 mA | 51.19 deg | 51.34 deg | 0.15 deg | 3.03 MHz | 3.03 MHz | 96.36 dB |
-| ff_hot | 100 | 5 mA | 77 deg | 76.65 deg | 0.3499 deg | 3.32 MHz | 3.33 MHz | 96.31 dB |
-| fs_hot | 100 | 0.1 mA | 55.95 deg | 56.06 deg | 0.108 deg | 2.47 MHz | 2.47 MHz | 97.9 dB |
-| fs_hot | 100 | 5 mA | 79.93 deg | 79.62 deg | 0.3137 deg | 2.67 MHz | 2.67 MHz | 96.71 dB |
-| sf_hot | 100 | 0.1 mA | 55.46 deg | 55.59 deg | 0.1292 deg | 2.51 MHz | 2.51 MHz | 97.01 dB |
-| sf_hot | 100 | 5 mA | 79.74 deg | 79.43 deg | 0.3043 deg | 2.73 MHz | 2.73 MHz | 96.56 dB |
+| tt | 000 | 0.1 mA | 72.69 deg | 72.72 deg | 0.0342 deg | 2.32 MHz | 2.31 MHz | 103.4 dB |
+| tt | 000 | 5 mA | 89.75 deg | 89.43 deg | 0.3254 deg | 2.42 MHz | 2.41 MHz | 102.3 dB |
+| ss_cold | 000 | 0.1 mA | 78.56 deg | 78.53 deg | 0.03564 deg | 1.92 MHz | 1.91 MHz | 98.83 dB |
+| ss_cold | 000 | 5 mA | 91.51 deg | 91.22 deg | 0.2923 deg | 1.96 MHz | 1.95 MHz | 92.89 dB |
+| ff_hot | 000 | 0.1 mA | 65.48 deg | 65.66 deg | 0.1741 deg | 2.58 MHz | 2.56 MHz | 98.91 dB |
+| ff_hot | 000 | 5 mA | 87.44 deg | 87.1 deg | 0.3384 deg | 2.78 MHz | 2.77 MHz | 100.8 dB |
+| fs_hot | 000 | 0.1 mA | 69.75 deg | 69.88 deg | 0.1241 deg | 2.09 MHz | 2.07 MHz | 100.5 dB |
+| fs_hot | 000 | 5 mA | 90.01 deg | 89.69 deg | 0.3189 deg | 2.22 MHz | 2.21 MHz | 101.4 dB |
+| sf_hot | 000 | 0.1 mA | 69.29 deg | 69.45 deg | 0.1525 deg | 2.13 MHz | 2.12 MHz | 99.56 dB |
+| sf_hot | 000 | 5 mA | 89.87 deg | 89.56 deg | 0.3034 deg | 2.28 MHz | 2.27 MHz | 101.2 dB |
+| tt | 011 | 0.1 mA | 82.68 deg | 82.74 deg | 0.06321 deg | 1.98 MHz | 1.96 MHz | 101.3 dB |
+| tt | 011 | 5 mA | 96.98 deg | 96.69 deg | 0.2904 deg | 2.04 MHz | 2.03 MHz | 100 dB |
+| ss_cold | 011 | 0.1 mA | 87.75 deg | 87.74 deg | 0.009599 deg | 1.62 MHz | 1.61 MHz | 96.48 dB |
+| ss_cold | 011 | 5 mA | 98.43 deg | 98.17 deg | 0.2649 deg | 1.64 MHz | 1.63 MHz | 88.6 dB |
+| ff_hot | 011 | 0.1 mA | 76.14 deg | 76.34 deg | 0.2025 deg | 2.21 MHz | 2.19 MHz | 96.95 dB |
+| ff_hot | 011 | 5 mA | 94.85 deg | 94.55 deg | 0.2991 deg | 2.34 MHz | 2.32 MHz | 98.72 dB |
+| fs_hot | 011 | 0.1 mA | 79.9 deg | 80.04 deg | 0.1411 deg | 1.77 MHz | 1.76 MHz | 98.53 dB |
+| fs_hot | 011 | 5 mA | 97.01 deg | 96.72 deg | 0.2925 deg | 1.86 MHz | 1.85 MHz | 99.24 dB |
+| sf_hot | 011 | 0.1 mA | 79.53 deg | 79.71 deg | 0.1744 deg | 1.82 MHz | 1.81 MHz | 97.59 dB |
+| sf_hot | 011 | 5 mA | 96.99 deg | 96.72 deg | 0.2734 deg | 1.91 MHz | 1.9 MHz | 99.05 dB |
+| tt | 100 | 0.1 mA | 59.08 deg | 59.13 deg | 0.04729 deg | 2.74 MHz | 2.74 MHz | 105.9 dB |
+| tt | 100 | 5 mA | 79.52 deg | 79.24 deg | 0.2868 deg | 2.9 MHz | 2.89 MHz | 104.9 dB |
+| ss_cold | 100 | 0.1 mA | 65.75 deg | 65.73 deg | 0.0189 deg | 2.29 MHz | 2.28 MHz | 101.5 dB |
+| ss_cold | 100 | 5 mA | 81.54 deg | 81.28 deg | 0.2537 deg | 2.35 MHz | 2.34 MHz | 96.44 dB |
+| ff_hot | 100 | 0.1 mA | 51.09 deg | 51.27 deg | 0.1765 deg | 3.04 MHz | 3.03 MHz | 101.4 dB |
+| ff_hot | 100 | 5 mA | 76.95 deg | 76.65 deg | 0.2989 deg | 3.34 MHz | 3.33 MHz | 103.1 dB |
+| fs_hot | 100 | 0.1 mA | 55.86 deg | 55.99 deg | 0.1391 deg | 2.47 MHz | 2.46 MHz | 103 dB |
+| fs_hot | 100 | 5 mA | 79.88 deg | 79.62 deg | 0.2631 deg | 2.68 MHz | 2.67 MHz | 103.7 dB |
+| sf_hot | 100 | 0.1 mA | 55.37 deg | 55.52 deg | 0.1595 deg | 2.52 MHz | 2.51 MHz | 102 dB |
+| sf_hot | 100 | 5 mA | 79.69 deg | 79.43 deg | 0.2556 deg | 2.74 MHz | 2.73 MHz | 103.5 dB |
 
 Poles and zero:
 
 | Corner | Code | Load | dominant pole, model | output pole, model | gate pole, model | right-half-plane zero, model | phase margin of these four alone, model |
 |---|---|---|---|---|---|---|---|
-| tt | 000 | 0.1 mA | 23.9 Hz | 7.78 MHz | 53.9 MHz | 111 MHz | 72.4 deg |
-| tt | 000 | 5 mA | 28.3 Hz | 112 MHz | 39.9 MHz | 1.62 GHz | 85.91 deg |
-| ss_cold | 000 | 0.1 mA | 32.2 Hz | 8.54 MHz | 46.5 MHz | 122 MHz | 76.31 deg |
-| ss_cold | 000 | 5 mA | 61.2 Hz | 110 MHz | 35.2 MHz | 1.6 GHz | 86.37 deg |
-| ff_hot | 000 | 0.1 mA | 45.7 Hz | 6.67 MHz | 57.9 MHz | 95.6 MHz | 67.66 deg |
-| ff_hot | 000 | 5 mA | 39.7 Hz | 109 MHz | 42.5 MHz | 1.58 GHz | 85.4 deg |
-| fs_hot | 000 | 0.1 mA | 30.6 Hz | 5.87 MHz | 53.3 MHz | 83.9 MHz | 69.53 deg |
-| fs_hot | 000 | 5 mA | 30 Hz | 94.9 MHz | 39.6 MHz | 1.37 GHz | 85.99 deg |
-| sf_hot | 000 | 0.1 mA | 34.5 Hz | 5.92 MHz | 53.5 MHz | 84.5 MHz | 69.34 deg |
-| sf_hot | 000 | 5 mA | 30.9 Hz | 97 MHz | 39.5 MHz | 1.4 GHz | 85.93 deg |
-| tt | 011 | 0.1 mA | 23.1 Hz | 8.02 MHz | 53.7 MHz | 115 MHz | 76.04 deg |
-| tt | 011 | 5 mA | 26.9 Hz | 113 MHz | 39.8 MHz | 1.63 GHz | 86.72 deg |
-| ss_cold | 011 | 0.1 mA | 31.9 Hz | 8.81 MHz | 46.2 MHz | 126 MHz | 79.21 deg |
-| ss_cold | 011 | 5 mA | 69.9 Hz | 110 MHz | 35.1 MHz | 1.6 GHz | 87.08 deg |
-| ff_hot | 011 | 0.1 mA | 44.1 Hz | 6.89 MHz | 57.7 MHz | 98.7 MHz | 72.07 deg |
-| ff_hot | 011 | 5 mA | 36.8 Hz | 109 MHz | 42.5 MHz | 1.58 GHz | 86.32 deg |
-| fs_hot | 011 | 0.1 mA | 29.6 Hz | 6.05 MHz | 53.2 MHz | 86.4 MHz | 73.62 deg |
-| fs_hot | 011 | 5 mA | 27.8 Hz | 95.1 MHz | 39.5 MHz | 1.38 GHz | 86.79 deg |
-| sf_hot | 011 | 0.1 mA | 33.4 Hz | 6.1 MHz | 53.4 MHz | 87.1 MHz | 73.47 deg |
-| sf_hot | 011 | 5 mA | 28.5 Hz | 97.3 MHz | 39.4 MHz | 1.41 GHz | 86.74 deg |
-| tt | 100 | 0.1 mA | 25.2 Hz | 7.51 MHz | 54.1 MHz | 107 MHz | 66.75 deg |
-| tt | 100 | 5 mA | 32.1 Hz | 112 MHz | 39.9 MHz | 1.62 GHz | 84.55 deg |
-| ss_cold | 100 | 0.1 mA | 33.6 Hz | 8.26 MHz | 46.7 MHz | 118 MHz | 71.65 deg |
-| ss_cold | 100 | 5 mA | 63 Hz | 110 MHz | 35.3 MHz | 1.59 GHz | 85.16 deg |
-| ff_hot | 100 | 0.1 mA | 48.5 Hz | 6.45 MHz | 58.1 MHz | 92.4 MHz | 61.09 deg |
-| ff_hot | 100 | 5 mA | 49.2 Hz | 108 MHz | 42.6 MHz | 1.57 GHz | 83.88 deg |
-| fs_hot | 100 | 0.1 mA | 32.4 Hz | 5.69 MHz | 53.4 MHz | 81.2 MHz | 63.34 deg |
-| fs_hot | 100 | 5 mA | 37.4 Hz | 94.5 MHz | 39.6 MHz | 1.37 GHz | 84.66 deg |
-| sf_hot | 100 | 0.1 mA | 36.6 Hz | 5.73 MHz | 53.7 MHz | 81.9 MHz | 63.12 deg |
-| sf_hot | 100 | 5 mA | 38.8 Hz | 96.7 MHz | 39.5 MHz | 1.4 GHz | 84.58 deg |
+| tt | 000 | 0.1 mA | 14 Hz | 7.77 MHz | 53.2 MHz | 111 MHz | 72.37 deg |
+| tt | 000 | 5 mA | 15.9 Hz | 112 MHz | 39.4 MHz | 1.63 GHz | 85.87 deg |
+| ss_cold | 000 | 0.1 mA | 19.1 Hz | 8.54 MHz | 45.9 MHz | 122 MHz | 76.28 deg |
+| ss_cold | 000 | 5 mA | 37.8 Hz | 110 MHz | 34.8 MHz | 1.6 GHz | 86.33 deg |
+| ff_hot | 000 | 0.1 mA | 27.1 Hz | 6.67 MHz | 57.2 MHz | 95.6 MHz | 67.63 deg |
+| ff_hot | 000 | 5 mA | 21.9 Hz | 109 MHz | 42 MHz | 1.58 GHz | 85.36 deg |
+| fs_hot | 000 | 0.1 mA | 18 Hz | 5.87 MHz | 52.6 MHz | 83.8 MHz | 69.5 deg |
+| fs_hot | 000 | 5 mA | 16.3 Hz | 94.8 MHz | 39.1 MHz | 1.37 GHz | 85.95 deg |
+| sf_hot | 000 | 0.1 mA | 20.4 Hz | 5.92 MHz | 52.8 MHz | 84.5 MHz | 69.32 deg |
+| sf_hot | 000 | 5 mA | 17.1 Hz | 97 MHz | 39 MHz | 1.4 GHz | 85.89 deg |
+| tt | 011 | 0.1 mA | 14.1 Hz | 8.02 MHz | 53 MHz | 115 MHz | 76.01 deg |
+| tt | 011 | 5 mA | 16.4 Hz | 112 MHz | 39.3 MHz | 1.63 GHz | 86.69 deg |
+| ss_cold | 011 | 0.1 mA | 20.1 Hz | 8.81 MHz | 45.7 MHz | 126 MHz | 79.18 deg |
+| ss_cold | 011 | 5 mA | 49.6 Hz | 110 MHz | 34.7 MHz | 1.6 GHz | 87.06 deg |
+| ff_hot | 011 | 0.1 mA | 27.2 Hz | 6.88 MHz | 57 MHz | 98.7 MHz | 72.04 deg |
+| ff_hot | 011 | 5 mA | 22.3 Hz | 109 MHz | 42 MHz | 1.58 GHz | 86.29 deg |
+| fs_hot | 011 | 0.1 mA | 18.1 Hz | 6.05 MHz | 52.5 MHz | 86.4 MHz | 73.6 deg |
+| fs_hot | 011 | 5 mA | 16.7 Hz | 95.1 MHz | 39 MHz | 1.38 GHz | 86.76 deg |
+| sf_hot | 011 | 0.1 mA | 20.5 Hz | 6.1 MHz | 52.7 MHz | 87.1 MHz | 73.44 deg |
+| sf_hot | 011 | 5 mA | 17.4 Hz | 97.2 MHz | 38.9 MHz | 1.41 GHz | 86.71 deg |
+| tt | 100 | 0.1 mA | 13.9 Hz | 7.51 MHz | 53.4 MHz | 107 MHz | 66.71 deg |
+| tt | 100 | 5 mA | 15.6 Hz | 112 MHz | 39.4 MHz | 1.62 GHz | 84.5 deg |
+| ss_cold | 100 | 0.1 mA | 18.7 Hz | 8.25 MHz | 46.2 MHz | 118 MHz | 71.62 deg |
+| ss_cold | 100 | 5 mA | 33.5 Hz | 110 MHz | 34.9 MHz | 1.59 GHz | 85.12 deg |
+| ff_hot | 100 | 0.1 mA | 27.3 Hz | 6.45 MHz | 57.3 MHz | 92.4 MHz | 61.05 deg |
+| ff_hot | 100 | 5 mA | 22.4 Hz | 108 MHz | 42 MHz | 1.57 GHz | 83.83 deg |
+| fs_hot | 100 | 0.1 mA | 18.1 Hz | 5.69 MHz | 52.8 MHz | 81.2 MHz | 63.31 deg |
+| fs_hot | 100 | 5 mA | 16.7 Hz | 94.5 MHz | 39.1 MHz | 1.37 GHz | 84.61 deg |
+| sf_hot | 100 | 0.1 mA | 20.6 Hz | 5.73 MHz | 53 MHz | 81.9 MHz | 63.09 deg |
+| sf_hot | 100 | 5 mA | 17.5 Hz | 96.7 MHz | 39 MHz | 1.4 GHz | 84.53 deg |
 
 Supply rejection:
 
 | Corner | Code | Load | gate filter corner, model | PSRR at 10 kHz, model | PSRR at 10 kHz, extracted | PSRR at 1 MHz, model | PSRR at 1 MHz, extracted | PSRR at 1 MHz difference, model |
 |---|---|---|---|---|---|---|---|---|
-| tt | 000 | 0.1 mA | 32.8 kHz | 47.65 dB | 47.81 dB | 39.7 dB | 40.67 dB | 0.9662 dB |
-| tt | 000 | 5 mA | 32.8 kHz | 47.59 dB | 47.75 dB | 39.32 dB | 40.14 dB | 0.8144 dB |
-| ss_cold | 000 | 0.1 mA | 20.8 kHz | 46.47 dB | 46.61 dB | 44.74 dB | 46.53 dB | 1.793 dB |
-| ss_cold | 000 | 5 mA | 20.8 kHz | 45.58 dB | 45.71 dB | 43.49 dB | 44.96 dB | 1.464 dB |
-| ff_hot | 000 | 0.1 mA | 59.8 kHz | 48.74 dB | 48.94 dB | 34.07 dB | 34.64 dB | 0.5693 dB |
-| ff_hot | 000 | 5 mA | 59.8 kHz | 48.42 dB | 48.62 dB | 34.58 dB | 35.03 dB | 0.4491 dB |
-| fs_hot | 000 | 0.1 mA | 41.1 kHz | 46.97 dB | 47.15 dB | 36.48 dB | 37.2 dB | 0.7195 dB |
-| fs_hot | 000 | 5 mA | 41.1 kHz | 46.81 dB | 46.98 dB | 36.78 dB | 37.38 dB | 0.5914 dB |
-| sf_hot | 000 | 0.1 mA | 41 kHz | 47.27 dB | 47.45 dB | 36.15 dB | 36.9 dB | 0.7573 dB |
-| sf_hot | 000 | 5 mA | 41 kHz | 47.03 dB | 47.21 dB | 36.95 dB | 37.58 dB | 0.6251 dB |
-| tt | 011 | 0.1 mA | 32.8 kHz | 45.71 dB | 45.87 dB | 38.6 dB | 39.53 dB | 0.936 dB |
-| tt | 011 | 5 mA | 32.8 kHz | 45.65 dB | 45.81 dB | 38.25 dB | 39.03 dB | 0.7862 dB |
-| ss_cold | 011 | 0.1 mA | 20.8 kHz | 44.52 dB | 44.66 dB | 43.82 dB | 45.55 dB | 1.73 dB |
-| ss_cold | 011 | 5 mA | 20.8 kHz | 43.6 dB | 43.73 dB | 42.2 dB | 43.63 dB | 1.425 dB |
-| ff_hot | 011 | 0.1 mA | 59.8 kHz | 46.8 dB | 47 dB | 32.8 dB | 33.35 dB | 0.5522 dB |
-| ff_hot | 011 | 5 mA | 59.8 kHz | 46.48 dB | 46.68 dB | 33.33 dB | 33.77 dB | 0.4352 dB |
-| fs_hot | 011 | 0.1 mA | 41.1 kHz | 45.03 dB | 45.21 dB | 35.47 dB | 36.17 dB | 0.6967 dB |
-| fs_hot | 011 | 5 mA | 41.1 kHz | 44.87 dB | 45.04 dB | 35.77 dB | 36.35 dB | 0.5753 dB |
-| sf_hot | 011 | 0.1 mA | 41 kHz | 45.33 dB | 45.51 dB | 35.14 dB | 35.87 dB | 0.7321 dB |
-| sf_hot | 011 | 5 mA | 41 kHz | 45.09 dB | 45.26 dB | 35.93 dB | 36.54 dB | 0.6043 dB |
-| tt | 100 | 0.1 mA | 32.8 kHz | 50.15 dB | 50.3 dB | 41.42 dB | 42.35 dB | 0.9344 dB |
-| tt | 100 | 5 mA | 32.8 kHz | 50.09 dB | 50.25 dB | 40.99 dB | 41.77 dB | 0.7843 dB |
-| ss_cold | 100 | 0.1 mA | 20.8 kHz | 48.97 dB | 49.11 dB | 46.17 dB | 47.89 dB | 1.721 dB |
-| ss_cold | 100 | 5 mA | 20.8 kHz | 48.1 dB | 48.23 dB | 44.95 dB | 46.39 dB | 1.433 dB |
-| ff_hot | 100 | 0.1 mA | 59.8 kHz | 51.24 dB | 51.44 dB | 35.98 dB | 36.53 dB | 0.5585 dB |
-| ff_hot | 100 | 5 mA | 59.8 kHz | 50.92 dB | 51.11 dB | 36.43 dB | 36.88 dB | 0.4469 dB |
-| fs_hot | 100 | 0.1 mA | 41.1 kHz | 49.47 dB | 49.64 dB | 38.11 dB | 38.81 dB | 0.6973 dB |
-| fs_hot | 100 | 5 mA | 41.1 kHz | 49.31 dB | 49.47 dB | 38.35 dB | 38.93 dB | 0.5869 dB |
-| sf_hot | 100 | 0.1 mA | 41 kHz | 49.77 dB | 49.95 dB | 37.77 dB | 38.5 dB | 0.7388 dB |
-| sf_hot | 100 | 5 mA | 41 kHz | 49.53 dB | 49.7 dB | 38.53 dB | 39.14 dB | 0.6147 dB |
+| tt | 000 | 0.1 mA | 32.8 kHz | 47.6 dB | 47.77 dB | 39.11 dB | 40.05 dB | 0.94 dB |
+| tt | 000 | 5 mA | 32.8 kHz | 47.54 dB | 47.71 dB | 38.93 dB | 39.76 dB | 0.8313 dB |
+| ss_cold | 000 | 0.1 mA | 20.8 kHz | 46.42 dB | 46.57 dB | 43.18 dB | 44.68 dB | 1.505 dB |
+| ss_cold | 000 | 5 mA | 20.8 kHz | 45.54 dB | 45.68 dB | 42.47 dB | 43.86 dB | 1.389 dB |
+| ff_hot | 000 | 0.1 mA | 59.8 kHz | 48.69 dB | 48.9 dB | 33.79 dB | 34.37 dB | 0.5764 dB |
+| ff_hot | 000 | 5 mA | 59.8 kHz | 48.37 dB | 48.58 dB | 34.42 dB | 34.9 dB | 0.4756 dB |
+| fs_hot | 000 | 0.1 mA | 41.1 kHz | 46.93 dB | 47.11 dB | 36.01 dB | 36.72 dB | 0.7032 dB |
+| fs_hot | 000 | 5 mA | 41.1 kHz | 46.76 dB | 46.94 dB | 36.5 dB | 37.11 dB | 0.6133 dB |
+| sf_hot | 000 | 0.1 mA | 41 kHz | 47.23 dB | 47.41 dB | 35.65 dB | 36.39 dB | 0.7436 dB |
+| sf_hot | 000 | 5 mA | 41 kHz | 46.98 dB | 47.17 dB | 36.64 dB | 37.29 dB | 0.6503 dB |
+| tt | 011 | 0.1 mA | 32.8 kHz | 45.66 dB | 45.83 dB | 38.01 dB | 38.92 dB | 0.9111 dB |
+| tt | 011 | 5 mA | 32.8 kHz | 45.6 dB | 45.77 dB | 37.84 dB | 38.65 dB | 0.8121 dB |
+| ss_cold | 011 | 0.1 mA | 20.8 kHz | 44.48 dB | 44.62 dB | 42.26 dB | 43.71 dB | 1.449 dB |
+| ss_cold | 011 | 5 mA | 20.8 kHz | 43.57 dB | 43.7 dB | 41.13 dB | 42.4 dB | 1.271 dB |
+| ff_hot | 011 | 0.1 mA | 59.8 kHz | 46.75 dB | 46.95 dB | 32.53 dB | 33.09 dB | 0.5582 dB |
+| ff_hot | 011 | 5 mA | 59.8 kHz | 46.43 dB | 46.63 dB | 33.17 dB | 33.63 dB | 0.4637 dB |
+| fs_hot | 011 | 0.1 mA | 41.1 kHz | 44.99 dB | 45.17 dB | 35 dB | 35.69 dB | 0.6825 dB |
+| fs_hot | 011 | 5 mA | 41.1 kHz | 44.82 dB | 45 dB | 35.48 dB | 36.08 dB | 0.6035 dB |
+| sf_hot | 011 | 0.1 mA | 41 kHz | 45.29 dB | 45.47 dB | 34.65 dB | 35.36 dB | 0.7096 dB |
+| sf_hot | 011 | 5 mA | 41 kHz | 45.04 dB | 45.23 dB | 35.62 dB | 36.25 dB | 0.625 dB |
+| tt | 100 | 0.1 mA | 32.8 kHz | 50.1 dB | 50.26 dB | 40.82 dB | 41.73 dB | 0.9096 dB |
+| tt | 100 | 5 mA | 32.8 kHz | 50.04 dB | 50.2 dB | 40.57 dB | 41.39 dB | 0.817 dB |
+| ss_cold | 100 | 0.1 mA | 20.8 kHz | 48.92 dB | 49.07 dB | 44.59 dB | 46.02 dB | 1.425 dB |
+| ss_cold | 100 | 5 mA | 20.8 kHz | 48.07 dB | 48.2 dB | 44 dB | 45.33 dB | 1.338 dB |
+| ff_hot | 100 | 0.1 mA | 59.8 kHz | 51.19 dB | 51.39 dB | 35.7 dB | 36.26 dB | 0.5594 dB |
+| ff_hot | 100 | 5 mA | 59.8 kHz | 50.87 dB | 51.07 dB | 36.27 dB | 36.74 dB | 0.4707 dB |
+| fs_hot | 100 | 0.1 mA | 41.1 kHz | 49.43 dB | 49.6 dB | 37.63 dB | 38.31 dB | 0.6806 dB |
+| fs_hot | 100 | 5 mA | 41.1 kHz | 49.26 dB | 49.43 dB | 38.05 dB | 38.66 dB | 0.6075 dB |
+| sf_hot | 100 | 0.1 mA | 41 kHz | 49.73 dB | 49.91 dB | 37.28 dB | 37.98 dB | 0.7089 dB |
+| sf_hot | 100 | 5 mA | 41 kHz | 49.48 dB | 49.66 dB | 38.22 dB | 38.85 dB | 0.6312 dB |
 
 Error and noise:
 
 | Corner | Code | Load | static output, model | static error, model | static error, extracted | output noise, model |
 |---|---|---|---|---|---|---|
-| tt | 000 | 0.1 mA | 1.2 V | 0.01152 % | 0.0125 % | 35.93 uVrms |
-| tt | 000 | 5 mA | 1.2 V | 0.03429 % | 0.03333 % | 35.93 uVrms |
-| ss_cold | 000 | 0.1 mA | 1.199 V | 0.06301 % | 0.0625 % | 32.06 uVrms |
-| ss_cold | 000 | 5 mA | 1.198 V | 0.1427 % | 0.1425 % | 32.07 uVrms |
-| ff_hot | 000 | 0.1 mA | 1.201 V | 0.07209 % | 0.07333 % | 41.67 uVrms |
-| ff_hot | 000 | 5 mA | 1.2 V | 0.003146 % | 0.001667 % | 41.67 uVrms |
-| fs_hot | 000 | 0.1 mA | 1.201 V | 0.04874 % | 0.05 % | 43.82 uVrms |
-| fs_hot | 000 | 5 mA | 1.2 V | 0.01928 % | 0.01833 % | 43.82 uVrms |
-| sf_hot | 000 | 0.1 mA | 1.201 V | 0.06059 % | 0.06167 % | 43.09 uVrms |
-| sf_hot | 000 | 5 mA | 1.2 V | 0.01109 % | 0.01 % | 43.1 uVrms |
-| tt | 011 | 0.1 mA | 1.5 V | 0.01118 % | 0.012 % | 44.77 uVrms |
-| tt | 011 | 5 mA | 1.499 V | 0.03453 % | 0.034 % | 44.78 uVrms |
-| ss_cold | 011 | 0.1 mA | 1.499 V | 0.06358 % | 0.06333 % | 39.94 uVrms |
-| ss_cold | 011 | 5 mA | 1.498 V | 0.1436 % | 0.1433 % | 39.96 uVrms |
-| ff_hot | 011 | 0.1 mA | 1.501 V | 0.07136 % | 0.07267 % | 51.94 uVrms |
-| ff_hot | 011 | 5 mA | 1.5 V | 0.003443 % | 0.002 % | 51.95 uVrms |
-| fs_hot | 011 | 0.1 mA | 1.501 V | 0.04818 % | 0.04933 % | 54.62 uVrms |
-| fs_hot | 011 | 5 mA | 1.5 V | 0.01955 % | 0.01867 % | 54.62 uVrms |
-| sf_hot | 011 | 0.1 mA | 1.501 V | 0.05995 % | 0.06133 % | 53.71 uVrms |
-| sf_hot | 011 | 5 mA | 1.5 V | 0.01137 % | 0.01 % | 53.71 uVrms |
-| tt | 100 | 0.1 mA | 0.9001 V | 0.01184 % | 0.01267 % | 26.71 uVrms |
-| tt | 100 | 5 mA | 0.8997 V | 0.03405 % | 0.03322 % | 26.72 uVrms |
-| ss_cold | 100 | 0.1 mA | 0.8994 V | 0.06245 % | 0.06189 % | 23.82 uVrms |
-| ss_cold | 100 | 5 mA | 0.8987 V | 0.1419 % | 0.1414 % | 23.83 uVrms |
-| ff_hot | 100 | 0.1 mA | 0.9007 V | 0.07283 % | 0.07411 % | 31.01 uVrms |
-| ff_hot | 100 | 5 mA | 0.9 V | 0.002807 % | 0.001444 % | 31.01 uVrms |
-| fs_hot | 100 | 0.1 mA | 0.9004 V | 0.04931 % | 0.05044 % | 32.61 uVrms |
-| fs_hot | 100 | 5 mA | 0.8998 V | 0.01897 % | 0.01778 % | 32.61 uVrms |
-| sf_hot | 100 | 0.1 mA | 0.9006 V | 0.06123 % | 0.06244 % | 32.06 uVrms |
-| sf_hot | 100 | 5 mA | 0.8999 V | 0.01078 % | 0.009556 % | 32.06 uVrms |
+| tt | 000 | 0.1 mA | 1.2 V | 0.01168 % | 0.0125 % | 35.93 uVrms |
+| tt | 000 | 5 mA | 1.2 V | 0.03413 % | 0.03333 % | 35.93 uVrms |
+| ss_cold | 000 | 0.1 mA | 1.199 V | 0.06279 % | 0.0625 % | 32.06 uVrms |
+| ss_cold | 000 | 5 mA | 1.198 V | 0.1425 % | 0.1417 % | 32.07 uVrms |
+| ff_hot | 000 | 0.1 mA | 1.201 V | 0.07246 % | 0.07333 % | 41.67 uVrms |
+| ff_hot | 000 | 5 mA | 1.2 V | 0.002868 % | 0.003333 % | 41.67 uVrms |
+| fs_hot | 000 | 0.1 mA | 1.201 V | 0.04904 % | 0.05 % | 43.82 uVrms |
+| fs_hot | 000 | 5 mA | 1.2 V | 0.01904 % | 0.01833 % | 43.82 uVrms |
+| sf_hot | 000 | 0.1 mA | 1.201 V | 0.06092 % | 0.06167 % | 43.09 uVrms |
+| sf_hot | 000 | 5 mA | 1.2 V | 0.01085 % | 0.01083 % | 43.1 uVrms |
+| tt | 011 | 0.1 mA | 1.5 V | 0.01135 % | 0.012 % | 44.77 uVrms |
+| tt | 011 | 5 mA | 1.499 V | 0.03436 % | 0.03333 % | 44.78 uVrms |
+| ss_cold | 011 | 0.1 mA | 1.499 V | 0.06335 % | 0.06267 % | 39.94 uVrms |
+| ss_cold | 011 | 5 mA | 1.498 V | 0.1433 % | 0.1427 % | 39.96 uVrms |
+| ff_hot | 011 | 0.1 mA | 1.501 V | 0.07173 % | 0.07267 % | 51.94 uVrms |
+| ff_hot | 011 | 5 mA | 1.5 V | 0.003172 % | 0.004 % | 51.94 uVrms |
+| fs_hot | 011 | 0.1 mA | 1.501 V | 0.04847 % | 0.04933 % | 54.62 uVrms |
+| fs_hot | 011 | 5 mA | 1.5 V | 0.01931 % | 0.01867 % | 54.62 uVrms |
+| sf_hot | 011 | 0.1 mA | 1.501 V | 0.06029 % | 0.06133 % | 53.71 uVrms |
+| sf_hot | 011 | 5 mA | 1.5 V | 0.01112 % | 0.01133 % | 53.71 uVrms |
+| tt | 100 | 0.1 mA | 0.9001 V | 0.01201 % | 0.01289 % | 26.71 uVrms |
+| tt | 100 | 5 mA | 0.8997 V | 0.03388 % | 0.033 % | 26.72 uVrms |
+| ss_cold | 100 | 0.1 mA | 0.8994 V | 0.06224 % | 0.06167 % | 23.82 uVrms |
+| ss_cold | 100 | 5 mA | 0.8987 V | 0.1417 % | 0.1411 % | 23.84 uVrms |
+| ff_hot | 100 | 0.1 mA | 0.9007 V | 0.0732 % | 0.07411 % | 31.01 uVrms |
+| ff_hot | 100 | 5 mA | 0.9 V | 0.002533 % | 0.002889 % | 31.01 uVrms |
+| fs_hot | 100 | 0.1 mA | 0.9004 V | 0.04962 % | 0.05067 % | 32.61 uVrms |
+| fs_hot | 100 | 5 mA | 0.8998 V | 0.01873 % | 0.01822 % | 32.61 uVrms |
+| sf_hot | 100 | 0.1 mA | 0.9006 V | 0.06157 % | 0.06244 % | 32.06 uVrms |
+| sf_hot | 100 | 5 mA | 0.8999 V | 0.01053 % | 0.01067 % | 32.06 uVrms |
