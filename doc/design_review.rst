@@ -196,4 +196,4 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - The extracted pass device is 250 single-finger devices beside the core's 114, about three times the cost of a transient time point, while CI must stay under 15 minutes on 8 cores.
      - serious
      - signoff/snel.toml simulates the pass device from a netlist whose 250 extracted fingers are merged into one device with every extracted capacitance kept (snel/fingers.py, the ``extracted`` key, doc/macro.rst). The step deck at tt took 33.3 s with 250 single fingers and 12.6 s with one device. AC rows run at every code, transient rows only at the codes that their rows name.
-     - The time that ``make test`` prints for each configuration. Before the current limit, the clean-clone CI run took 10 min 18 s (snel.toml 547 s). The current limit adds the limit and short rows and makes every regulator simulation slower, and signoff splits its jobs evenly between snel.toml's five faults, so the first run with it took 18 min 40 s. With two jobs more than the cores, the reference resistor in six segments in place of 25, the limit's mismatch at one temperature and a coarser limit sweep, the clean-clone runs took 13 min 32 s and, for the results table, 16 min 14 s on the shared machine (doc/bench-failures.rst), so the 15 minutes are not held in every run. No run needed the transient fallback (994 logs).
+     - The time that ``make test`` prints for each configuration. Before the current limit, the clean-clone CI run took 10 min 18 s (snel.toml 547 s). The current limit adds the limit and short rows and makes every regulator simulation slower, and signoff splits its jobs evenly between snel.toml's five faults, so the first run with it took 18 min 40 s. With two jobs more than the cores, the reference resistor in six segments in place of 25, the limit's mismatch at one temperature and a coarser limit sweep, the clean-clone runs took 13 min 32 s and, for the results table, 16 min 14 s on the shared machine (doc/bench-failures.rst), and a last run 17 min 12 s, so the 15 minutes are not held. No run needed the transient fallback (994 logs).

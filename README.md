@@ -213,7 +213,7 @@ python3 -m pip install -r requirements.txt && make typ
 make test
 ```
 
-`make typ` draws the core, the pass device and Cout and runs the DC sweep, loop gain, PSRR, load step, start-up, current limit, short and release of the whole regulator at tt, 3.3 V and 27 C and the default code through `signoff sim`, with the three blocks extracted. `make test` runs the unit tests of the model, measurement, datasheet, layout-rule and netlist code and of the symbol and black box, draws the blocks and the macro, and then runs `signoff run` on each configuration in signoff/, printing the time of each, and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. `make test` runs each configuration with two signoff jobs more than the cores, because signoff splits its jobs evenly between a configuration's planted faults. With the current limit, the clean-clone run that the results table comes from took 16 min 14 s (897 s for `signoff run signoff/snel.toml`, 659 s of rows and 237 s of faults, and 57 s for the four configurations of the drawn blocks and the macro), over the 15 minutes that CI should stay under. The run before it, with the reference's start-up kick at an eighth of a vbp unit, took 13 min 32 s, and its user CPU time was 5100 s against 5848 s. That machine reports 8 CPUs and is shared, and the host took up to 39 % of them during this work, so its speed varies from run to run (doc/bench-failures.rst). No GDS is committed, so every target that simulates draws the blocks first.
+`make typ` draws the core, the pass device and Cout and runs the DC sweep, loop gain, PSRR, load step, start-up, current limit, short and release of the whole regulator at tt, 3.3 V and 27 C and the default code through `signoff sim`, with the three blocks extracted. `make test` runs the unit tests of the model, measurement, datasheet, layout-rule and netlist code and of the symbol and black box, draws the blocks and the macro, and then runs `signoff run` on each configuration in signoff/, printing the time of each, and prints signoff/pending. `.ci/run` installs what it needs and calls `make test`. `make test` runs each configuration with two signoff jobs more than the cores, because signoff splits its jobs evenly between a configuration's planted faults. With the current limit, the clean-clone run that the results table comes from took 16 min 14 s (897 s for `signoff run signoff/snel.toml`, 659 s of rows and 237 s of faults, and 57 s for the four configurations of the drawn blocks and the macro), over the 15 minutes that CI should stay under. The run before it, with the reference's start-up kick at an eighth of a vbp unit, took 13 min 32 s, and its user CPU time was 5100 s against 5848 s. A clean-clone run of the commit that brought these documents took 17 min 12 s (6021 s of user CPU time) and also ended SIGNOFF PASS on every configuration. That machine reports 8 CPUs and is shared, and the host took up to 39 % of them during this work, so its speed varies from run to run (doc/bench-failures.rst). No GDS is committed, so every target that simulates draws the blocks first.
 
 | Target | What it does |
 |---|---|
