@@ -13,9 +13,10 @@ SIZES = parts.schematic_sizes(NAME)
 NMOS = {"xsense_diode", "xsense_copy", "xref_follow", "xref_vgs", "xcut_diode", "xcut_mirror", "xtrip_invert",
         "xlimited_sink"}
 
-# Reference resistor, rppd segments in series up the right edge (um). Six long
-# segments in place of 25 short ones cut a sixth of every regulator
-# simulation's time, which each extracted rppd adds to.
+# Reference resistor, rppd segments in series up the right edge (um). It is
+# drawn as six long segments, because each extracted rppd is a device of its
+# own: start-up at tt took 5.1 s on the schematic with 25 segments and 4.2 s
+# with one.
 SEGMENTS = 6
 SEGMENT_WIDTH = 0.5
 SEGMENT_LENGTH = 100.0

@@ -79,7 +79,7 @@ Every figure in this table is from `signoff run signoff/snel.toml`, which ended 
 | code_change_settle_down | time from a code change downwards until vout stays within 1 % of the new code's level around its settled level | at most 20 us | 6.54 us | ss_cold, 5 mA, code 3 | extracted | met |
 | code_change_settle_up | time from a code change upwards until vout stays within 1 % of the new code's level around its settled level | at most 20 us | 5.877 us | ss_cold, 5 mA, code 3 | extracted | met |
 | vsel_threshold | level of a vsel pin at which its code takes effect, rising and falling, each pin | 0.3 to 0.8 V | 0.6924 V | ss_cold, pin 0 | schematic | met |
-| limit_current | load at which vout falls 2 % under its code as the load sink sweeps to 25 mA | at least 7.5 mA | 9.497 mA | ss_cold, -40 C, code 3 | extracted | met |
+| limit_current | load at which vout falls 2 % under its code as the load sink sweeps from 5 to 25 mA | at least 7.5 mA | 9.497 mA | ss_cold, -40 C, code 3 | extracted | met |
 | limit_current_mismatch | load at which vout falls 2 % under its code, in every mismatch sample, at the default code and -40 C, where the limit at tt is least | at least 7.5 mA | 9.728 mA | tt, -40 C, sample 11 | extracted | met |
 | short_current | current into a short of vout to gnd, 11 us after its switch has closed | at most 20 mA | 15.21 mA | ff_hot, 3.6 V, 125 C, 0.1 mA | extracted | met |
 | short_current_mismatch | current into a short of vout to gnd in every mismatch sample, at the highest input and temperature | at most 20 mA | 14.42 mA | tt, 3.6 V, 125 C, 0.1 mA, sample 18 | extracted | met |
