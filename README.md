@@ -1,6 +1,6 @@
 # SNEL
 
-SNEL is an output-capacitor-less low-dropout regulator, a hard macro on IHP SG13G2 for the analog front end of a sensor or imaging chip. It delivers 1.2 V at 0.1 to 5 mA from a 2.2 to 3.6 V input, with 50 pF of cap_cmim as its only output capacitance. A PMOS pass device is driven through a PMOS source follower, which moves the pass gate pole to tens of megahertz. A Miller capacitor from the output back to the error-amplifier output sets the dominant pole and splits the output pole away from it, so the loop stays stable down to 0.1 mA. The follower's pull-up is a twin of the follower whose gate is filtered to a quiet copy of its bias. Above the filter's corner, 20.8 to 59.8 kHz over the corners in make model, the twin feeds the supply ripple forward into the pass gate, which then follows vin, so the rejection at 1 MHz no longer rests on the loop gain alone. A replica of one pass finger limits the output current, so a short of vout to gnd draws at most 15.2 mA where it drew up to 390 mA without the limit. Every device is an sg13_hv MOS or a kit passive. The 0.6 V reference comes from outside the macro.
+SNEL is an output-capacitor-less low-dropout regulator, a hard macro on IHP SG13G2 for the analog front end of a sensor or imaging chip. It delivers 1.2 V at 0.1 to 5 mA from a 2.2 to 3.6 V input, with 50 pF of cap_cmim as its only output capacitance. A PMOS pass device is driven through a PMOS source follower, which moves the pass gate pole to tens of megahertz. A Miller capacitor from the output back to the error-amplifier output sets the dominant pole and splits the output pole away from it, so the loop stays stable down to 0.1 mA. The follower's pull-up is a twin of the follower whose gate is filtered to a quiet copy of its bias. Above the filter's corner, 20.8 to 59.8 kHz over the corners in make model, the twin feeds the supply ripple forward into the pass gate, which then follows vin, so the rejection at 1 MHz no longer rests on the loop gain alone. A replica of one pass finger limits the output current, so a short of vout to gnd draws at most 15.2 mA (extracted, in the run that the results table below comes from) where it drew up to 390 mA without the limit in a trial deck. Every device is an sg13_hv MOS or a kit passive. The 0.6 V reference comes from outside the macro.
 
 ```
  vin ──┬────────────────┬────────────────┬─────────────────┐
@@ -43,7 +43,7 @@ The core (bias, OTA, buffer, Cc, divider, output select and current limit) is `s
 
 Until the bias carries current, ea and the pass gate are held at vin, so the output cannot follow a fast input ramp before the loop runs. The node ready drives both holds. It is pulled low from vin near 1 V and released by a copy of the bias current.
 
-The pass device carries a replica finger whose drain feeds snel_limit. Once a quarter of the replica current exceeds a threshold of about 10 uA, which three Vgs/R currents over a 312 kOhm rppd and a share of vbp hold flat over process and temperature, four times the excess is injected into ea and the output current is held. The load at which vout falls 2 % under its code is 9.50 to 11.4 mA over the corners, codes and mismatch samples, and a hard short draws 11.5 to 15.2 mA, because the injection must also outweigh the OTA's tail. A gate pull-up, armed only while the limit holds the output, lifts the pass gate if the buffer's follower cuts off when a short opens. doc/current-limit.rst gives the design and the failures on the way.
+The pass device carries a replica finger whose drain feeds snel_limit. Once a quarter of the replica current exceeds a threshold of about 10 uA, which three Vgs/R currents over a 312 kOhm rppd and a share of vbp hold flat over process and temperature, four times the excess is injected into ea and the output current is held. The load at which vout falls 2 % under its code is 9.50 to 11.4 mA over the corners, codes and mismatch samples, and a hard short draws 11.5 to 15.2 mA (both extracted, from the run of the results table), because the injection must also outweigh the OTA's tail. A gate pull-up, armed only while the limit holds the output, lifts the pass gate if the buffer's follower cuts off when a short opens. doc/current-limit.rst gives the design and the failures on the way.
 
 ## Results
 
