@@ -1,7 +1,7 @@
 SNEL design review
 ==================
 
-The plan was reviewed before circuit work by reviewers who had only the specification and the plan. Finding 19 comes from a second reading of the plan, findings 20 to 28 from a second review of the first cut, its start-up hold and the drawn core, and findings 30 and 33 from a third review of the supply feed-forward and the operating point. Findings 29, 31, 32 and 34 of that review concern the programmable output, and findings 35, 36 and 38 of a fourth review the current limit, the release of a short and the run time of the drawn macro. This table keeps each fault that held for the plan, how it was fixed, and the run that covers it. The figures of findings 1 to 18 are schematic figures of the first cut, from its ``signoff run signoff/snel.toml`` (three corners, 20 mismatch samples at tt), from the block benches run as ``signoff sim signoff/snel.toml ota bias buffer --corner tt,ss_cold,ff_hot``, or from the ``signoff sim`` call named in the row. The same runs now simulate the extracted core, and the README gives their figures. Findings 19 to 28 and 33 give figures of the extracted core unless the row says schematic. Findings 29 to 32 and 34 to 36 give the figures of the CI run that the README's results table comes from, with the core, the pass device and Cout extracted, unless the row says schematic.
+The plan was reviewed before circuit work by reviewers who had only the specification and the plan. Finding 19 comes from a second reading of the plan, findings 20 to 28 from a second review of the first cut, its start-up hold and the drawn core, and findings 30 and 33 from a third review of the supply feed-forward and the operating point. Findings 29, 31, 32 and 34 of that review concern the programmable output, and findings 35, 36 and 38 of a fourth review the current limit, the release of a short and the run time of the drawn macro. Finding 39 comes from runs of the whole macro with input ramps faster than that of the start-up rows. This table keeps each fault that held for the plan, how it was fixed, and the run that covers it. The figures of findings 1 to 18 are schematic figures of the first cut, from its ``signoff run signoff/snel.toml`` (three corners, 20 mismatch samples at tt), from the block benches run as ``signoff sim signoff/snel.toml ota bias buffer --corner tt,ss_cold,ff_hot``, or from the ``signoff sim`` call named in the row. The same runs now simulate the extracted core, and the README gives their figures. Findings 19 to 28 and 33 give figures of the extracted core unless the row says schematic. Findings 29 to 32 and 34 to 36 give the figures of the CI run that the README's results table comes from, with the core, the pass device and Cout extracted, unless the row says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,8 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - serious
      - signoff/snel.toml simulates the pass device from a netlist whose 250 extracted fingers are merged into one device with every extracted capacitance kept (snel/fingers.py, the ``extracted`` key, doc/macro.rst). The step deck at tt took 33.3 s with 250 single fingers and 12.6 s with one device. AC rows run at every code, transient rows only at the codes that their rows name.
      - The time that ``make test`` prints for each configuration. Before the current limit, the clean-clone CI run took 10 min 18 s (snel.toml 547 s). The current limit adds the limit and short rows and makes every regulator simulation slower, and signoff splits its jobs evenly between snel.toml's five faults, so the first run with it took 18 min 40 s. With two jobs more than the cores, the reference resistor in six segments in place of 25, the limit's mismatch at one temperature and a coarser limit sweep, the clean-clone runs took 13 min 32 s and, for the results table, 16 min 14 s on the shared machine (doc/bench-failures.rst), and a last run 17 min 12 s, so the 15 minutes are not held. No run needed the transient fallback (994 logs).
+   * - 39
+     - A 1 or 2 us input ramp to 3.3 V or more at 125 C outruns the holds, and vout overshoots far above 1.32 V.
+     - moderate
+     - None. The datasheet rates the input ramp at 10 us or slower.
+     - No row.

@@ -45,13 +45,17 @@ def subcircuit_ports(path, name):
     raise NetlistError(f"{path}: no .subckt {name}")
 
 
-def reference_source(path):
-    """The bench reference and its source resistance, from the fixture deck."""
+def read_deck(path, what):
     try:
         with open(path) as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
-        raise NetlistError(f"cannot read the bench fixture {path}: {error}") from None
+        raise NetlistError(f"cannot read {what} {path}: {error}") from None
+
+
+def reference_source(path):
+    """The bench reference and its source resistance, from the fixture deck."""
+    text = read_deck(path, "the bench fixture")
     voltage = re.search(r"^vreference\s+(\S+)\s+0\s+(\S+)", text, re.M | re.I)
     if not voltage:
         raise NetlistError(f"{path}: no reference source vreference")
@@ -59,3 +63,12 @@ def reference_source(path):
     if not resistor:
         raise NetlistError(f"{path}: no source resistor rreference from {voltage.group(1)} to vref")
     return spice_number(voltage.group(2)), spice_number(resistor.group(1))
+
+
+def input_ramp(path):
+    """The time in which the start-up deck ramps the supply from 0 V to vdd."""
+    text = read_deck(path, "the start-up deck")
+    ramp = re.search(r"^vsupply\s+supply\s+0\s+pwl\(\s*0\s+0\s+(\S+)\s+\{vdd\}\s*\)", text, re.M | re.I)
+    if not ramp:
+        raise NetlistError(f"{path}: no supply ramp vsupply supply 0 pwl(0 0 time {{vdd}})")
+    return spice_number(ramp.group(1))

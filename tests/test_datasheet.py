@@ -77,6 +77,13 @@ max = 5
 unit = "deg"
 
 [[spec]]
+name = "startup_peak"
+figure = "startup.vout_peak_v"
+max = 1.32
+unit = "V"
+at = {vdd = [2.2, 3.6], temp = [-40, 125]}
+
+[[spec]]
 name = "code_vout"
 figure = "dc.vout_err_pct"
 max = 2.0
@@ -154,6 +161,7 @@ RELEASE_LOGS = {"tt_iload_0.0001": (0.18, 0.43), "ff_hot_iload_0.0001": (0.91, 0
 PENDING = """# open items
 snel:spec:model_pm          no figure yet
 psrr_1m                     stretch row missed
+snel:spec:startup_peak      no figure yet
 """
 
 LOOP_LOG = "pm_deg              =  6.592508e+01\npm_noload_deg       =  {value}\n"
@@ -406,7 +414,13 @@ def project(tmp_path, noload=("2.272734e+01", "1.43e+01")):
             "--macro-config", str(tmp_path / "macro.toml"), "--runs", str(runs), "--lef", str(lef),
             "--model", str(CASES / "model.csv"), "--pending", str(tmp_path / "pending"),
             "--top", str(ROOT / "cells" / "snel.sp"), "--fixture", str(ROOT / "benches" / "fixture.sp"),
+            "--startup", str(ROOT / "benches" / "startup.sp"),
             "--out", str(tmp_path / "datasheet.md")]
+
+
+def test_ramp_paragraph_needs_the_peak_row():
+    with pytest.raises(DatasheetError, match="no startup_peak row"):
+        datasheet.ramp_paragraph(10e-6, {"startup_time": {"max": 100}})
 
 
 def test_datasheet_from_cases(tmp_path):
@@ -421,6 +435,8 @@ def test_datasheet_from_cases(tmp_path):
     assert "- model_pm (pending): no figure yet" in text
     assert "| 2.2 to 3.6 V |" in text and "| 0.1 to 5 mA |" in text and "| -40 to 125 C |" in text
     assert "| 0.6 V through 10 kOhm |" in text
+    assert "| input ramp, vin from 0 V | 10 us or slower |" in text
+    assert "ramp vin from 0 V in 10 us" in text and "far above 1.32 V before the loop runs" in text
     assert "It falls to 14.3 deg at ff_hot" in text
     assert "| ff_hot | 14.3 deg | 58.2 deg |" in text
     assert "phase margin, extracted" in text and "phase margin, model" in text

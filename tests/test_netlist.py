@@ -24,3 +24,12 @@ def test_missing_cell_and_file_fail(tmp_path):
 @pytest.mark.parametrize("text, value", [("10k", 1e4), ("2.5meg", 2.5e6), ("3.6p", 3.6e-12), ("1e-3", 1e-3)])
 def test_spice_numbers(text, value):
     assert netlist.spice_number(text) == pytest.approx(value)
+
+
+def test_input_ramp_of_the_startup_deck(tmp_path):
+    path = tmp_path / "startup.sp"
+    path.write_text("SNEL start-up\n\nvsupply supply 0 pwl(0 0 10u {vdd})\n")
+    assert netlist.input_ramp(path) == pytest.approx(10e-6)
+    path.write_text("SNEL start-up\n\nvsupply supply 0 {vdd}\n")
+    with pytest.raises(netlist.NetlistError, match="no supply ramp"):
+        netlist.input_ramp(path)

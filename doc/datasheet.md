@@ -21,7 +21,7 @@ The layer of each port is that of its PIN in the macro's LEF, build/lef/snel.lef
 
 ## Operating conditions
 
-The rows below are judged over these conditions, which are the ranges of the corners and loads in signoff/snel.toml. The reference is applied as the testbench applies it (fixture.sp).
+The rows below are judged over these conditions, which are the ranges of the corners and loads in signoff/snel.toml. The reference is applied as the testbench applies it (fixture.sp), and vin is ramped as the start-up testbench ramps it (startup.sp).
 
 | Condition | Range |
 |---|---|
@@ -29,6 +29,7 @@ The rows below are judged over these conditions, which are the ranges of the cor
 | load current | 0.1 to 5 mA |
 | temperature | -40 to 125 C |
 | reference, vref | 0.6 V through 10 kOhm |
+| input ramp, vin from 0 V | 10 us or slower |
 
 The corners of the rows are these:
 
@@ -152,6 +153,8 @@ The loop bench also measures the phase margin with its load sink off, which no r
 | ff_hot | 7.47 deg | 51.3 deg |
 | fs_hot | 9.41 deg | 56 deg |
 | sf_hot | 8.94 deg | 55.5 deg |
+
+The start-up rows ramp vin from 0 V in 10 us, and during such a ramp the holds on ea and the pass gate keep vout under 1.32 V (startup_peak). A faster input ramp is not held at 125 C and 3.3 V or more, and it can let vout overshoot far above 1.32 V before the loop runs, which no row covers.
 
 ## Supply rejection
 
