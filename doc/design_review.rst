@@ -198,7 +198,7 @@ The plan was reviewed before circuit work by reviewers who had only the specific
      - signoff/snel.toml simulates the pass device from a netlist whose 250 extracted fingers are merged into one device with every extracted capacitance kept (snel/fingers.py, the ``extracted`` key, doc/macro.rst). The step deck at tt took 33.3 s with 250 single fingers and 12.6 s with one device. AC rows run at every code, transient rows only at the codes that their rows name.
      - The time that ``make test`` prints for each configuration. Before the current limit, the clean-clone CI run took 10 min 18 s (snel.toml 547 s). The current limit adds the limit and short rows and makes every regulator simulation slower, and signoff splits its jobs evenly between snel.toml's five faults, so the first run with it took 18 min 40 s. With two jobs more than the cores, the reference resistor in six segments in place of 25, the limit's mismatch at one temperature and a coarser limit sweep, the clean-clone runs took 13 min 32 s and, for the results table, 16 min 14 s on the shared machine (doc/bench-failures.rst), and a last run 17 min 12 s, so the 15 minutes are not held. No run needed the transient fallback (994 logs).
    * - 39
-     - A 1 or 2 us input ramp to 3.3 V or more at 125 C outruns the holds, and vout overshoots far above 1.32 V.
+     - A 1 or 2 us input ramp to 3.3 V or more at 125 C can outrun the holds and let vout overshoot far above 1.32 V.
      - moderate
      - None. The datasheet rates the input ramp at 10 us or slower.
      - No row.

@@ -656,8 +656,8 @@ def ramp_paragraph(ramp, rows):
         raise DatasheetError("the configuration holds no startup_peak row with a max")
     limit = rows["startup_peak"]["max"]
     return (f"\nThe start-up rows ramp vin from 0 V in {ramp * 1e6:g} us, and during such a ramp the holds on ea "
-            f"and the pass gate keep vout under {limit:g} V (startup_peak). A faster input ramp is not held at 125 C "
-            f"and 3.3 V or more, and it can let vout overshoot far above {limit:g} V before the loop runs, which no "
+            f"and the pass gate keep vout under {limit:g} V (startup_peak). A faster input ramp can outrun the holds "
+            f"at 125 C and 3.3 V or more and let vout overshoot far above {limit:g} V before the loop runs, which no "
             "row covers.\n")
 
 

@@ -41,7 +41,7 @@ The output is set by the 3-bit code on vsel0 to vsel2, pins from the chip's 1.2 
 
 The core (bias, OTA, buffer, Cc, divider, output select and current limit) is `snel_core`. It is drawn, as are the pass device `snel_pass` and the output capacitor `snel_cout`, and the three are assembled into the hard macro `snel`, 330.5 x 253.0 um, with its LEF, an xschem symbol and a SystemVerilog black box (doc/macro.rst). Every row is simulated with the three blocks extracted. You tie vsense to vout at the load, which gives the regulator a Kelvin sense.
 
-Until the bias carries current, ea and the pass gate are held at vin, which keeps the output under 1.32 V during the 10 us input ramp of startup_peak. The node ready drives both holds. It is pulled low from vin near 1 V and released by a copy of the bias current. A faster ramp is not held. With an input ramp of 1 or 2 us to 3.3 V or more at 125 C, the output can overshoot far above 1.32 V before the loop runs, which no row covers, so the datasheet rates the input ramp at 10 us or slower.
+Until the bias carries current, ea and the pass gate are held at vin, which keeps the output under 1.32 V during the 10 us input ramp of startup_peak. The node ready drives both holds. It is pulled low from vin near 1 V and released by a copy of the bias current. A faster ramp can outrun the holds. With an input ramp of 1 or 2 us to 3.3 V or more at 125 C, the output can overshoot far above 1.32 V before the loop runs, which no row covers, so the datasheet rates the input ramp at 10 us or slower.
 
 The pass device carries a replica finger whose drain feeds snel_limit. Once a quarter of the replica current exceeds a threshold of about 10 uA, which three Vgs/R currents over a 312 kOhm rppd and a share of vbp hold flat over process and temperature, four times the excess is injected into ea and the output current is held. The load at which vout falls 2 % under its code is 9.50 to 11.4 mA over the corners, codes and mismatch samples, and a hard short draws 11.5 to 15.2 mA (both extracted, from the run of the results table), because the injection must also outweigh the OTA's tail. A gate pull-up, armed only while the limit holds the output, lifts the pass gate if the buffer's follower cuts off when a short opens. doc/current-limit.rst gives the design and the failures on the way.
 

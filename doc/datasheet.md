@@ -154,7 +154,7 @@ The loop bench also measures the phase margin with its load sink off, which no r
 | fs_hot | 9.41 deg | 56 deg |
 | sf_hot | 8.94 deg | 55.5 deg |
 
-The start-up rows ramp vin from 0 V in 10 us, and during such a ramp the holds on ea and the pass gate keep vout under 1.32 V (startup_peak). A faster input ramp is not held at 125 C and 3.3 V or more, and it can let vout overshoot far above 1.32 V before the loop runs, which no row covers.
+The start-up rows ramp vin from 0 V in 10 us, and during such a ramp the holds on ea and the pass gate keep vout under 1.32 V (startup_peak). A faster input ramp can outrun the holds at 125 C and 3.3 V or more and let vout overshoot far above 1.32 V before the loop runs, which no row covers.
 
 ## Supply rejection
 
